@@ -1,0 +1,14 @@
+* powerdown.sp  power-down with the clock running
+.include spice/sunlift.spice
+.param iload=0 pd_before=1 pd_after=1 t_enable=1u
+.include bench/macro_sources.spice
+.ic v(vout)=0
+.save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa)
+.tran 1n 30u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.dat v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa)
+.endc
+.end

@@ -1,0 +1,14 @@
+* regulation.sp  from a discharged output into regulation at 5 uA
+.include spice/sunlift.spice
+.param iload=5u pd_before=0 pd_after=0 t_enable=1u
+.include bench/macro_sources.spice
+.ic v(vout)=0
+.save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) i(vload)
+.tran 1n 70u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) i(vload)
+.endc
+.end

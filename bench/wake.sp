@@ -1,0 +1,14 @@
+* wake.sp  from power-down to enabled at 5 uA
+.include spice/sunlift.spice
+.param iload=5u pd_before=1 pd_after=0 t_enable=5u
+.include bench/macro_sources.spice
+.ic v(vout)=0
+.save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) v(pd)
+.tran 1n 75u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) v(pd)
+.endc
+.end

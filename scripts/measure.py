@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure.py  figures of the whole-macro benches from wrdata tables
+# ---------------------------------------------------------------------------
+"""Reads the table a whole-macro deck writes with wrdata and prints its figures.
+
+Usage: measure.py BENCH [TABLE]   (BENCH: regulation, idle, powerdown, wake)
+
+TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
+so the script exits non-zero and prints no figure.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+CLOCK_PERIOD = 500e-9
+MEAN_WINDOW = 10e-6
+SETTLE_BAND = 0.02
+REGULATION_WINDOW = 20e-6
+VOUT_TARGET = 1.2
+VOUT_TOLERANCE = 0.075
+STARTED_MIN_V = 1.0
+DECOUPLING = 200e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# table input
+# ---------------------------------------------------------------------------
+def read_table(path, required):
+    """wrdata with wr_singlescale and wr_vecnames: one header line, then rows."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no table {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    if not header:
+        raise MeasureError(f"{path}: empty")
+    names = [name.lower() for name in header]
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(table[names[0]]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table["time"] = table[names[0]]
+    return table
+
+
+# ---------------------------------------------------------------------------
+# waveform primitives
+# ---------------------------------------------------------------------------
+def crossings(time, value, level):
+    """Interpolated times at which value crosses level, either direction."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def integral(time, value, start, stop):
+    """Trapezoid integral of value over [start, stop], ends interpolated."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} outside {time[0]:g}..{time[-1]:g}")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def mean(time, value, start, stop):
+    return integral(time, value, start, stop) / (stop - start)
+
+
+def extremes(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, value)
+    samples = np.concatenate((value[inside], ends))
+    return float(samples.min()), float(samples.max())
+
+
+def running_mean(time, value, width, step=1e-9):
+    """Trailing mean over width, on a uniform grid from time[0] + width."""
+    if time[-1] - time[0] <= width:
+        raise MeasureError("record shorter than the running-mean width")
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    uniform = np.interp(grid, time, value)
+    cumulative = np.concatenate(([0.0], np.cumsum((uniform[1:] + uniform[:-1]) * step / 2)))
+    lag = int(round(width / step))
+    return grid[lag:], (cumulative[lag:] - cumulative[:-lag]) / width
+
+
+def settle_time(time, value, final, band, width=MEAN_WINDOW):
+    """First time after which the trailing mean stays within band * final."""
+    grid, smooth = running_mean(time, value, width)
+    outside = np.nonzero(np.abs(smooth - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return float(grid[0])
+    if outside[-1] == grid.size - 1:
+        return math.nan
+    return float(grid[outside[-1] + 1])
+
+
+def whole_periods(start, stop, period=CLOCK_PERIOD):
+    """The latest window of whole clock periods ending at stop."""
+    count = math.floor((stop - start) / period + 1e-6)
+    if count < 1:
+        raise MeasureError("window shorter than one clock period")
+    return stop - count * period, stop
+
+
+def input_power(table):
+    """Power from the input supply and the bench's clock and reference sources."""
+    power = -table["v(vin)"] * table["i(vvin)"]
+    power = power - table["v(clksrc)"] * table["i(vclk)"]
+    power = power - table["v(vrefsrc)"] * table["i(vvref)"]
+    return power
+
+
+def toggles(table, start, stop, vin):
+    """Phase toggles (pa transitions) and clock edges inside the window."""
+    pa_edges = crossings(table["time"], table["v(xdut.pa)"], vin / 2)
+    clk_edges = crossings(table["time"], table["v(clksrc)"], vin / 2)
+    count = lambda edges: int(np.sum((edges >= start) & (edges < stop)))
+    return count(pa_edges), count(clk_edges), pa_edges
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+COMMON = ["time", "v(vout)", "v(vin)", "i(vvin)", "v(clksrc)", "i(vclk)", "v(vrefsrc)", "i(vvref)",
+          "v(xdut.pa)"]
+
+
+def regulation(table):
+    time, vout = table["time"], table["v(vout)"]
+    vin = float(np.median(table["v(vin)"]))
+    start, stop = whole_periods(time[-1] - REGULATION_WINDOW, time[-1])
+    vout_mean = mean(time, vout, start, stop)
+    low, high = extremes(time, vout, start, stop)
+    load = integral(time, vout * table["i(vload)"], start, stop)
+    stored = DECOUPLING / 2 * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2)
+    supplied = integral(time, input_power(table), start, stop)
+    if supplied <= 0:
+        raise MeasureError("no input power in the window")
+    settled = settle_time(time, vout, vout_mean, SETTLE_BAND)
+    phase_toggles, clock_edges, _ = toggles(table, start, stop, vin)
+    in_band = abs(vout_mean - VOUT_TARGET) <= VOUT_TOLERANCE
+    regulates = in_band and 0 < phase_toggles < clock_edges and settled <= start
+    return {
+        "vout_mean_v": vout_mean,
+        "ripple_mv": (high - low) * 1e3,
+        "eta_pct": 100 * (load + stored) / supplied,
+        "regulates": int(regulates),
+        "settle_us": (settled if not math.isnan(settled) else time[-1]) * 1e6,
+        "toggles": phase_toggles,
+        "edges": clock_edges,
+        "iin_ua": supplied / (stop - start) / vin * 1e6,
+    }
+
+
+def idle(table):
+    time = table["time"]
+    vin = float(np.median(table["v(vin)"]))
+    _, _, pa_edges = toggles(table, time[0], time[-1], vin)
+    settled = pa_edges[pa_edges >= time[-1] / 2]
+    if settled.size < 2:
+        raise MeasureError(f"{settled.size} toggles in the second half: no whole toggle cycle")
+    start, stop = settled[0] - 20e-9, settled[-1] - 20e-9
+    supplied = integral(time, input_power(table), start, stop)
+    return {
+        "iin_na": supplied / (stop - start) / vin * 1e9,
+        "toggle_cycles": settled.size - 1,
+        "vout_mean_v": mean(time, table["v(vout)"], start, stop),
+    }
+
+
+def powerdown(table):
+    time = table["time"]
+    vin = float(np.median(table["v(vin)"]))
+    start, stop = whole_periods(time[-1] / 2, time[-1])
+    supplied = integral(time, input_power(table), start, stop)
+    return {
+        "iin_na": supplied / (stop - start) / vin * 1e9,
+        "vout_max_mv": extremes(time, table["v(vout)"], start, stop)[1] * 1e3,
+    }
+
+
+def wake(table, enable):
+    time, vout = table["time"], table["v(vout)"]
+    start, stop = whole_periods(time[-1] - MEAN_WINDOW, time[-1])
+    final = mean(time, vout, start, stop)
+    after = time >= enable
+    settled = settle_time(time[after], vout[after], final, SETTLE_BAND)
+    started = (not math.isnan(settled)) and settled <= start and final >= STARTED_MIN_V
+    return {
+        "wake_us": ((settled if started else time[-1]) - enable) * 1e6,
+        "started": int(started),
+        "vout_final_v": final,
+    }
+
+
+def enable_time(table):
+    """The one falling edge of pd: the end of power-down."""
+    time, pd = table["time"], table["v(pd)"]
+    edges = crossings(time, pd, float(np.median(table["v(vin)"])) / 2)
+    if edges.size != 1:
+        raise MeasureError(f"pd crosses mid-supply {edges.size} times, expected once")
+    if np.interp(edges[0] + 1e-9, time, pd) > np.interp(edges[0] - 1e-9, time, pd):
+        raise MeasureError("pd rises: no enable edge")
+    return float(edges[0])
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise MeasureError("usage: measure.py BENCH [TABLE]")
+    bench = argv[1]
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), bench + ".dat")
+    if bench == "regulation":
+        figures = regulation(read_table(path, COMMON + ["i(vload)"]))
+    elif bench == "idle":
+        figures = idle(read_table(path, COMMON))
+    elif bench == "powerdown":
+        figures = powerdown(read_table(path, COMMON))
+    elif bench == "wake":
+        table = read_table(path, COMMON + ["v(pd)"])
+        figures = wake(table, enable_time(table))
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,238 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+
+VIN = 0.6
+STEP = 2e-9
+
+
+# ---------------------------------------------------------------------------
+# synthetic records
+# ---------------------------------------------------------------------------
+def record(stop, vout, iin=-15e-6, iload=5e-6, pa=None, pd=None):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    clock = np.where(np.floor(time / 250e-9) % 2 == 0, VIN, 0.0)
+    table = {
+        "time": time,
+        "v(vout)": vout(time),
+        "v(vin)": np.full_like(time, VIN),
+        "i(vvin)": np.full_like(time, iin),
+        "v(clksrc)": clock,
+        "i(vclk)": np.zeros_like(time),
+        "v(vrefsrc)": np.full_like(time, 0.6),
+        "i(vvref)": np.zeros_like(time),
+        "v(xdut.pa)": pa(time) if pa else clock,
+        "i(vload)": np.full_like(time, iload),
+    }
+    if pd is not None:
+        table["v(pd)"] = pd(time)
+    return table
+
+
+def write(table, path):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def ramp_then(level, ripple=0.0, t_up=20e-6):
+    def vout(time):
+        saw = ripple * ((time / 1e-6) % 1.0 - 0.5)
+        return np.where(time < t_up, level * time / t_up, level + saw)
+    return vout
+
+
+def skipping_phase(time):
+    # toggles on three edges of every four: the pump runs and skips
+    edge = np.floor(time / 250e-9)
+    toggled = edge - np.floor(edge / 4)
+    return np.where(toggled % 2 == 0, 0.0, VIN)
+
+
+# ---------------------------------------------------------------------------
+# primitives
+# ---------------------------------------------------------------------------
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1e-6, 10001)
+    edges = measure.crossings(time, np.sin(2 * np.pi * 2e6 * time), 0.5)
+    period = 500e-9
+    assert np.allclose(edges, np.array([1, 5, 13, 17]) * period / 12, atol=1e-10)
+
+
+def test_integral_interpolates_the_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.integral(time, np.array([0.0, 1.0, 2.0]), 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_integral_refuses_a_window_outside_the_record():
+    with pytest.raises(measure.MeasureError):
+        measure.integral(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, 2.0)
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_extremes_in_both_orders(peak_first):
+    time = np.linspace(0, 1, 101)
+    value = np.zeros_like(time)
+    value[10 if peak_first else 90] = 2.0
+    value[90 if peak_first else 10] = -1.0
+    assert measure.extremes(time, value, 0, 1) == (-1.0, 2.0)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_settle_time_takes_the_last_excursion(late_first):
+    time = np.arange(0, 60e-6, 1e-9)
+    value = np.ones_like(time)
+    early, late = (5e-6, 30e-6)
+    for position in ((late, early) if late_first else (early, late)):
+        value[(time > position) & (time < position + 1e-6)] = 2.0
+    # a 1 us excursion of +100 % leaves a 10 us mean outside 2 % for 10.8 us
+    settled = measure.settle_time(time, value, 1.0, 0.02)
+    assert settled == pytest.approx(late + 1e-6 + 10e-6 - 0.2e-6, abs=5e-9)
+
+
+def test_settle_time_never_settles():
+    time = np.arange(0, 30e-6, 1e-9)
+    assert np.isnan(measure.settle_time(time, time * 1e5, 1.0, 0.02))
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+def test_regulation_known_answer():
+    table = record(60e-6, ramp_then(1.2, ripple=0.04), pa=skipping_phase)
+    figures = measure.regulation(table)
+    assert figures["vout_mean_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(40, abs=0.5)
+    # 5 uA at 1.2 V from 15 uA at 0.6 V
+    assert figures["eta_pct"] == pytest.approx(66.67, abs=0.2)
+    assert figures["regulates"] == 1
+    assert 0 < figures["toggles"] < figures["edges"] == 80
+
+
+def test_regulation_counts_source_power():
+    table = record(60e-6, ramp_then(1.2), pa=skipping_phase)
+    table["i(vclk)"] = np.full_like(table["time"], -15e-6)
+    table["v(clksrc)"] = np.where(table["v(clksrc)"] > 0, VIN, VIN)
+    table["v(xdut.pa)"] = skipping_phase(table["time"])
+    assert measure.regulation(table)["eta_pct"] == pytest.approx(33.33, abs=0.2)
+
+
+def test_regulation_without_skipping_does_not_regulate():
+    table = record(60e-6, ramp_then(1.2))
+    figures = measure.regulation(table)
+    assert figures["toggles"] == figures["edges"]
+    assert figures["regulates"] == 0
+
+
+def test_regulation_outside_the_band():
+    figures = measure.regulation(record(60e-6, ramp_then(1.3), pa=skipping_phase))
+    assert figures["vout_mean_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["regulates"] == 0
+
+
+def test_regulation_still_settling_does_not_regulate():
+    figures = measure.regulation(record(60e-6, ramp_then(1.2, t_up=45e-6), pa=skipping_phase))
+    assert figures["regulates"] == 0
+
+
+def test_regulation_with_the_current_sign_swapped_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.regulation(record(60e-6, ramp_then(1.2), iin=15e-6, pa=skipping_phase))
+
+
+def test_wake_of_a_step():
+    enable = 5e-6
+    step = lambda time: np.where(time < enable + 5e-6, 0.0, 1.2)
+    high = lambda time: np.where(time < enable, VIN, 0.0)
+    figures = measure.wake(record(80e-6, step, pd=high), measure.enable_time(record(80e-6, step, pd=high)))
+    # the mean reaches 98 % of 1.2 V 9.8 us after the step
+    assert figures["wake_us"] == pytest.approx(14.8, abs=0.01)
+    assert figures["started"] == 1
+
+
+def test_wake_refuses_a_rising_pd():
+    rising = lambda time: np.where(time < 5e-6, 0.0, VIN)
+    with pytest.raises(measure.MeasureError):
+        measure.enable_time(record(40e-6, ramp_then(1.2), pd=rising))
+
+
+def test_wake_stuck_low_has_not_started():
+    enable = 5e-6
+    high = lambda time: np.where(time < enable, VIN, 0.0)
+    figures = measure.wake(record(80e-6, lambda time: 0.5 + 0 * time, pd=high), enable)
+    assert figures["started"] == 0
+
+
+def test_idle_current_over_whole_toggle_cycles():
+    slow_phase = lambda time: np.where(np.floor(time / 7e-6) % 2 == 0, 0.0, VIN)
+    table = record(60e-6, lambda time: 1.2 + 0 * time, iin=-800e-9, pa=slow_phase)
+    figures = measure.idle(table)
+    assert figures["iin_na"] == pytest.approx(800, rel=1e-3)
+    assert figures["toggle_cycles"] >= 2
+
+
+def test_idle_without_toggles_fails():
+    table = record(60e-6, lambda time: 1.2 + 0 * time, pa=lambda time: 0 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(table)
+
+
+def test_powerdown_current():
+    table = record(40e-6, lambda time: 0 * time, iin=-75e-9)
+    assert measure.powerdown(table)["iin_na"] == pytest.approx(75, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# table input and the command line
+# ---------------------------------------------------------------------------
+def test_table_round_trip(tmp_path):
+    table = record(60e-6, ramp_then(1.2, ripple=0.04), pa=skipping_phase)
+    path = tmp_path / "regulation.dat"
+    write(table, path)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "regulation", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["vout_mean_v"]) == pytest.approx(1.2, abs=1e-3)
+    assert float(printed["regulates"]) == 1
+
+
+def test_missing_table_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "regulation",
+                             str(tmp_path / "none.dat")], capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "idle.dat"
+    write(record(10e-6, lambda time: 0 * time), path)
+    with open(path, "a") as handle:
+        handle.write("1.0e-5 nan? 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), measure.COMMON)
+
+
+def test_missing_column_fails(tmp_path):
+    table = record(10e-6, lambda time: 0 * time)
+    del table["i(vclk)"]
+    path = tmp_path / "idle.dat"
+    write(table, path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), measure.COMMON)
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "nosuchbench", "x.dat"])
