@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 """Reads the table a whole-macro deck writes with wrdata and prints its figures.
 
-Usage: measure.py BENCH [TABLE]   (BENCH: regulation, idle, powerdown, wake)
+Usage: measure.py BENCH [TABLE]   (BENCH: regulation, idle, powerdown, wake,
+clkgen_timing)
 
 TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
 so the script exits non-zero and prints no figure.
@@ -80,6 +81,26 @@ def crossings(time, value, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def transitions(time, value, low, high):
+    """Mid-level crossing times of whole swings between low and high.
+
+    A swing counts once it has passed both levels (a Schmitt trigger), so a
+    plate that wobbles around mid-level while its load switches gives one
+    transition; its time is the first mid-level crossing of the swing.
+    """
+    if not low < high:
+        raise MeasureError(f"hysteresis levels {low:g}, {high:g} out of order")
+    mids = crossings(time, value, (low + high) / 2)
+    state, left, found = None, -np.inf, []
+    for index in np.nonzero((value > high) | (value < low))[0]:
+        now = bool(value[index] > high)
+        if state is not None and now != state:
+            inside = mids[(mids > left) & (mids <= time[index])]
+            found.append(float(inside[0]))
+        state, left = now, time[index]
+    return np.array(found)
+
+
 def integral(time, value, start, stop):
     """Trapezoid integral of value over [start, stop], ends interpolated."""
     if not (time[0] <= start < stop <= time[-1]):
@@ -141,7 +162,7 @@ def input_power(table):
 
 def toggles(table, start, stop, vin):
     """Phase toggles (pa transitions) and clock edges inside the window."""
-    pa_edges = crossings(table["time"], table["v(xdut.pa)"], vin / 2)
+    pa_edges = transitions(table["time"], table["v(xdut.pa)"], vin / 4, 3 * vin / 4)
     clk_edges = crossings(table["time"], table["v(clksrc)"], vin / 2)
     count = lambda edges: int(np.sum((edges >= start) & (edges < stop)))
     return count(pa_edges), count(clk_edges), pa_edges
@@ -222,6 +243,69 @@ def wake(table, enable):
     }
 
 
+# clkgen_timing segments: (start, stop, result, toggles expected on each edge)
+CLKGEN_SEGMENTS = (
+    ("early_lo", 1e-6, 4e-6, 1),
+    ("early_hi", 4e-6, 7e-6, 0),
+    ("absent", 7e-6, 10e-6, 1),
+    ("late_lo", 10e-6, 13e-6, 1),
+    ("swept_lo", 13e-6, 16e-6, 1),
+)
+EDGE_GUARD = 100e-9
+
+
+def edge_response(clk_edges, pa_edges, pb_edges, start, stop):
+    """Clock edges and phase toggles inside a segment.
+
+    Returns the edge count, the toggle count, the toggles that follow another
+    within a quarter period (one edge acting twice), each edge's delay to the
+    next toggle within a period, and each toggle's distance to the nearest pb
+    transition (pa and pb switch together).
+    """
+    inside = lambda events: events[(events >= start + EDGE_GUARD) & (events < stop)]
+    edges, toggles = inside(clk_edges), inside(pa_edges)
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} clock edges in {start * 1e6:g}-{stop * 1e6:g} us")
+    doubles = int(np.sum(np.diff(toggles) < CLOCK_PERIOD / 4)) if toggles.size > 1 else 0
+    delays = []
+    for edge in edges:
+        later = pa_edges[(pa_edges >= edge) & (pa_edges < edge + CLOCK_PERIOD)]
+        if later.size:
+            delays.append(later[0] - edge)
+    skews = []
+    for toggle in toggles:
+        if pb_edges.size == 0:
+            raise MeasureError("pb never switches")
+        skews.append(np.min(np.abs(pb_edges - toggle)))
+    return edges.size, toggles.size, doubles, np.array(delays), np.array(skews)
+
+
+def clkgen_timing(table):
+    time = table["time"]
+    vin = float(np.median(table["v(vin)"]))
+    clk_edges = crossings(time, table["v(clksrc)"], vin / 2)
+    pa_edges = transitions(time, table["v(pa)"], vin / 4, 3 * vin / 4)
+    pb_edges = transitions(time, table["v(pb)"], vin / 4, 3 * vin / 4)
+    figures, errors, doubles, skew = {}, 0, 0, 0.0
+    for name, start, stop, expected in CLKGEN_SEGMENTS:
+        edges, toggles, double, delays, skews = edge_response(clk_edges, pa_edges, pb_edges,
+                                                             start, stop)
+        errors += abs(toggles - expected * edges)
+        doubles += double
+        if skews.size:
+            skew = max(skew, float(np.max(skews)))
+        if expected:
+            if delays.size == 0:
+                raise MeasureError(f"segment {name} never toggled")
+            figures[f"t_{name}_ns"] = float(np.max(delays)) * 1e9
+    start, stop = whole_periods(CLKGEN_SEGMENTS[1][1] + EDGE_GUARD, CLKGEN_SEGMENTS[1][2])
+    figures["toggle_errors"] = errors
+    figures["double_toggles"] = doubles
+    figures["skew_ns"] = skew * 1e9
+    figures["i_hold_na"] = -mean(time, table["i(vvin)"], start, stop) * 1e9
+    return figures
+
+
 def enable_time(table):
     """The one falling edge of pd: the end of power-down."""
     time, pd = table["time"], table["v(pd)"]
@@ -247,6 +331,9 @@ def main(argv):
     elif bench == "wake":
         table = read_table(path, COMMON + ["v(pd)"])
         figures = wake(table, enable_time(table))
+    elif bench == "clkgen_timing":
+        figures = clkgen_timing(read_table(path, ["time", "v(vin)", "i(vvin)", "v(clksrc)", "v(pa)",
+                                                  "v(pb)"]))
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():
