@@ -236,3 +236,77 @@ def test_missing_column_fails(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(measure.MeasureError):
         measure.main(["measure.py", "nosuchbench", "x.dat"])
+
+
+# ---------------------------------------------------------------------------
+# plate transitions and the clkgen timing bench
+# ---------------------------------------------------------------------------
+def test_transitions_ignore_a_wobble_at_mid_level():
+    time = np.arange(0, 4e-6, 1e-9)
+    value = np.where(time < 1e-6, 0.0, VIN)
+    wobble = (time > 1e-6) & (time < 1.1e-6)
+    value = np.where(wobble, VIN / 2 + 0.05 * np.sin(time * 2e8), value)
+    value = np.where(time > 3e-6, 0.0, value)
+    found = measure.transitions(time, value, VIN / 4, 3 * VIN / 4)
+    assert found.size == 2
+    assert found[0] == pytest.approx(1e-6, abs=10e-9)
+    assert found[1] == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_transitions_refuse_swapped_levels():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.transitions(time, time, 0.4, 0.2)
+
+
+def clkgen_record(delay, skip_segment=None, double_at=None, skew=0.0, iin=-200e-9):
+    """Phases that toggle 'delay' after every clock edge except in early_hi."""
+    time = np.arange(0, 16e-6, 1e-9)
+    clock = np.where(np.floor((time - 2.5e-9) / 250e-9) % 2 == 0, VIN, 0.0)
+    edges = np.arange(250e-9, 16e-6, 250e-9) + 2.5e-9
+    toggles = []
+    for edge in edges:
+        if 4e-6 <= edge < 7e-6 + 2.5e-9:
+            continue
+        if skip_segment and skip_segment[0] <= edge < skip_segment[1]:
+            continue
+        toggles.append(edge + delay)
+        if double_at is not None and abs(edge - double_at) < 5e-9:
+            toggles.append(edge + delay + 20e-9)
+    count = np.searchsorted(np.array(toggles), time, side="right")
+    pa = np.where(count % 2 == 0, 0.0, VIN)
+    count_b = np.searchsorted(np.array(toggles) + skew, time, side="right")
+    pb = np.where(count_b % 2 == 0, VIN, 0.0)
+    return {"time": time, "v(vin)": np.full_like(time, VIN), "i(vvin)": np.full_like(time, iin),
+            "v(clksrc)": clock, "v(pa)": pa, "v(pb)": pb}
+
+
+def test_clkgen_timing_known_answer():
+    figures = measure.clkgen_timing(clkgen_record(40e-9, skew=3e-9))
+    assert figures["toggle_errors"] == 0
+    assert figures["double_toggles"] == 0
+    assert figures["t_absent_ns"] == pytest.approx(40, abs=2)
+    assert figures["skew_ns"] == pytest.approx(3, abs=1.5)
+    assert figures["i_hold_na"] == pytest.approx(200, rel=0.01)
+
+
+def test_clkgen_timing_counts_missing_toggles():
+    figures = measure.clkgen_timing(clkgen_record(40e-9, skip_segment=(8e-6, 9e-6)))
+    assert figures["toggle_errors"] == 4
+
+
+def test_clkgen_timing_counts_a_double_toggle():
+    figures = measure.clkgen_timing(clkgen_record(40e-9, double_at=11e-6))
+    assert figures["double_toggles"] == 1
+    assert figures["toggle_errors"] == 2
+
+
+def test_clkgen_timing_delay_is_the_worst_edge():
+    slow = measure.clkgen_timing(clkgen_record(80e-9))
+    fast = measure.clkgen_timing(clkgen_record(40e-9))
+    assert slow["t_absent_ns"] == pytest.approx(2 * fast["t_absent_ns"], rel=0.05)
+
+
+def test_clkgen_timing_without_toggles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clkgen_timing(clkgen_record(40e-9, skip_segment=(0, 16e-6)))
