@@ -298,7 +298,7 @@ def test_clkgen_timing_counts_missing_toggles():
 def test_clkgen_timing_counts_a_double_toggle():
     figures = measure.clkgen_timing(clkgen_record(40e-9, double_at=11e-6))
     assert figures["double_toggles"] == 1
-    assert figures["toggle_errors"] == 2
+    assert figures["toggle_errors"] == 1
 
 
 def test_clkgen_timing_delay_is_the_worst_edge():
