@@ -4,76 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {sunlift_comp.sch  StrongARM comparator with vin/vout level shifters} -200 -1000 0 0 0.4 0.4 {}
-T {cmp up-shifter: lvt pull-downs at Vgs = vin
-W/L 2/0.15 beats the 0.42/1 PMOS at 0.6 V, ss 0 C, 1.275 V
-cross-coupled, no static path} -200 -920 0 0 0.2 0.2 {}
-T {clk buffer, drives tail and four precharges} 360 -920 0 0 0.2 0.2 {}
-T {StrongARM from vout, outputs precharged high in reset
-input pair 2/1 um: W*L = 2 um^2, sigma(Vos) ~3.4 mV
-std-Vt pair at 0.6 V common mode: weak inversion, Avt 3.4 mV*um (lvt 5.5)} 660 -960 0 0 0.2 0.2 {}
-T {result drivers, equal gate loads on of and or
-hvt PMOS on the hi side: gh cannot rise while vout
-is below its |Vt|, so hi cannot assert at low vout} 1560 -960 0 0 0.2 0.2 {}
-T {down-shifters in the vin domain, lvt for 0.6 V at ss 0 C
-precharged to vin ("no result") while cmp is low
-footer on cmp: no fight on reset, hi and lo drop with cmp
-keeper off once the line has risen: no static path} 2060 -960 0 0 0.2 0.2 {}
-T {vref reservoir, 32 x 32 um (~2 pF)
-holds the kickback under 1 mV through 100 kOhm} 1060 -130 0 0 0.2 0.2 {}
-T {n-well of the vout-domain PMOS, ~12 x 5 um
-ps2dn stands in: the combined models have no ps2nw} 1640 -330 0 0 0.2 0.2 {}
-T {n-well of the vin-domain PMOS, ~8 x 4 um} 2140 -230 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -180 -880 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -180 -860 0 0 {name=p2 lab=vout}
-C {devices/iopin.sym} -180 -840 0 0 {name=p3 lab=vss}
-C {devices/ipin.sym} -180 -820 0 0 {name=p4 lab=fb}
-C {devices/ipin.sym} -180 -800 0 0 {name=p5 lab=vref}
-C {devices/ipin.sym} -180 -780 0 0 {name=p6 lab=cmp}
-C {devices/ipin.sym} -180 -760 0 0 {name=p7 lab=cmpb}
-C {devices/opin.sym} -160 -740 0 0 {name=p8 lab=hi}
-C {devices/opin.sym} -160 -720 0 0 {name=p9 lab=lo}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MU3
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {weak load, long L} 40 -640 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l1 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l3 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MU4
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {weak load, long L} 240 -640 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l5 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l6 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 220 -630 0 1 {name=l7 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 220 -600 0 1 {name=l8 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -450 0 0 {name=MU1
-W=2
-L=0.15
+T {sunlift_comp: StrongARM regulation comparator with vin/vout level shifters} 0 -400 0 0 0.4 0.4 {}
+T {Typed out by gen_comp.py; edit the script, not this file.} 0 -350 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=vout}
+C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
+C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=fb}
+C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=vref}
+C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=cmp}
+C {devices/ipin.sym} -200 -120 0 0 {name=p7 lab=cmpb}
+C {devices/opin.sym} -200 -90 0 0 {name=p8 lab=hi}
+C {devices/opin.sym} -200 -60 0 0 {name=p9 lab=lo}
+T {cmp up-shifter and clock buffer (vout): cross-coupled, no static path} 0 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MU1
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,14 +30,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {5x the load} 40 -490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l9 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l10 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -450 0 0 {name=MU2
-W=2
-L=0.15
+C {devices/lab_pin.sym} 20 90 0 1 {name=l1 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l2 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {lvt L 0.5 pull-down at Vgs = vin; the starved load cannot fight it} 70 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MU2
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,12 +49,88 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {5x the load} 240 -490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 -480 0 1 {name=l13 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 180 -450 0 0 {name=l14 sig_type=std_logic lab=cmpb}
-C {devices/lab_pin.sym} 220 -420 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -450 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MB1
+C {devices/lab_pin.sym} 540 90 0 1 {name=l5 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 500 120 0 0 {name=l6 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 540 150 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 120 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {mirror of MU1} 590 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 120 0 0 {name=MU3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 150 0 1 {name=l9 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l10 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1060 90 0 1 {name=l11 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l12 sig_type=std_logic lab=vout}
+T {cross-coupled load} 1110 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 120 0 0 {name=MU4
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l13 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l14 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l15 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l16 sig_type=std_logic lab=vout}
+T {mirror of MU3} 1630 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 120 0 0 {name=MU5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l17 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 2060 120 0 0 {name=l18 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 2100 90 0 1 {name=l19 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 120 0 1 {name=l20 sig_type=std_logic lab=vout}
+T {gate on cmp: |Vgs| drops to vout - vin as cmp rises, so MU1 needs no ratio} 2150 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 120 0 0 {name=MU6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 150 0 1 {name=l21 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2580 120 0 0 {name=l22 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 2620 90 0 1 {name=l23 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2620 120 0 1 {name=l24 sig_type=std_logic lab=vout}
+T {mirror of MU5} 2670 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MB1
 W=1
 L=0.15
 nf=1
@@ -123,12 +144,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {fast clk rise} 440 -640 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -570 0 1 {name=l17 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l18 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l19 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l20 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MB2
+C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l26 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vout}
+T {clk = cmp at vout level; drives the tail and four precharges} 70 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=MB2
 W=0.5
 L=0.15
 nf=1
@@ -142,14 +163,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {reset edge, not timed} 440 -490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -480 0 1 {name=l21 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 380 -450 0 0 {name=l22 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 420 -420 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 -450 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MR1
+C {devices/lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 500 320 0 0 {name=l30 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 320 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {reset edge, not timed} 590 300 0 0 0.2 0.2 {}
+T {StrongARM (vout): of falls first when fb is above vref} 0 540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MR1
 W=0.42
-L=0.15
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,12 +183,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {precharge, minimum} 740 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 720 -770 0 1 {name=l25 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 680 -800 0 0 {name=l26 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -830 0 1 {name=l27 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 720 -800 0 1 {name=l28 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -800 0 0 {name=MP1
+C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=vout}
+T {precharge; its Vt mismatch reaches the input at under 0.5 %} 70 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MR2
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l37 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l38 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l39 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l40 sig_type=std_logic lab=vout}
+T {precharge; its Vt mismatch reaches the input at under 0.5 %} 590 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=MR3
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=l41 sig_type=std_logic lab=df}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l42 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l43 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=l44 sig_type=std_logic lab=vout}
+T {precharges df: clears the memory of the last decision} 1110 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 640 0 0 {name=MR4
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 670 0 1 {name=l45 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 1540 640 0 0 {name=l46 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1580 610 0 1 {name=l47 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l48 sig_type=std_logic lab=vout}
+T {mirror of MR3} 1630 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 640 0 0 {name=MP1
 W=1
 L=0.3
 nf=1
@@ -180,12 +259,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {latch, L 0.3 for matching} 940 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 920 -770 0 1 {name=l29 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 880 -800 0 0 {name=l30 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 920 -830 0 1 {name=l31 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 920 -800 0 1 {name=l32 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MP2
+C {devices/lab_pin.sym} 2100 670 0 1 {name=l49 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} 2060 640 0 0 {name=l50 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 2100 610 0 1 {name=l51 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 640 0 1 {name=l52 sig_type=std_logic lab=vout}
+T {latch, L 0.3 for matching} 2150 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 640 0 0 {name=MP2
 W=1
 L=0.3
 nf=1
@@ -199,31 +278,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {latch, L 0.3 for matching} 1140 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 -770 0 1 {name=l33 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 1080 -800 0 0 {name=l34 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 1120 -830 0 1 {name=l35 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1120 -800 0 1 {name=l36 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -800 0 0 {name=MR2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {precharge, minimum} 1340 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 -770 0 1 {name=l37 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 1280 -800 0 0 {name=l38 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1320 -830 0 1 {name=l39 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1320 -800 0 1 {name=l40 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -650 0 0 {name=MN1
+C {devices/lab_pin.sym} 2620 670 0 1 {name=l53 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 2580 640 0 0 {name=l54 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} 2620 610 0 1 {name=l55 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2620 640 0 1 {name=l56 sig_type=std_logic lab=vout}
+T {mirror of MP1} 2670 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MN1
 W=1
 L=0.3
 nf=1
@@ -237,12 +297,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {latch, L 0.3 for matching} 940 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 920 -680 0 1 {name=l41 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 880 -650 0 0 {name=l42 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 920 -620 0 1 {name=l43 sig_type=std_logic lab=df}
-C {devices/lab_pin.sym} 920 -650 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -650 0 0 {name=MN2
+C {devices/lab_pin.sym} 20 810 0 1 {name=l57 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} -20 840 0 0 {name=l58 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l59 sig_type=std_logic lab=df}
+C {devices/lab_pin.sym} 20 840 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {latch, L 0.3 for matching} 70 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MN2
 W=1
 L=0.3
 nf=1
@@ -256,51 +316,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {latch, L 0.3 for matching} 1140 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 -680 0 1 {name=l45 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 1080 -650 0 0 {name=l46 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 1120 -620 0 1 {name=l47 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 1120 -650 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -550 0 0 {name=MR3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {clears di memory} 740 -590 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 720 -520 0 1 {name=l49 sig_type=std_logic lab=df}
-C {devices/lab_pin.sym} 680 -550 0 0 {name=l50 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 720 -580 0 1 {name=l51 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 720 -550 0 1 {name=l52 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -550 0 0 {name=MR4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {clears di memory} 1340 -590 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 -520 0 1 {name=l53 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 1280 -550 0 0 {name=l54 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1320 -580 0 1 {name=l55 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1320 -550 0 1 {name=l56 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -450 0 0 {name=MI1
-W=2
+C {devices/lab_pin.sym} 540 810 0 1 {name=l61 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 500 840 0 0 {name=l62 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} 540 870 0 1 {name=l63 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 540 840 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {mirror of MN1} 590 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 840 0 0 {name=MI1
+W=4
 L=1
 nf=1
 mult=1
@@ -313,13 +335,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {input, 2 um^2 for offset} 940 -490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=l57 sig_type=std_logic lab=df}
-C {devices/lab_pin.sym} 880 -450 0 0 {name=l58 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 920 -420 0 1 {name=l59 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 -450 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -450 0 0 {name=MI2
-W=2
+C {devices/lab_pin.sym} 1060 810 0 1 {name=l65 sig_type=std_logic lab=df}
+C {devices/lab_pin.sym} 1020 840 0 0 {name=l66 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1060 870 0 1 {name=l67 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1060 840 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {input, W*L 4 um^2: sigma(dVt) 2.6 mV (Avt 3.4 mV*um, std-Vt; lvt is 5.5)} 1110 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 840 0 0 {name=MI2
+W=4
 L=1
 nf=1
 mult=1
@@ -332,12 +354,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {input, 2 um^2 for offset} 1140 -490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 -480 0 1 {name=l61 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 1080 -450 0 0 {name=l62 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1120 -420 0 1 {name=l63 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1120 -450 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MT
+C {devices/lab_pin.sym} 1580 810 0 1 {name=l69 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 1540 840 0 0 {name=l70 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1580 870 0 1 {name=l71 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1580 840 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {mirror of MI1} 1630 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 840 0 0 {name=MT
 W=1
 L=0.15
 nf=1
@@ -351,14 +373,168 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {tail, on hard at Vgs = vout} 1040 -340 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l65 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l66 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -800 0 0 {name=MO1
+C {devices/lab_pin.sym} 2100 810 0 1 {name=l73 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2060 840 0 0 {name=l74 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 840 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {tail, on hard at Vgs = vout} 2150 820 0 0 0.2 0.2 {}
+T {result buffers (vout): equal minimum loads on of and or, full swing for the floor} 0 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=MBF1
 W=0.42
-L=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1190 0 1 {name=l77 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} -20 1160 0 0 {name=l78 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l79 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 1160 0 1 {name=l80 sig_type=std_logic lab=vout}
+T {minimum: the only load on the StrongARM output} 70 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1160 0 0 {name=MBF2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1130 0 1 {name=l81 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 500 1160 0 0 {name=l82 sig_type=std_logic lab=of}
+C {devices/lab_pin.sym} 540 1190 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1160 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {minimum} 590 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1160 0 0 {name=MBF3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1190 0 1 {name=l85 sig_type=std_logic lab=of2}
+C {devices/lab_pin.sym} 1020 1160 0 0 {name=l86 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 1060 1130 0 1 {name=l87 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1060 1160 0 1 {name=l88 sig_type=std_logic lab=vout}
+T {second inverter: a clean full swing on the result gates} 1110 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1160 0 0 {name=MBF4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1130 0 1 {name=l89 sig_type=std_logic lab=of2}
+C {devices/lab_pin.sym} 1540 1160 0 0 {name=l90 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 1580 1190 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1160 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {pulls of2/or2 fully to 0: the floor PMOS sees |Vgs| = vout} 1630 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1160 0 0 {name=MBR1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1190 0 1 {name=l93 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 2060 1160 0 0 {name=l94 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 2100 1130 0 1 {name=l95 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 1160 0 1 {name=l96 sig_type=std_logic lab=vout}
+T {same as on of} 2150 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1160 0 0 {name=MBR2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1130 0 1 {name=l97 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 2580 1160 0 0 {name=l98 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 2620 1190 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1160 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {minimum} 2670 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1360 0 0 {name=MBR3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=l101 sig_type=std_logic lab=or2}
+C {devices/lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l103 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=l104 sig_type=std_logic lab=vout}
+T {second inverter: a clean full swing on the result gates} 70 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MBR4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l105 sig_type=std_logic lab=or2}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l106 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 540 1390 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1360 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {pulls of2/or2 fully to 0: the floor PMOS sees |Vgs| = vout} 590 1340 0 0 0.2 0.2 {}
+T {result gates (vout): gh needs the hvt floor, gl does not} 0 1580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1680 0 0 {name=MO1
+W=1
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,12 +546,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-T {hvt sets the hi supply floor} 1640 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 -770 0 1 {name=l69 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1580 -800 0 0 {name=l70 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 1620 -830 0 1 {name=l71 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1620 -800 0 1 {name=l72 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -650 0 0 {name=MO2
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l109 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l110 sig_type=std_logic lab=of2}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l111 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l112 sig_type=std_logic lab=vout}
+T {hvt at L 1: |Vt| 0.91 (ff 70 C) to 1.08 V (ss 0 C); gh stays low below it} 70 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1680 0 0 {name=MO2
 W=0.42
 L=0.15
 nf=1
@@ -389,14 +565,52 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum} 1640 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 -680 0 1 {name=l73 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1580 -650 0 0 {name=l74 sig_type=std_logic lab=of}
-C {devices/lab_pin.sym} 1620 -620 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 -650 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=MO3
+C {devices/lab_pin.sym} 540 1650 0 1 {name=l113 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 500 1680 0 0 {name=l114 sig_type=std_logic lab=of2}
+C {devices/lab_pin.sym} 540 1710 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1680 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {reset pull-down} 590 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1680 0 0 {name=MG
 W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1650 0 1 {name=l117 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1020 1680 0 0 {name=l118 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1060 1710 0 1 {name=l119 sig_type=std_logic lab=gk}
+C {devices/lab_pin.sym} 1060 1680 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {diode: gh carries MO1's current to the hi pull-down, a mirror of ratio MDH/MG} 1110 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1680 0 0 {name=MGX
+W=1
 L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1650 0 1 {name=l121 sig_type=std_logic lab=gk}
+C {devices/lab_pin.sym} 1540 1680 0 0 {name=l122 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 1580 1710 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1680 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {opens once xh has fallen: no current after a hi, gh snaps to vout (same as the footer)} 1630 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1680 0 0 {name=MO3
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -408,12 +622,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {same gate area as MO1} 1840 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1820 -770 0 1 {name=l77 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1780 -800 0 0 {name=l78 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 1820 -830 0 1 {name=l79 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1820 -800 0 1 {name=l80 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -650 0 0 {name=MO4
+C {devices/lab_pin.sym} 2100 1710 0 1 {name=l125 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 2060 1680 0 0 {name=l126 sig_type=std_logic lab=or2}
+C {devices/lab_pin.sym} 2100 1650 0 1 {name=l127 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 1680 0 1 {name=l128 sig_type=std_logic lab=vout}
+T {std-Vt, short: lo works from about 0.8 V} 2150 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1680 0 0 {name=MO4
 W=0.42
 L=0.15
 nf=1
@@ -427,14 +641,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum} 1840 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1820 -680 0 1 {name=l81 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1780 -650 0 0 {name=l82 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 1820 -620 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 -650 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -800 0 0 {name=MQ1
-W=0.42
-L=0.35
+C {devices/lab_pin.sym} 2620 1650 0 1 {name=l129 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 2580 1680 0 0 {name=l130 sig_type=std_logic lab=or2}
+C {devices/lab_pin.sym} 2620 1710 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1680 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {reset pull-down} 2670 1660 0 0 0.2 0.2 {}
+T {hi down-shifter (vin): precharged to vin while cmp is low} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MQH
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -446,12 +661,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {precharge} 2140 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 -770 0 1 {name=l85 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2080 -800 0 0 {name=l86 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 2120 -830 0 1 {name=l87 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2120 -800 0 1 {name=l88 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -800 0 0 {name=MK1
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l133 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l134 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l135 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l136 sig_type=std_logic lab=vin}
+T {precharge: xh back at vin within about 10 ns at ss 0 C, 0.6 V} 70 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2000 0 0 {name=MKH
 W=0.42
 L=1
 nf=1
@@ -465,14 +680,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {keeper, weak} 2340 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2320 -770 0 1 {name=l89 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2280 -800 0 0 {name=l90 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2320 -830 0 1 {name=l91 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2320 -800 0 1 {name=l92 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -550 0 0 {name=MD1
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l137 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l138 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l139 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l140 sig_type=std_logic lab=vin}
+T {keeper, off once hi has risen: no static path; the floor's reference} 590 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2000 0 0 {name=MDH
 W=0.84
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,14 +699,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pull-down, gate at vout} 2140 -590 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 -580 0 1 {name=l93 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2080 -550 0 0 {name=l94 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 2120 -520 0 1 {name=l95 sig_type=std_logic lab=sh}
-C {devices/lab_pin.sym} 2120 -550 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -400 0 0 {name=MF1
-W=0.84
-L=0.15
+C {devices/lab_pin.sym} 1060 1970 0 1 {name=l141 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l142 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1060 2030 0 1 {name=l143 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 1060 2000 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {mirror of MG: sinks 2x MO1's current; xh falls only if that beats the keeper} 1110 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2000 0 0 {name=MFH
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -503,14 +718,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {footer} 2140 -440 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 -430 0 1 {name=l97 sig_type=std_logic lab=sh}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l98 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 2120 -370 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 -400 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -800 0 0 {name=MH1
-W=0.84
-L=0.35
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=l145 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=l146 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1580 2030 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {footer: no fight with the precharge in reset} 1630 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2000 0 0 {name=MH1
+W=1
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -522,14 +737,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {hi driver} 2540 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2520 -770 0 1 {name=l101 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2480 -800 0 0 {name=l102 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2520 -830 0 1 {name=l103 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2520 -800 0 1 {name=l104 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -650 0 0 {name=MH2
-W=0.42
-L=0.15
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l149 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 2060 2000 0 0 {name=l150 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l151 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2000 0 1 {name=l152 sig_type=std_logic lab=vin}
+T {driver, L 1: 2 nA/um off at ff 70 C (136 at L 0.35)} 2150 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2000 0 0 {name=MH2
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -541,14 +756,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {hi driver} 2540 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2520 -680 0 1 {name=l105 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2480 -650 0 0 {name=l106 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2520 -620 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2520 -650 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -800 0 0 {name=MQ2
-W=0.42
-L=0.35
+C {devices/lab_pin.sym} 2620 1970 0 1 {name=l153 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 2580 2000 0 0 {name=l154 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 2620 2030 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2000 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {driver} 2670 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MHR
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l157 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l158 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {pulls hi low as soon as cmpb rises: reset does not wait for xh} 70 2180 0 0 0.2 0.2 {}
+T {lo down-shifter (vin): precharged to vin while cmp is low} 0 2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2520 0 0 {name=MQL
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,12 +795,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {precharge} 2940 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2920 -770 0 1 {name=l109 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 2880 -800 0 0 {name=l110 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 2920 -830 0 1 {name=l111 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2920 -800 0 1 {name=l112 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -800 0 0 {name=MK2
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l161 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l162 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l163 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l164 sig_type=std_logic lab=vin}
+T {precharge: xl back at vin within about 10 ns at ss 0 C, 0.6 V} 70 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2520 0 0 {name=MKL
 W=0.42
 L=1
 nf=1
@@ -579,12 +814,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {keeper, weak} 3140 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 3120 -770 0 1 {name=l113 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 3080 -800 0 0 {name=l114 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 3120 -830 0 1 {name=l115 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 3120 -800 0 1 {name=l116 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -550 0 0 {name=MD2
+C {devices/lab_pin.sym} 540 2550 0 1 {name=l165 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 500 2520 0 0 {name=l166 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 540 2490 0 1 {name=l167 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2520 0 1 {name=l168 sig_type=std_logic lab=vin}
+T {keeper, off once lo has risen: no static path} 590 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2520 0 0 {name=MDL
 W=0.84
 L=0.15
 nf=1
@@ -598,14 +833,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pull-down, gate at vout} 2940 -590 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2920 -580 0 1 {name=l117 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 2880 -550 0 0 {name=l118 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 2920 -520 0 1 {name=l119 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2920 -550 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -400 0 0 {name=MF2
-W=0.84
-L=0.15
+C {devices/lab_pin.sym} 1060 2490 0 1 {name=l169 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 1020 2520 0 0 {name=l170 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1060 2550 0 1 {name=l171 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 1060 2520 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {pull-down, gate at vout level, short: lo from low vout} 1110 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2520 0 0 {name=MFL
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -617,14 +852,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {footer} 2940 -440 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2920 -430 0 1 {name=l121 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2880 -400 0 0 {name=l122 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 2920 -370 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2920 -400 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -800 0 0 {name=ML1
-W=0.84
-L=0.35
+C {devices/lab_pin.sym} 1580 2490 0 1 {name=l173 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 1540 2520 0 0 {name=l174 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1580 2550 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2520 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {footer: no fight with the precharge in reset} 1630 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2520 0 0 {name=ML1
+W=1
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,14 +871,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lo driver} 3340 -840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 3320 -770 0 1 {name=l125 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 3280 -800 0 0 {name=l126 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 3320 -830 0 1 {name=l127 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 3320 -800 0 1 {name=l128 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -650 0 0 {name=ML2
-W=0.42
-L=0.15
+C {devices/lab_pin.sym} 2100 2550 0 1 {name=l177 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 2060 2520 0 0 {name=l178 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 2100 2490 0 1 {name=l179 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2520 0 1 {name=l180 sig_type=std_logic lab=vin}
+T {driver, L 1: 2 nA/um off at ff 70 C (136 at L 0.35)} 2150 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2520 0 0 {name=ML2
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -655,33 +890,50 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lo driver} 3340 -690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 3320 -680 0 1 {name=l129 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 3280 -650 0 0 {name=l130 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 3320 -620 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3320 -650 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=C1
-model=cap_mim_m3_1
-W=32
-L=32
-MF=1
+C {devices/lab_pin.sym} 2620 2490 0 1 {name=l181 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 2580 2520 0 0 {name=l182 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 2620 2550 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2520 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {driver} 2670 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2720 0 0 {name=MLR
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=l133 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 1600 -300 0 0 {name=D1
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l185 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l186 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {pulls lo low as soon as cmpb rises: reset does not wait for xl} 70 2700 0 0 0.2 0.2 {}
+T {reference reservoir and wells} 0 2940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3040 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3010 0 1 {name=l189 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 3070 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {about 2 pF: holds the kickback on vref under 1 mV through 100 kOhm} 70 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 520 3040 0 0 {name=D1
 model=model__parasitic__diode_ps2dn
-area=60
-perim=34
+area=90
+perim=42
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 -270 0 0 {name=l135 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 -330 0 0 {name=l136 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/diode.sym} 2100 -200 0 0 {name=D2
+C {devices/lab_pin.sym} 520 3070 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 3010 0 1 {name=l192 sig_type=std_logic lab=vout}
+T {n-well of the vout-domain PMOS, about 15 x 6 um (ps2dn stands in: no ps2nw model)} 590 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1040 3040 0 0 {name=D2
 model=model__parasitic__diode_ps2dn
-area=32
-perim=24
+area=40
+perim=28
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 -170 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2100 -230 0 0 {name=l138 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1040 3070 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 3010 0 1 {name=l194 sig_type=std_logic lab=vin}
+T {n-well of the vin-domain PMOS, about 10 x 4 um} 1110 3020 0 0 0.2 0.2 {}
