@@ -2,13 +2,14 @@
 * macro_sources.spice  bench sources and loads around the macro
 * ---------------------------------------------------------------------------
 * Parameters from the deck: iload, pd_before, pd_after, t_enable (pd levels in
-* units of the input supply). Input power is taken from vvin, vclk and vvref.
+* units of the input supply) and duty (clk high time over its period, 0.35 to
+* 0.65). Input power is taken from vvin, vclk and vvref.
 
 * storage node
 vvin     vin      0  {vdd}
 
-* clock 2 MHz 50 %, 0..vin, 5 ns edges, 1 kOhm source
-vclk     clksrc   0  pulse(0 {vdd} 0 5n 5n 245n 500n)
+* clock 2 MHz, 0..vin, 5 ns edges, 1 kOhm source
+vclk     clksrc   0  pulse(0 {vdd} 0 5n 5n {duty*500n-5n} 500n)
 rclk     clksrc   clk  1k
 
 * reference through its source impedance

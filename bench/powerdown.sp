@@ -1,6 +1,6 @@
 * powerdown.sp  power-down with the clock running
 .include spice/sunlift.spice
-.param iload=0 pd_before=1 pd_after=1 t_enable=1u
+.param iload=0 pd_before=1 pd_after=1 t_enable=1u duty=0.5
 .include bench/macro_sources.spice
 .ic v(vout)=0
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa)

@@ -1,6 +1,6 @@
 * regulation.sp  from a discharged output into regulation at 5 uA
 .include spice/sunlift.spice
-.param iload=5u pd_before=0 pd_after=0 t_enable=1u
+.param iload=5u pd_before=0 pd_after=0 t_enable=1u duty=0.5
 .include bench/macro_sources.spice
 .ic v(vout)=0
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) i(vload)

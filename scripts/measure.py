@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Reads the table a whole-macro deck writes with wrdata and prints its figures.
 
-Usage: measure.py BENCH [TABLE]   (BENCH: regulation, idle, powerdown, wake,
-clkgen_timing)
+Usage: measure.py BENCH [TABLE]   (BENCH: regulation, regulation_duty35,
+regulation_duty65, idle, powerdown, wake, clkgen_timing)
 
 TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
 so the script exits non-zero and prints no figure.
@@ -322,7 +322,7 @@ def main(argv):
         raise MeasureError("usage: measure.py BENCH [TABLE]")
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), bench + ".dat")
-    if bench == "regulation":
+    if bench in ("regulation", "regulation_duty35", "regulation_duty65"):
         figures = regulation(read_table(path, COMMON + ["i(vload)"]))
     elif bench == "idle":
         figures = idle(read_table(path, COMMON))

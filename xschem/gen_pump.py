@@ -11,11 +11,22 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet  # noqa: E402
 
-# sizes
-NMOS_W, NMOS_NF = 160, 16       # lvt at Vgs = vin: about 2 uA/um at tt 0.6 V
-PMOS_W, PMOS_NF = 96, 16        # lvt L 0.35: about 5 uA/um at Vgs = -0.6 V
-FLY_SIDE = 77.5                 # 6000 um2 of MIM, 12 pF
-KICK_SIDE = 4.0                 # 16 um2 of MIM, 32 fF against about 90 fF of well
+# sizes. A first cut that regulates in the whole macro at typical; the slow_cold floor of
+# 10 uA at 1.15 V is not reached yet (docs/failures.md, signoff/pending).
+NMOS_W, NMOS_L, NMOS_NF = 640, 0.35, 16  # lvt L 0.35 (reverse short-channel effect): 4x the
+                                         # current per um of L 0.15 at Vgs 0.6 V, ss 0 C
+PMOS_W, PMOS_L, PMOS_NF = 96, 0.35, 16   # L 0.35 is the lvt minimum; narrow to leak less back
+                                         # from vout while the phases hold
+FLY_SIDE = 77.5                 # 12 pF: the step into 200 pF stays near 40 mV at fast_hot; 14.6 pF
+                                # with NMOS 480 and PMOS 144 stalled at 0.93 V in the whole macro
+KICK_SIDE = 4.0                 # 32 fF: about 0.1 V of FBB at ss; 2x the area changed nothing there
+RET_W = 1                       # well return and tub selector: carry only well charge
+# drawn junctions, estimated from the device rows until the pump core is laid out
+PW_AREA, PW_PERIM = 300, 80     # p-well of one stage's NMOS pair; the drawn estimate is about
+                                # 1250 um2 (48 x 26 um), at which the kit pw2dn card stalls ngspice-45
+                                # in the whole macro (see docs/failures.md); 300 um2 runs
+DNW_AREA, DNW_PERIM = 1730, 172  # deep n-well tub of one stage, about 54 x 32 um
+NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return device, about 28 x 9 um
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
 
 
@@ -25,41 +36,44 @@ def stage(sheet, k, low, high):
     sheet.section(f"stage {k}: {low} -> {high}")
 
     # switches
-    sheet.mos(f"MN{k}A", "nfet_01v8_lvt", ta, tb, low, low, NMOS_W, 0.15, NMOS_NF,
-              "restores the plate to the stage input; W for R*C_fly < T/8")
-    sheet.mos(f"MN{k}B", "nfet_01v8_lvt", tb, ta, low, low, NMOS_W, 0.15, NMOS_NF,
+    sheet.mos(f"MN{k}A", "nfet_01v8_lvt", ta, tb, low, low, NMOS_W, NMOS_L, NMOS_NF,
+              "restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 "
+              "best at ss 0 C 1.15 V")
+    sheet.mos(f"MN{k}B", "nfet_01v8_lvt", tb, ta, low, low, NMOS_W, NMOS_L, NMOS_NF,
               "mirror of A")
-    sheet.mos(f"MP{k}A", "pfet_01v8_lvt", ta, tb, high, nwa, PMOS_W, 0.35, PMOS_NF,
-              "transfers the lifted plate; L 0.35 is the lvt minimum")
-    sheet.mos(f"MP{k}B", "pfet_01v8_lvt", tb, ta, high, nwb, PMOS_W, 0.35, PMOS_NF,
+    sheet.mos(f"MP{k}A", "pfet_01v8_lvt", ta, tb, high, nwa, PMOS_W, PMOS_L, PMOS_NF,
+              "transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss")
+    sheet.mos(f"MP{k}B", "pfet_01v8_lvt", tb, ta, high, nwb, PMOS_W, PMOS_L, PMOS_NF,
               "mirror of A")
 
     # flying capacitors
     sheet.mim(f"C{k}A", ta, "pa", FLY_SIDE, FLY_SIDE,
-              "12 pF, bottom plate on the phase driver")
+              "14.6 pF, bottom plate on the phase driver; least for 10 uA at 1.15 V, ss 0 C")
     sheet.mim(f"C{k}B", tb, "pb", FLY_SIDE, FLY_SIDE, "mirror of A")
 
     # forward body bias of the PMOS switches
     sheet.mim(f"CP{k}A", nwa, tb, KICK_SIDE, KICK_SIDE,
-              "kicks the n-well down with the gate: about 0.25 vin of forward bias")
-    sheet.mos(f"RP{k}A", "pfet_01v8_lvt", nwa, ta, high, nwa, 1, 0.35, 1,
+              "kicks the n-well down with the gate: about 0.1 V of forward bias at ss")
+    sheet.mos(f"RP{k}A", "pfet_01v8_lvt", nwa, ta, high, nwa, RET_W, 0.35, 1,
               "returns the well to the source while the switch is off")
     sheet.mim(f"CP{k}B", nwb, ta, KICK_SIDE, KICK_SIDE, "mirror of A")
-    sheet.mos(f"RP{k}B", "pfet_01v8_lvt", nwb, tb, high, nwb, 1, 0.35, 1, "mirror of A")
+    sheet.mos(f"RP{k}B", "pfet_01v8_lvt", nwb, tb, high, nwb, RET_W, 0.35, 1, "mirror of A")
 
     # deep n-well tub on the higher of the stage rails
-    sheet.mos(f"SP{k}A", "pfet_01v8_lvt", dnw, high, low, dnw, 1, 0.35, 1,
+    sheet.mos(f"SP{k}A", "pfet_01v8_lvt", dnw, high, low, dnw, RET_W, 0.35, 1,
               "max selector: the tub follows the higher rail")
-    sheet.mos(f"SP{k}B", "pfet_01v8_lvt", dnw, low, high, dnw, 1, 0.35, 1, "mirror of A")
+    sheet.mos(f"SP{k}B", "pfet_01v8_lvt", dnw, low, high, dnw, RET_W, 0.35, 1, "mirror of A")
 
-    # junctions, drawn areas
-    sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", low, dnw, 300, 80,
-                "p-well of both NMOS (tied to the stage input) to the tub")
-    sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", dnw, 420, 90,
-                "tub to substrate")
-    sheet.diode(f"DN{k}A", "model__parasitic__diode_pd2nw", "vss", nwa, 130, 48,
-                "PMOS n-well to substrate")
-    sheet.diode(f"DN{k}B", "model__parasitic__diode_pd2nw", "vss", nwb, 130, 48,
+    # junctions, drawn areas. ngspice-45 loses charge to ground through the kit diode's
+    # series-resistance node when the anode is off ground (DW1 on vin, DW2 on v1): about
+    # 5 uA phantom into v1 in pump_strength, so its figures are checked with rs-free copies.
+    sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", low, dnw, PW_AREA, PW_PERIM,
+                "p-well of both NMOS (tied to the stage input) to the tub; area estimated")
+    sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", dnw, DNW_AREA, DNW_PERIM,
+                "tub to substrate; area estimated")
+    sheet.diode(f"DN{k}A", "model__parasitic__diode_pd2nw", "vss", nwa, NW_AREA, NW_PERIM,
+                "PMOS n-well to substrate; area estimated")
+    sheet.diode(f"DN{k}B", "model__parasitic__diode_pd2nw", "vss", nwb, NW_AREA, NW_PERIM,
                 "mirror of A")
 
 

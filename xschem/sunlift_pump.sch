@@ -15,8 +15,8 @@ C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=pd}
 T {NMOS p-wells sit at their stage input: a floating p-well on the kit's pw2dn junction makes the simulation singular. pd is unused: the parked phases return every well.} 0 -150 0 0 0.2 0.2 {}
 T {stage 1: vin -> v1} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1A
-W=160
-L=0.15
+W=640
+L=0.35
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l1 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l2 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l3 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l4 sig_type=std_logic lab=vin}
-T {restores the plate to the stage input; W for R*C_fly < T/8} 70 100 0 0 0.2 0.2 {}
+T {restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 best at ss 0 C 1.15 V} 70 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MN1B
-W=160
-L=0.15
+W=640
+L=0.35
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1060 150 0 1 {name=l9 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l10 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1060 90 0 1 {name=l11 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l12 sig_type=std_logic lab=nw1a}
-T {transfers the lifted plate; L 0.35 is the lvt minimum} 1110 100 0 0 0.2 0.2 {}
+T {transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss} 1110 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 120 0 0 {name=MP1B
 W=96
 L=0.35
@@ -93,7 +93,7 @@ T {mirror of A} 1630 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 120 0 0 {name=C1A model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 90 0 1 {name=l17 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 2080 150 0 1 {name=l18 sig_type=std_logic lab=pa}
-T {12 pF, bottom plate on the phase driver} 2150 100 0 0 0.2 0.2 {}
+T {14.6 pF, bottom plate on the phase driver; least for 10 uA at 1.15 V, ss 0 C} 2150 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 120 0 0 {name=C1B model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 90 0 1 {name=l19 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 2600 150 0 1 {name=l20 sig_type=std_logic lab=pb}
@@ -101,7 +101,7 @@ T {mirror of A} 2670 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CP1A model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l21 sig_type=std_logic lab=nw1a}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l22 sig_type=std_logic lab=t1b}
-T {kicks the n-well down with the gate: about 0.25 vin of forward bias} 70 300 0 0 0.2 0.2 {}
+T {kicks the n-well down with the gate: about 0.1 V of forward bias at ss} 70 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 320 0 0 {name=RP1A
 W=1
 L=0.35
@@ -190,29 +190,29 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 550 0 1 {name=l41 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l42 sig_type=std_logic lab=dnw1}
-T {p-well of both NMOS (tied to the stage input) to the tub} 70 500 0 0 0.2 0.2 {}
+T {p-well of both NMOS (tied to the stage input) to the tub; area estimated} 70 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 520 520 0 0 {name=DD1
 model=model__parasitic__diode_ps2dn
-area=420
-perim=90
+area=1730
+perim=172
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 550 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 490 0 1 {name=l44 sig_type=std_logic lab=dnw1}
-T {tub to substrate} 590 500 0 0 0.2 0.2 {}
+T {tub to substrate; area estimated} 590 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1040 520 0 0 {name=DN1A
 model=model__parasitic__diode_pd2nw
-area=130
-perim=48
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 550 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 490 0 1 {name=l46 sig_type=std_logic lab=nw1a}
-T {PMOS n-well to substrate} 1110 500 0 0 0.2 0.2 {}
+T {PMOS n-well to substrate; area estimated} 1110 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1560 520 0 0 {name=DN1B
 model=model__parasitic__diode_pd2nw
-area=130
-perim=48
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1560 550 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -220,8 +220,8 @@ C {devices/lab_pin.sym} 1560 490 0 1 {name=l48 sig_type=std_logic lab=nw1b}
 T {mirror of A} 1630 500 0 0 0.2 0.2 {}
 T {stage 2: v1 -> vout} 0 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 840 0 0 {name=MN2A
-W=160
-L=0.15
+W=640
+L=0.35
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,10 +237,10 @@ C {devices/lab_pin.sym} 20 810 0 1 {name=l49 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l50 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l52 sig_type=std_logic lab=v1}
-T {restores the plate to the stage input; W for R*C_fly < T/8} 70 820 0 0 0.2 0.2 {}
+T {restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 best at ss 0 C 1.15 V} 70 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 840 0 0 {name=MN2B
-W=160
-L=0.15
+W=640
+L=0.35
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1060 870 0 1 {name=l57 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 1020 840 0 0 {name=l58 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 1060 810 0 1 {name=l59 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1060 840 0 1 {name=l60 sig_type=std_logic lab=nw2a}
-T {transfers the lifted plate; L 0.35 is the lvt minimum} 1110 820 0 0 0.2 0.2 {}
+T {transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss} 1110 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 840 0 0 {name=MP2B
 W=96
 L=0.35
@@ -298,7 +298,7 @@ T {mirror of A} 1630 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=C2A model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 810 0 1 {name=l65 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 2080 870 0 1 {name=l66 sig_type=std_logic lab=pa}
-T {12 pF, bottom plate on the phase driver} 2150 820 0 0 0.2 0.2 {}
+T {14.6 pF, bottom plate on the phase driver; least for 10 uA at 1.15 V, ss 0 C} 2150 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 840 0 0 {name=C2B model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 810 0 1 {name=l67 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 2600 870 0 1 {name=l68 sig_type=std_logic lab=pb}
@@ -306,7 +306,7 @@ T {mirror of A} 2670 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CP2A model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l69 sig_type=std_logic lab=nw2a}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l70 sig_type=std_logic lab=t2b}
-T {kicks the n-well down with the gate: about 0.25 vin of forward bias} 70 1020 0 0 0.2 0.2 {}
+T {kicks the n-well down with the gate: about 0.1 V of forward bias at ss} 70 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1040 0 0 {name=RP2A
 W=1
 L=0.35
@@ -395,29 +395,29 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l89 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 0 1210 0 1 {name=l90 sig_type=std_logic lab=dnw2}
-T {p-well of both NMOS (tied to the stage input) to the tub} 70 1220 0 0 0.2 0.2 {}
+T {p-well of both NMOS (tied to the stage input) to the tub; area estimated} 70 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 520 1240 0 0 {name=DD2
 model=model__parasitic__diode_ps2dn
-area=420
-perim=90
+area=1730
+perim=172
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 1270 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1210 0 1 {name=l92 sig_type=std_logic lab=dnw2}
-T {tub to substrate} 590 1220 0 0 0.2 0.2 {}
+T {tub to substrate; area estimated} 590 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1040 1240 0 0 {name=DN2A
 model=model__parasitic__diode_pd2nw
-area=130
-perim=48
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 1270 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1210 0 1 {name=l94 sig_type=std_logic lab=nw2a}
-T {PMOS n-well to substrate} 1110 1220 0 0 0.2 0.2 {}
+T {PMOS n-well to substrate; area estimated} 1110 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1560 1240 0 0 {name=DN2B
 model=model__parasitic__diode_pd2nw
-area=130
-perim=48
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1560 1270 0 1 {name=l95 sig_type=std_logic lab=vss}

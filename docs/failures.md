@@ -1,0 +1,43 @@
+# Sunlift design failures
+
+Each entry is a failure met in simulation while the first whole circuit was built, with its cause and
+its fix. All runs are schematic-level ngspice runs on the sky130A models.
+
+## 1. Pump
+
+| failure | cause | fix |
+|---|---|---|
+| Singular matrix and collapsed time steps with a floating or weakly driven NMOS p-well | The kit's pw2dn, ps2dn and pd2nw diode models carry a series resistance near 1e-11 Ohm, so a p-well held only by its junctions has no usable DC path | NMOS p-wells are tied to their stage input; forward body bias is applied to the PMOS n-wells only (kick capacitor and return PMOS) |
+| About -300 uA spikes from vout at every phase edge and the net pump current returned to vin | With non-overlap dead time (both plates low) both PMOS of a cross-coupled stage conduct backwards | The phases are exact complements with simultaneous edges, with no dead time |
+| Low plate sat 0.14 V above ground; 4.6 uA at 1.15 V (tt, 0.6 V) | nfet_01v8_lvt at L = 0.15 um and Vgs = vin is weak (0.18 uA/um at ss 0 C 0.6 V) | Wider NMOS; the reverse short-channel effect makes L = 0.35 um give about 4x the current of L = 0.15 um at ss 0 C 0.6 V |
+
+## 2. Clock generator
+
+| failure | cause | fix |
+|---|---|---|
+| Edge windows 130 to 180 ns long at ss 0 C against 31 to 38 ns at tt | Long-L (1 um) delay stages slow down 4.5x from tt to ss 0 C, far more than the logic they time | The window chain is built from logic-size stages, so the windows track the gates they protect |
+| Transitions of 25 ns on internal nodes at tt 0.6 V | Minimum lvt NMOS (0.42/0.15 um) gives only 0.47 uA at tt 0.6 V | Logic NMOS at 0.84/0.35 um (2.0 uA at tt, 0.76 uA at ss 0 C) |
+| Gated logic supply sagged to 0.38 V at ss 0 C | The pd-gated lvt header at W 8 L 1 um is 120 kOhm at ss 0 C | Header W 16 L 0.5 um (20 kOhm) |
+| Plate edges 60 ns or slower with the driver sized for 1.5 kOhm | At Vgs = 0.6 V the plate drivers stay saturated through most of the swing, so R*C sizing does not hold | Drivers sized by saturation current (about 150 to 200 uA at ss 0 C 0.6 V) |
+| The decision after a timed-out edge did not open, so the following edge neither decided nor toggled | Window K began while ARM, cleared through RUN, was still high: the OPEN latch was reset as it was set, and K was a runt too short to clear RUN | K is gated by ARM low (NAND3) and window E was lengthened to 18 stages |
+| The timeout toggle was missed (P a runt at 0.28 V) | A two-stage P window is shorter than the AOI22 and inverter behind it | P spans four stages |
+
+## 3. Comparator
+
+| failure | cause | fix |
+|---|---|---|
+| The up-shifter did not flip at ss 0 C, 0.6 V, vout above 1.1 V | The vin-gated lvt pull-down lost to the vout-gated PMOS load (about 1.2 uA fight) | A series PMOS on each input starves the load; lvt L 0.5 pull-downs |
+| hi could assert with vout at 0.64 to 0.69 V | An hvt inverter alone sets too low a floor | hvt-PMOS diode mirrored 2x against the vin-domain keeper |
+| A vout-gated NMOS leaker as floor reference spread 0.85 to 1.21 V and slowed hi beyond 200 ns at ss 0 C | Its threshold spread and its channel load on gh | Replaced by the diode mirror, with the keeper as reference |
+| lvt output drivers at L 0.35 leaked 128 nA each at ff 70 C, 0.8 V | Short-channel leakage of the lvt PMOS | L 1 (2 nA/um) |
+| xh stalled at 0.3 V at ss 0 C | The hi footer (lvt L 0.15, 0.15 uA/um at ss 0 C) lost to the keeper | lvt L 0.5 footer (0.9 uA/um) |
+| Reset took 21 ns at ss 0 C | hi waited for xh to recharge through the pull-down's channel | An NMOS on cmpb pulls hi and lo low directly |
+| Offset sigma 5.9 mV with a 2 um2 input pair | The kit adds mismatch at short L | 4/1 um pair, 4.2 to 4.6 mV |
+| hvt PMOS W 0.42 L 0.5 aborts the run at ss | The model's parameter check fails ("Dsub negative") | That size is avoided |
+
+## 4. Benches and measurements
+
+| failure | cause | fix |
+|---|---|---|
+| Three mid-level crossings of a plate in one toggle | The plate wobbles around mid-swing while the pump switches turn | Plate toggles are counted with a Schmitt trigger at 1/4 and 3/4 of vin |
+| comp_timing lo measurements negative | Decision 5 fell on the fb step and came out hi | fb step moved, measurements windowed |
