@@ -20,6 +20,26 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
+# The pump's p-well-to-tub junctions have their anode off ground (on vin and v1).
+# There the kit pw2dn card's 1e-12 Ohm series resistance leaves ngspice-45 an
+# internal node that creates and loses charge, so the pump netlist uses the
+# kit's own card without that resistance, copied from the kit at build time.
+PW2DN      := sky130_fd_pr__model__parasitic__diode_pw2dn
+DIODES     := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+
+build/xschem/sunlift_pump.spice: xschem/sunlift_pump.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt sunlift_pump ' $@ || { echo "$@ has no .subckt sunlift_pump"; exit 1; }
+	@test -f $(DIODES) || { echo "no kit diode models at $(DIODES)"; exit 1; }
+	awk '/^\.subckt +$(PW2DN) a c/,/^\.ends/' $(DIODES) > $@.pw2dn
+	@test "$$(grep -c '^+ rs = ' $@.pw2dn)" = 1 || { echo "kit $(PW2DN) card not as expected"; exit 1; }
+	sed -i 's/ $(PW2DN) / sunlift_pw2dn_norz /' $@
+	sed '/^+ rs = /d; s/$(PW2DN)/sunlift_pw2dn_norz/' $@.pw2dn >> $@
+	rm $@.pw2dn
+	@test "$$(grep -c 'sunlift_pw2dn_norz' $@)" -ge 4 || { echo "$@: pw2dn not replaced"; exit 1; }
+
 # regulation at typical, its figures and the start-up plot
 sim: netlist
 	signoff sim $(CONFIG) regulation --corner tt --at vdd=0.6

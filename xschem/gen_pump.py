@@ -11,20 +11,18 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet  # noqa: E402
 
-# sizes. A first cut that regulates in the whole macro at typical; the slow_cold floor of
-# 10 uA at 1.15 V is not reached yet (docs/failures.md, signoff/pending).
-NMOS_W, NMOS_L, NMOS_NF = 640, 0.35, 16  # lvt L 0.35 (reverse short-channel effect): 4x the
-                                         # current per um of L 0.15 at Vgs 0.6 V, ss 0 C
-PMOS_W, PMOS_L, PMOS_NF = 96, 0.35, 16   # L 0.35 is the lvt minimum; narrow to leak less back
-                                         # from vout while the phases hold
-FLY_SIDE = 77.5                 # 12 pF: the step into 200 pF stays near 40 mV at fast_hot; 14.6 pF
-                                # with NMOS 480 and PMOS 144 stalled at 0.93 V in the whole macro
+# sizes (figures: pump_strength bench, tt/slow_cold/fast_hot, 2 MHz phases through 1 kOhm)
+NMOS_W, NMOS_L, NMOS_NF = 480, 0.35, 24  # lvt L 0.35 (reverse short-channel effect): 4x the
+                                         # current per um of L 0.15 at Vgs 0.6 V, ss 0 C; the NMOS
+                                         # restore is the limit at 1.15 V; W 480 beat 320 and 640
+PMOS_W, PMOS_L, PMOS_NF = 144, 0.35, 24  # L 0.35 is the lvt minimum; the PMOS transfer settles
+                                         # within the half period at ss 0 C, 144 as good as 192
+FLY_SIDE = 85.2                 # 14.6 pF (12.9 pF at MIM low): least for 10 uA at 1.15 V, ss 0 C;
+                                # 12 pF gave 8.4 uA
 KICK_SIDE = 4.0                 # 32 fF: about 0.1 V of FBB at ss; 2x the area changed nothing there
 RET_W = 1                       # well return and tub selector: carry only well charge
 # drawn junctions, estimated from the device rows until the pump core is laid out
-PW_AREA, PW_PERIM = 300, 80     # p-well of one stage's NMOS pair; the drawn estimate is about
-                                # 1250 um2 (48 x 26 um), at which the kit pw2dn card stalls ngspice-45
-                                # in the whole macro (see docs/failures.md); 300 um2 runs
+PW_AREA, PW_PERIM = 1250, 148   # p-well of one stage's NMOS pair, about 48 x 26 um
 DNW_AREA, DNW_PERIM = 1730, 172  # deep n-well tub of one stage, about 54 x 32 um
 NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return device, about 28 x 9 um
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
@@ -33,13 +31,14 @@ STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
 def stage(sheet, k, low, high):
     ta, tb = f"t{k}a", f"t{k}b"
     nwa, nwb, dnw = f"nw{k}a", f"nw{k}b", f"dnw{k}"
+    well = low
     sheet.section(f"stage {k}: {low} -> {high}")
 
     # switches
-    sheet.mos(f"MN{k}A", "nfet_01v8_lvt", ta, tb, low, low, NMOS_W, NMOS_L, NMOS_NF,
+    sheet.mos(f"MN{k}A", "nfet_01v8_lvt", ta, tb, low, well, NMOS_W, NMOS_L, NMOS_NF,
               "restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 "
               "best at ss 0 C 1.15 V")
-    sheet.mos(f"MN{k}B", "nfet_01v8_lvt", tb, ta, low, low, NMOS_W, NMOS_L, NMOS_NF,
+    sheet.mos(f"MN{k}B", "nfet_01v8_lvt", tb, ta, low, well, NMOS_W, NMOS_L, NMOS_NF,
               "mirror of A")
     sheet.mos(f"MP{k}A", "pfet_01v8_lvt", ta, tb, high, nwa, PMOS_W, PMOS_L, PMOS_NF,
               "transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss")
@@ -64,10 +63,9 @@ def stage(sheet, k, low, high):
               "max selector: the tub follows the higher rail")
     sheet.mos(f"SP{k}B", "pfet_01v8_lvt", dnw, low, high, dnw, RET_W, 0.35, 1, "mirror of A")
 
-    # junctions, drawn areas. ngspice-45 loses charge to ground through the kit diode's
-    # series-resistance node when the anode is off ground (DW1 on vin, DW2 on v1): about
-    # 5 uA phantom into v1 in pump_strength, so its figures are checked with rs-free copies.
-    sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", low, dnw, PW_AREA, PW_PERIM,
+    # junctions, drawn areas. DW1 and DW2 have their anode off ground; the Makefile
+    # netlists them with the kit card less its 1e-12 Ohm series resistance.
+    sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", well, dnw, PW_AREA, PW_PERIM,
                 "p-well of both NMOS (tied to the stage input) to the tub; area estimated")
     sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", dnw, DNW_AREA, DNW_PERIM,
                 "tub to substrate; area estimated")
@@ -83,8 +81,8 @@ def main(path):
     sheet.ports([("vin", "io"), ("vout", "io"), ("vss", "io"),
                  ("pa", "in"), ("pb", "in"), ("pd", "in")])
     sheet.text("NMOS p-wells sit at their stage input: a floating p-well on the kit's "
-               "pw2dn junction makes the simulation singular. pd is unused: the parked "
-               "phases return every well.", 0, -150, 0.2)
+               "pw2dn junction makes the simulation singular. The PMOS wells return "
+               "through their own return devices.", 0, -150, 0.2)
     for k, low, high in STAGES:
         stage(sheet, k, low, high)
     sheet.write(path)

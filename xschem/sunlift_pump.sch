@@ -12,12 +12,12 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=pa}
 C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=pb}
 C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=pd}
-T {NMOS p-wells sit at their stage input: a floating p-well on the kit's pw2dn junction makes the simulation singular. pd is unused: the parked phases return every well.} 0 -150 0 0 0.2 0.2 {}
+T {NMOS p-wells sit at their stage input: a floating p-well on the kit's pw2dn junction makes the simulation singular. The PMOS wells return through their own return devices.} 0 -150 0 0 0.2 0.2 {}
 T {stage 1: vin -> v1} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1A
-W=640
+W=480
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,9 +34,9 @@ C {devices/lab_pin.sym} 20 150 0 1 {name=l3 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l4 sig_type=std_logic lab=vin}
 T {restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 best at ss 0 C 1.15 V} 70 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MN1B
-W=640
+W=480
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} 540 150 0 1 {name=l7 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 540 120 0 1 {name=l8 sig_type=std_logic lab=vin}
 T {mirror of A} 590 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 120 0 0 {name=MP1A
-W=96
+W=144
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,9 +72,9 @@ C {devices/lab_pin.sym} 1060 90 0 1 {name=l11 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l12 sig_type=std_logic lab=nw1a}
 T {transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss} 1110 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 120 0 0 {name=MP1B
-W=96
+W=144
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,11 +90,11 @@ C {devices/lab_pin.sym} 1540 120 0 0 {name=l14 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l15 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l16 sig_type=std_logic lab=nw1b}
 T {mirror of A} 1630 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 120 0 0 {name=C1A model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 120 0 0 {name=C1A model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 90 0 1 {name=l17 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 2080 150 0 1 {name=l18 sig_type=std_logic lab=pa}
 T {14.6 pF, bottom plate on the phase driver; least for 10 uA at 1.15 V, ss 0 C} 2150 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 120 0 0 {name=C1B model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 120 0 0 {name=C1B model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 90 0 1 {name=l19 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 2600 150 0 1 {name=l20 sig_type=std_logic lab=pb}
 T {mirror of A} 2670 100 0 0 0.2 0.2 {}
@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 2620 320 0 1 {name=l40 sig_type=std_logic lab=dnw1}
 T {mirror of A} 2670 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 520 0 0 {name=DW1
 model=model__parasitic__diode_pw2dn
-area=300
-perim=80
+area=1250
+perim=148
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 550 0 1 {name=l41 sig_type=std_logic lab=vin}
@@ -220,9 +220,9 @@ C {devices/lab_pin.sym} 1560 490 0 1 {name=l48 sig_type=std_logic lab=nw1b}
 T {mirror of A} 1630 500 0 0 0.2 0.2 {}
 T {stage 2: v1 -> vout} 0 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 840 0 0 {name=MN2A
-W=640
+W=480
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,9 +239,9 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l51 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l52 sig_type=std_logic lab=v1}
 T {restores the plate to the stage input; L 0.35 for current at low Vgs, W 480 best at ss 0 C 1.15 V} 70 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 840 0 0 {name=MN2B
-W=640
+W=480
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,9 +258,9 @@ C {devices/lab_pin.sym} 540 870 0 1 {name=l55 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 540 840 0 1 {name=l56 sig_type=std_logic lab=v1}
 T {mirror of A} 590 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 840 0 0 {name=MP2A
-W=96
+W=144
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,9 +277,9 @@ C {devices/lab_pin.sym} 1060 810 0 1 {name=l59 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1060 840 0 1 {name=l60 sig_type=std_logic lab=nw2a}
 T {transfers the lifted plate; L 0.35 is the lvt minimum; not the limit at ss} 1110 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 840 0 0 {name=MP2B
-W=96
+W=144
 L=0.35
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,11 +295,11 @@ C {devices/lab_pin.sym} 1540 840 0 0 {name=l62 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 1580 810 0 1 {name=l63 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1580 840 0 1 {name=l64 sig_type=std_logic lab=nw2b}
 T {mirror of A} 1630 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=C2A model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=C2A model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 810 0 1 {name=l65 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 2080 870 0 1 {name=l66 sig_type=std_logic lab=pa}
 T {14.6 pF, bottom plate on the phase driver; least for 10 uA at 1.15 V, ss 0 C} 2150 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 840 0 0 {name=C2B model=cap_mim_m3_1 W=77.5 L=77.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 840 0 0 {name=C2B model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 810 0 1 {name=l67 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 2600 870 0 1 {name=l68 sig_type=std_logic lab=pb}
 T {mirror of A} 2670 820 0 0 0.2 0.2 {}
@@ -389,8 +389,8 @@ C {devices/lab_pin.sym} 2620 1040 0 1 {name=l88 sig_type=std_logic lab=dnw2}
 T {mirror of A} 2670 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 1240 0 0 {name=DW2
 model=model__parasitic__diode_pw2dn
-area=300
-perim=80
+area=1250
+perim=148
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l89 sig_type=std_logic lab=v1}
