@@ -41,7 +41,7 @@ clo   lo   0  10f
 
 xdut  vin 0 clk pd hi lo pa pb cmp cmpb sunlift_clkgen
 
-.tran 2n 16u
+.tran 1n 16u
 .control
 save v(vin) i(vvin) v(clksrc) v(pa) v(pb) v(cmp)
 run

@@ -4,7 +4,7 @@
 .include bench/macro_sources.spice
 .ic v(vout)=1.2
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa)
-.tran 20n 60u
+.tran 20n 80u
 .control
 run
 set wr_singlescale

@@ -25,6 +25,7 @@ VOUT_TARGET = 1.2
 VOUT_TOLERANCE = 0.075
 STARTED_MIN_V = 1.0
 DECOUPLING = 200e-12
+IDLE_SETTLE = 10e-6
 
 
 class MeasureError(Exception):
@@ -206,9 +207,10 @@ def idle(table):
     time = table["time"]
     vin = float(np.median(table["v(vin)"]))
     _, _, pa_edges = toggles(table, time[0], time[-1], vin)
-    settled = pa_edges[pa_edges >= time[-1] / 2]
+    settled = pa_edges[pa_edges >= IDLE_SETTLE]
     if settled.size < 2:
-        raise MeasureError(f"{settled.size} toggles in the second half: no whole toggle cycle")
+        raise MeasureError(f"{settled.size} toggles after {IDLE_SETTLE * 1e6:g} us: "
+                           "no whole toggle cycle")
     start, stop = settled[0] - 20e-9, settled[-1] - 20e-9
     supplied = integral(time, input_power(table), start, stop)
     return {
@@ -254,7 +256,7 @@ CLKGEN_SEGMENTS = (
 EDGE_GUARD = 100e-9
 
 
-def edge_response(clk_edges, pa_edges, pb_edges, start, stop):
+def edge_response(clk_edges, pa_edges, pb_edges, start, stop, toggling=True):
     """Clock edges and phase toggles inside a segment.
 
     Returns the edge count, the toggle count, the toggles that follow another
@@ -262,16 +264,20 @@ def edge_response(clk_edges, pa_edges, pb_edges, start, stop):
     next toggle within a period, and each toggle's distance to the nearest pb
     transition (pa and pb switch together).
     """
-    inside = lambda events: events[(events >= start + EDGE_GUARD) & (events < stop)]
-    edges, toggles = inside(clk_edges), inside(pa_edges)
+    edges = clk_edges[(clk_edges >= start + EDGE_GUARD) & (clk_edges < stop)]
     if edges.size < 2:
         raise MeasureError(f"{edges.size} clock edges in {start * 1e6:g}-{stop * 1e6:g} us")
-    doubles = int(np.sum(np.diff(toggles) < CLOCK_PERIOD / 4)) if toggles.size > 1 else 0
     delays = []
     for edge in edges:
         later = pa_edges[(pa_edges >= edge) & (pa_edges < edge + CLOCK_PERIOD)]
         if later.size:
             delays.append(later[0] - edge)
+    # where every edge should toggle, toggles are counted over the edge window shifted
+    # by the shortest edge-to-toggle delay, so a toggle owned by the edge before the
+    # window is not counted in it
+    lag = min(delays) if toggling and delays else 0.0
+    toggles = pa_edges[(pa_edges >= start + EDGE_GUARD + lag) & (pa_edges < stop + lag)]
+    doubles = int(np.sum(np.diff(toggles) < CLOCK_PERIOD / 4)) if toggles.size > 1 else 0
     skews = []
     for toggle in toggles:
         if pb_edges.size == 0:
@@ -289,7 +295,7 @@ def clkgen_timing(table):
     figures, errors, doubles, skew = {}, 0, 0, 0.0
     for name, start, stop, expected in CLKGEN_SEGMENTS:
         edges, toggles, double, delays, skews = edge_response(clk_edges, pa_edges, pb_edges,
-                                                             start, stop)
+                                                             start, stop, expected > 0)
         errors += abs(toggles - expected * edges)
         doubles += double
         if skews.size:

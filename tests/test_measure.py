@@ -310,3 +310,20 @@ def test_clkgen_timing_delay_is_the_worst_edge():
 def test_clkgen_timing_without_toggles_fails():
     with pytest.raises(measure.MeasureError):
         measure.clkgen_timing(clkgen_record(40e-9, skip_segment=(0, 16e-6)))
+
+
+def test_clkgen_timing_late_toggles_stay_with_their_edge():
+    # a toggle 120 ns after its edge lands past the segment guard of the next one
+    figures = measure.clkgen_timing(clkgen_record(120e-9))
+    assert figures["toggle_errors"] == 0
+    assert figures["t_absent_ns"] == pytest.approx(120, abs=2)
+
+
+def test_idle_ignores_toggles_before_it_settles():
+    # a burst of start-up toggles at a high current must not enter the window
+    phase = lambda time: np.where(time < 5e-6, np.where(np.floor(time / 1e-6) % 2 == 0, 0.0, VIN),
+                                  np.where(np.floor(time / 15e-6) % 2 == 0, 0.0, VIN))
+    table = record(80e-6, lambda time: 1.2 + 0 * time, iin=-800e-9, pa=phase)
+    table["i(vvin)"] = np.where(table["time"] < 5e-6, -20e-6, -800e-9)
+    figures = measure.idle(table)
+    assert figures["iin_na"] == pytest.approx(800, rel=1e-3)

@@ -18,19 +18,20 @@ from sheet import Sheet  # noqa: E402
 NL = ("nfet_01v8_lvt", 0.84, 0.35)      # logic NMOS: lvt L 0.35 gives 4x the current of L 0.15 at ss 0 C 0.6 V
 PL = ("pfet_01v8_lvt", 0.42, 0.35)      # logic PMOS, L 0.35 is the lvt minimum
 ND = ("nfet_01v8_lvt", 0.84, 0.35)      # delay-chain NMOS, as the logic so the windows track it
+NS = ("nfet_01v8_lvt", 0.42, 0.35)      # counter NMOS: off the decision path, half width for energy
 PD = ("pfet_01v8_lvt", 0.42, 0.35)      # delay-chain PMOS
-P_STAGES = 4                            # chain stages in window P (toggle on a timeout)
+P_STAGES = 8                            # chain stages in window P (toggle on a timeout)
 W_STAGES = 18                           # chain stages in window E (comparator reset)
-NX = ("nfet_01v8_lvt", 4.0, 0.35)       # second pre-driver NMOS
-PX = ("pfet_01v8_lvt", 2.0, 0.35)       # second pre-driver PMOS
+NX = ("nfet_01v8_lvt", 12.0, 0.35)      # second pre-driver NMOS
+PX = ("pfet_01v8_lvt", 6.0, 0.35)       # second pre-driver PMOS
 NG = ("nfet_01v8_lvt", 1.0, 0.35)       # driver-input NOR NMOS
 CN = ("nfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer NMOS
 CP = ("pfet_01v8_lvt", 0.84, 0.35)      # cmp line buffer PMOS
-PG = ("pfet_01v8_lvt", 1.0, 0.35)       # driver-input NOR PMOS
-HEADER = ("pfet_01v8_lvt", 16, 0.5)     # pd-gated header of the logic supply
+PG = ("pfet_01v8_lvt", 2.0, 0.5)        # driver-input NOR PMOS, off in power-down: L 0.5 and the stack for leakage
+HEADER = ("pfet_01v8_lvt", 40, 1.0)     # pd-gated header of the logic supply
 DRV_P = (80, 8, 0.35)                   # plate driver PMOS W, nf, L
 DRV_N = (160, 16, 0.35)                 # plate driver NMOS W, nf, L
-PRE_P = (12, 0.35)                      # pre-driver PMOS W, L
+PRE_P = (48, 1.0)                       # pre-driver PMOS W, L: off in power-down, L 1 leaks 0.4 nA/um at ff 70 C
 PRE_N = (16, 0.35)                      # pre-driver NMOS W, L
 KICK = 3.0                              # n-well kick MIM side, um
 
@@ -41,10 +42,11 @@ class Gates:
     def __init__(self, sheet):
         self.sheet = sheet
         self.count = 0
+        self.nmos = NL
 
     def _m(self, kind, d, g, s, b, size=None, note=""):
         self.count += 1
-        model, w, l = size or (NL if kind == "n" else PL)
+        model, w, l = size or (self.nmos if kind == "n" else PL)
         self.sheet.mos(f"M{self.count}", model, d, g, s, b, w, l, 1, note)
 
     def inv(self, out, a, vdd, n=None, p=None, note=""):
@@ -65,6 +67,14 @@ class Gates:
         self._m("n", out, a, f"{out}_n1", "vss")
         self._m("n", f"{out}_n1", b, f"{out}_n2", "vss")
         self._m("n", f"{out}_n2", c, "vss", "vss")
+
+    def nand4(self, out, a, b, c, d, vdd, note=""):
+        self._m("p", out, a, vdd, vdd, note=note)
+        for gate in (b, c, d):
+            self._m("p", out, gate, vdd, vdd)
+        chain = [out, f"{out}_n1", f"{out}_n2", f"{out}_n3", "vss"]
+        for index, gate in enumerate((a, b, c, d)):
+            self._m("n", chain[index], gate, chain[index + 1], "vss")
 
     def nor2(self, out, a, b, vdd, note="", n=None, p=None):
         mid = f"{out}_p"
@@ -100,6 +110,56 @@ class Gates:
         self._m("p", x, on_low, y, vdd)
 
 
+def toggle_ff(gates, name, clock, clear, clear_b, note=""):
+    """Rising-edge toggle flip-flop with an asynchronous clear; q is the output.
+
+    The clear forces the master's output high and the slave's output low, so
+    the flip-flop clears whichever latch is open.
+    """
+    g, v = gates, "vg"
+    ckn, ckp = f"{name}_cn", f"{name}_cp"
+    m, mb, mf = f"{name}_m", f"{name}_mb", f"{name}_mf"
+    sl, q, d = f"{name}_s", f"{name}_q", f"{name}_d"
+    g.inv(ckn, clock, v, note=note)
+    g.inv(ckp, ckn, v)
+    g.tgate(d, m, ckn, ckp, v)
+    g.nand2(mb, m, clear_b, v)
+    g.inv(mf, mb, v)
+    g.tgate(mf, m, ckp, ckn, v)
+    g.tgate(mb, sl, ckp, ckn, v)
+    g.nor2(q, sl, clear, v)
+    g.inv(d, q, v)
+    g.tgate(d, sl, ckn, ckp, v)
+    return q, d
+
+
+def idle_rate(gates):
+    """After 16 holds in a row a decision opens on every fourth edge only.
+
+    A hold counter clocked by hi saturates in IDLE; RUN clears it, so the
+    first run returns to a decision on every edge. At 5 uA the longest hold
+    run is about six edges, so the idle rate never engages under load.
+    """
+    s, g, v = gates.sheet, gates, "vg"
+    g.nmos = NS
+    s.section("idle rate: 16 holds in a row set IDLE; RUN clears it")
+    g.nor2("hclk", "hb", "idle", v, "counts a hold until IDLE saturates the count")
+    clock = "hclk"
+    for bit in range(4):
+        _, clock = toggle_ff(gates, f"h{bit}", clock, "rc", "rcb")
+    toggle_ff(gates, "hs", clock, "rc", "rcb", "fifth stage: IDLE, set by the sixteenth hold")
+    g.inv("idleb", "hs_q", v)
+    g.inv("idle", "idleb", v)
+
+    s.section("idle rate: edge count, decisions on count 0 only")
+    _, c0b = toggle_ff(gates, "c0", "p", "vss", "vg", "edge counter, free running")
+    c1, _ = toggle_ff(gates, "c1", c0b, "vss", "vg")
+    g.nor2("cz", "c0_q", c1, v, "high on every fourth edge")
+    g.nand2("allow", "idle", "czb", v)
+    g.inv("czb", "cz", v)
+    g.nmos = NL
+
+
 def control(gates):
     s, g, v = gates.sheet, gates, "vg"
 
@@ -118,8 +178,7 @@ def control(gates):
     g.aoi22("eb", "c1", "a2b", "c0", f"e{W_STAGES}", v,
             "XNOR: low while clk and its long tap differ (window E)")
     g.inv("e", "eb", v)
-    g.nand3("kb", "e", "pn", "armb", v, "low in E after P (window K), once a timed-out decision "
-            "has been closed")
+    g.nand2("kb", "e", "pn", v, "low in E after P (window K)")
 
     s.section("result inputs (vin-level lines from the comparator, low in reset)")
     g.inv("hb", "hi", v)
@@ -128,14 +187,26 @@ def control(gates):
     s.section("RUN: set by a low result or by an edge that finds the decision open")
     g.oai21("runs", "lo", "p", "arm", v, "set: arm and (lo or P)")
     g.nand2("run", "runs", "runr", v)
-    g.nand2("runr", "run", "kb", v, "cleared in window K")
+    g.nand2("runr", "run", "runc", v)
+    g.inv("armn", "arm", v)
+    g.nand2("runc", "open", "armn", v, "cleared once a decision is owed and ARM is truly low, "
+            "so a late result can never set RUN twice")
+    g.inv("rcb", "run", v, note="buffered not-RUN for the latches and the counter clear")
+    g.inv("rc", "rcb", v)
 
     s.section("OPEN: a decision is owed from window K until it opens")
-    g.nand2("open", "kb", "openr", v)
-    g.nand2("openr", "open", "armb", v, "cleared once ARM is set")
+    g.inv("k", "kb", v)
+    g.nand2("ks", "k", "allow", v, "in the idle rate only every fourth edge opens a decision")
+    g.nand2("open", "ks", "openr", v)
+    g.nand2("openr", "open", "opc", v)
+    g.nand2("opc", "arm", "rcb", v, "cleared once ARM is set with RUN low; OPEN set in window K "
+            "survives a timed-out decision that is still closing")
+
+    idle_rate(gates)
 
     s.section("ARM: the decision is open; opens only once both result lines are low")
-    g.nand3("arms", "open", "hb", "lb", v, "a late result from a timed-out decision is ignored")
+    g.nand4("arms", "open", "hb", "lb", "rcb", v, "opens with RUN cleared and both result "
+            "lines low: a late result from a timed-out decision is ignored")
     g.nor2("armr", "hi", "run", v, "cleared by a high result or by RUN")
     g.nand2("arm", "arms", "armb", v)
     g.nand2("armb", "arm", "armr", v)
@@ -195,7 +266,7 @@ def main(path):
     sheet.section("logic supply: pd-gated header and local decoupling")
     model, w, l = HEADER
     sheet.mos("MH", model, "vg", "pd", "vin", "vin", w, l, 1,
-              "20 kOhm at ss 0 C 0.6 V; gates the lvt logic off in power-down")
+              "24 kOhm at ss 0 C 0.6 V; L 1 leaks 0.4 nA/um at ff 70 C when off")
     sheet.mim("CH", "vg", "vss", 32, 32, "2 pF: supplies the logic's edge currents")
     sheet.diode("DV", "model__parasitic__diode_pd2nw", "vss", "vin", 200, 60,
                 "logic and header n-well to substrate")

@@ -28,10 +28,26 @@ NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return devic
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
 
 
+def isolation(sheet):
+    """Power-down: stage 1's p-well and plates go to ground, so its NMOS block vin.
+
+    With the output clamped to ground the lvt switches at Vgs = 0 would leak
+    tens of uA from vin at ff 70 C; with the p-well and the plates at ground
+    the stage-1 NMOS sit at Vgs = Vbs = -vin.
+    """
+    sheet.mos("MWP", "pfet_01v8_lvt", "pw1", "pd", "vin", "vin", 4, 1.0, 1,
+              "holds the stage-1 p-well at vin while running; L 1 leaks 0.4 nA/um when off")
+    sheet.mos("MWN", "nfet_01v8", "pw1", "pd", "vss", "vss", 1, 0.5, 1,
+              "grounds the stage-1 p-well in power-down")
+    sheet.mos("MGA", "nfet_01v8", "t1a", "pd", "vss", "vss", 1, 0.5, 1,
+              "grounds plate t1a in power-down; standard Vt, so off while t1a swings to 2 vin")
+    sheet.mos("MGB", "nfet_01v8", "t1b", "pd", "vss", "vss", 1, 0.5, 1, "mirror of MGA")
+
+
 def stage(sheet, k, low, high):
     ta, tb = f"t{k}a", f"t{k}b"
     nwa, nwb, dnw = f"nw{k}a", f"nw{k}b", f"dnw{k}"
-    well = low
+    well = "pw1" if k == "1" else low
     sheet.section(f"stage {k}: {low} -> {high}")
 
     # switches
@@ -59,12 +75,14 @@ def stage(sheet, k, low, high):
     sheet.mos(f"RP{k}B", "pfet_01v8_lvt", nwb, tb, high, nwb, RET_W, 0.35, 1, "mirror of A")
 
     # deep n-well tub on the higher of the stage rails
-    sheet.mos(f"SP{k}A", "pfet_01v8_lvt", dnw, high, low, dnw, RET_W, 0.35, 1,
+    sheet.mos(f"SP{k}A", "pfet_01v8_lvt", dnw, high, low, dnw, RET_W, 1.0, 1,
               "max selector: the tub follows the higher rail")
-    sheet.mos(f"SP{k}B", "pfet_01v8_lvt", dnw, low, high, dnw, RET_W, 0.35, 1, "mirror of A")
+    sheet.mos(f"SP{k}B", "pfet_01v8_lvt", dnw, low, high, dnw, RET_W, 1.0, 1, "mirror of A")
 
     # junctions, drawn areas. DW1 and DW2 have their anode off ground; the Makefile
     # netlists them with the kit card less its 1e-12 Ohm series resistance.
+    if k == "1":
+        isolation(sheet)
     sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", well, dnw, PW_AREA, PW_PERIM,
                 "p-well of both NMOS (tied to the stage input) to the tub; area estimated")
     sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", dnw, DNW_AREA, DNW_PERIM,
@@ -80,9 +98,10 @@ def main(path):
     sheet.text("Typed out by gen_pump.py; edit the script, not this file.", 0, -350, 0.3)
     sheet.ports([("vin", "io"), ("vout", "io"), ("vss", "io"),
                  ("pa", "in"), ("pb", "in"), ("pd", "in")])
-    sheet.text("NMOS p-wells sit at their stage input: a floating p-well on the kit's "
-               "pw2dn junction makes the simulation singular. The PMOS wells return "
-               "through their own return devices.", 0, -150, 0.2)
+    sheet.text("NMOS p-wells sit at their stage input (stage 1's through MWP, so that "
+               "power-down can ground it): a floating p-well on the kit's pw2dn junction "
+               "makes the simulation singular. The PMOS wells return through their own "
+               "return devices.", 0, -150, 0.2)
     for k, low, high in STAGES:
         stage(sheet, k, low, high)
     sheet.write(path)
