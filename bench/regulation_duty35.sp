@@ -4,7 +4,7 @@
 .include bench/macro_sources.spice
 .ic v(vout)=0
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) i(vload)
-.tran 20n 66u
+.tran 20n 76u
 .control
 run
 set wr_singlescale

@@ -26,6 +26,7 @@ VOUT_TOLERANCE = 0.075
 STARTED_MIN_V = 1.0
 DECOUPLING = 200e-12
 IDLE_SETTLE = 10e-6
+IDLE_BURST_GAP = 2e-6
 
 
 class MeasureError(Exception):
@@ -208,14 +209,18 @@ def idle(table):
     vin = float(np.median(table["v(vin)"]))
     _, _, pa_edges = toggles(table, time[0], time[-1], vin)
     settled = pa_edges[pa_edges >= IDLE_SETTLE]
-    if settled.size < 2:
-        raise MeasureError(f"{settled.size} toggles after {IDLE_SETTLE * 1e6:g} us: "
-                           "no whole toggle cycle")
-    start, stop = settled[0] - 20e-9, settled[-1] - 20e-9
+    # toggles come in bursts when the output has drooped to its threshold; the window
+    # runs from the first toggle of the first burst to the first toggle of the last
+    bursts = settled[np.concatenate(([True], np.diff(settled) > IDLE_BURST_GAP))] \
+        if settled.size else settled
+    if bursts.size < 2:
+        raise MeasureError(f"{bursts.size} toggle bursts after {IDLE_SETTLE * 1e6:g} us: "
+                           "no whole idle cycle")
+    start, stop = bursts[0] - 20e-9, bursts[-1] - 20e-9
     supplied = integral(time, input_power(table), start, stop)
     return {
         "iin_na": supplied / (stop - start) / vin * 1e9,
-        "toggle_cycles": settled.size - 1,
+        "toggle_cycles": bursts.size - 1,
         "vout_mean_v": mean(time, table["v(vout)"], start, stop),
     }
 

@@ -327,3 +327,18 @@ def test_idle_ignores_toggles_before_it_settles():
     table["i(vvin)"] = np.where(table["time"] < 5e-6, -20e-6, -800e-9)
     figures = measure.idle(table)
     assert figures["iin_na"] == pytest.approx(800, rel=1e-3)
+
+
+def test_idle_window_runs_from_burst_to_burst():
+    # bursts of two toggles every 20 us; the current is high only inside a burst
+    def phase(time):
+        in_cycle = time % 20e-6
+        count = np.floor(time / 20e-6) * 2 + (in_cycle > 1e-6) + (in_cycle > 1.5e-6)
+        return np.where(count % 2 == 0, 0.0, VIN)
+    table = record(80e-6, lambda time: 1.2 + 0 * time, pa=phase)
+    burst = (table["time"] % 20e-6 > 1e-6) & (table["time"] % 20e-6 < 1.5e-6)
+    table["i(vvin)"] = np.where(burst, -40e-6, -500e-9)
+    figures = measure.idle(table)
+    expected = (0.5e-6 * 40e-6 + 19.5e-6 * 500e-9) / 20e-6
+    assert figures["iin_na"] == pytest.approx(expected * 1e9, rel=0.01)
+    assert figures["toggle_cycles"] == 2

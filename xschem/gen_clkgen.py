@@ -20,13 +20,14 @@ PL = ("pfet_01v8_lvt", 0.42, 0.35)      # logic PMOS, L 0.35 is the lvt minimum
 ND = ("nfet_01v8_lvt", 0.84, 0.35)      # delay-chain NMOS, as the logic so the windows track it
 NS = ("nfet_01v8_lvt", 0.42, 0.35)      # counter NMOS: off the decision path, half width for energy
 PD = ("pfet_01v8_lvt", 0.42, 0.35)      # delay-chain PMOS
-P_STAGES = 8                            # chain stages in window P (toggle on a timeout)
-W_STAGES = 18                           # chain stages in window E (comparator reset)
+P_STAGES = 6                            # chain stages in window P (toggle on a timeout)
+W_STAGES = 14                           # chain stages in window E (comparator reset)
 NX = ("nfet_01v8_lvt", 12.0, 0.35)      # second pre-driver NMOS
 PX = ("pfet_01v8_lvt", 6.0, 0.35)       # second pre-driver PMOS
 NG = ("nfet_01v8_lvt", 1.0, 0.35)       # driver-input NOR NMOS
 CN = ("nfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer NMOS
-CP = ("pfet_01v8_lvt", 0.84, 0.35)      # cmp line buffer PMOS
+CP = ("pfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer PMOS
+NW = ("nfet_01v8_lvt", 1.68, 0.35)      # four-high NMOS stack
 PG = ("pfet_01v8_lvt", 2.0, 0.5)        # driver-input NOR PMOS, off in power-down: L 0.5 and the stack for leakage
 HEADER = ("pfet_01v8_lvt", 40, 1.0)     # pd-gated header of the logic supply
 DRV_P = (80, 8, 0.35)                   # plate driver PMOS W, nf, L
@@ -68,13 +69,13 @@ class Gates:
         self._m("n", f"{out}_n1", b, f"{out}_n2", "vss")
         self._m("n", f"{out}_n2", c, "vss", "vss")
 
-    def nand4(self, out, a, b, c, d, vdd, note=""):
+    def nand4(self, out, a, b, c, d, vdd, note="", n=None):
         self._m("p", out, a, vdd, vdd, note=note)
         for gate in (b, c, d):
             self._m("p", out, gate, vdd, vdd)
         chain = [out, f"{out}_n1", f"{out}_n2", f"{out}_n3", "vss"]
         for index, gate in enumerate((a, b, c, d)):
-            self._m("n", chain[index], gate, chain[index + 1], "vss")
+            self._m("n", chain[index], gate, chain[index + 1], "vss", n)
 
     def nor2(self, out, a, b, vdd, note="", n=None, p=None):
         mid = f"{out}_p"
@@ -206,7 +207,7 @@ def control(gates):
 
     s.section("ARM: the decision is open; opens only once both result lines are low")
     g.nand4("arms", "open", "hb", "lb", "rcb", v, "opens with RUN cleared and both result "
-            "lines low: a late result from a timed-out decision is ignored")
+            "lines low: a late result from a timed-out decision is ignored; a wide stack", NW)
     g.nor2("armr", "hi", "run", v, "cleared by a high result or by RUN")
     g.nand2("arm", "arms", "armb", v)
     g.nand2("armb", "arm", "armr", v)
