@@ -51,7 +51,28 @@ state. All figures come from the schematic, in the `signoff run signoff/sunlift.
 commit (report in `build/signoff/sunlift/report.json`); rows not met stand in `signoff/pending` with
 their figure and reason.
 
-RESULTS_TABLE
+| row | limit | figure at typical | worst over the corners | state |
+|---|---|---|---|---|
+| function_tt | regulates | 1 (tt 0.7 V) | | met |
+| function | regulates at every corner | 1 | 1 at tt, slow_cold, fast_hot | met |
+| vout_mean | 1.125 to 1.275 V | 1.208 V (0.6 V), 1.218 V (0.8 V) | 1.225 V, fast_hot 0.8 V | met |
+| vout_mean_mismatch | 1.125 to 1.275 V, 8 samples a corner | 1.211 to 1.221 V | 1.324 V, slow_cold sample 3 | pending |
+| ripple | at most 60 mV pk-pk | 38.5 mV (0.6 V), 39.2 mV (0.8 V) | 69.7 mV, fast_hot 0.6 V | pending |
+| efficiency | at least 40 % at 0.6 V | 52.3 % | 26.2 %, fast_hot | pending |
+| efficiency_typical_stretch | at least 55 % (stretch) | 52.3 % | | missed, gates nothing |
+| iq_enabled | at most 1300 nA, tt 0.6 V | 1426 nA | | pending |
+| ipd | at most 150 nA, 0.8 V 70 C | 29.0 nA | 135.5 nA, fast_hot | met |
+| ipd_stretch | at most 20 nA, 0.8 V 25 C (stretch) | 4.2 nA | 14.6 nA, fast_hot | met |
+| wake | at most 50 us, 0.6 V | 27.5 us | 45.4 us, slow_cold | met |
+| startup | starts at 0.6 and 0.8 V | 1 | one run (slow_cold 0.8 V) did not finish | pending |
+| model_wake | at most 15 % | not built | | pending |
+
+Every figure is from the schematic (transistor netlists from xschem, estimated wire loads), made by
+`signoff run signoff/sunlift.toml` on 2026-12-25 (28 min on 8 cores). The run also holds two rows of
+the clock duty limits (regulation at 35 % and 65 % duty at slow_cold, both met) and 31 block rows
+at typical, of which clkgen_hold_current (877 nA against 300 nA) is missed. Efficiency figures rest
+on the pump's p-well junctions netlisted from the kit card less its series resistance, which ngspice
+cannot solve (section 4). The last line of that run is SIGNOFF FAIL until the pending rows close.
 
 Block rows at typical (project rows in `signoff/sunlift.toml`) are printed by the same run.
 
@@ -60,7 +81,7 @@ Block rows at typical (project rows in `signoff/sunlift.toml`) are printed by th
     make sim     # regulation at typical 0.6 V, its figures, and docs/startup_tt.png
     make test    # netlists, unit tests, the whole signoff run, then signoff/pending
 
-`.ci/run` installs what these use and runs `make test`. Longer sweeps are not part of CI.
+`.ci/run` installs what these use and runs `make test`, which lasts about 30 minutes on 8 cores.
 
 ## 4. Tools
 
@@ -70,9 +91,16 @@ kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the mach
 pump, clock generator and comparator are typed out by `xschem/gen_pump.py`, `xschem/gen_clkgen.py`
 and `xschem/gen_comp.py`; edit those scripts, not the generated `.sch` files.
 
+The pump's p-well-to-tub junctions have their anode off ground. There the kit's pw2dn card, with its
+1e-12 Ohm series resistance, makes ngspice-45 create and lose charge, so `make netlist` appends to
+the pump netlist the kit's own card without that resistance, read from `$PDK_ROOT` at build time.
+
 ## 5. Run times
 
-RUNTIME_TABLE
+Each whole-macro ngspice run of the signoff run above took, with eight runs in parallel:
+power-down 10 to 13 s, wake 160 to 290 s, idle 250 s, regulation 150 to 380 s (76 us simulated).
+The plan allowed 1.5 min a run; the slow_cold 0.8 V wake run did not finish in 8 minutes. Block
+benches take 4 to 65 s.
 
 ## 6. Documents
 

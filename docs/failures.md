@@ -10,6 +10,12 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | Singular matrix and collapsed time steps with a floating or weakly driven NMOS p-well | The kit's pw2dn, ps2dn and pd2nw diode models carry a series resistance near 1e-11 Ohm, so a p-well held only by its junctions has no usable DC path | NMOS p-wells are tied to their stage input; forward body bias is applied to the PMOS n-wells only (kick capacitor and return PMOS) |
 | About -300 uA spikes from vout at every phase edge and the net pump current returned to vin | With non-overlap dead time (both plates low) both PMOS of a cross-coupled stage conduct backwards | The phases are exact complements with simultaneous edges, with no dead time |
 | Low plate sat 0.14 V above ground; 4.6 uA at 1.15 V (tt, 0.6 V) | nfet_01v8_lvt at L = 0.15 um and Vgs = vin is weak (0.18 uA/um at ss 0 C 0.6 V) | Wider NMOS; the reverse short-channel effect makes L = 0.35 um give about 4x the current of L = 0.15 um at ss 0 C 0.6 V |
+| Input charge below 3x the output charge (efficiency 72 to 76 % at tt 0.6 V against the 66.7 % ideal), a negative idle input current, mode changes with small numerical changes, and runs that crawled with the drawn p-well area | The kit's pw2dn card carries a 1e-12 Ohm series resistance; with the anode off ground (p-well on vin and v1) ngspice-45 resolves the current through that internal node only to tens of uA, so charge is created and lost | The pump netlist uses the kit's own pw2dn card less its series-resistance line, copied from the kit at build time by the Makefile; the pump bench checks qin/qout against 3 |
+| 8.4 uA at 1.15 V at slow_cold with 12 pF | The NMOS restore ends in subthreshold: the low plate stops 60 to 70 mV short of its rail | Flying capacitors 14.6 pF; NMOS 480 um (640 um loads the plates more and gave less) |
+| ss 0 C pump bench ran away (nodes to 5 V, femtosecond steps) | Trapezoidal integration ringing on the plate nodes | `.option method=gear` in the pump bench |
+| The pump bench under-read the ramp current by 7.9 uA | The 200 pF ramp current passed through the measuring source | An ammeter in series with the pump's vout pin |
+| Power-down input current 22 to 67 uA at ff 70 C, 0.8 V | With the output clamped to ground, the lvt switches at Vgs = 0 (56 nA/um at L 0.35, ff 70 C) and the forward-biased stage-2 source junctions conduct from vin | In power-down stage 1's p-well and plates are grounded, so its NMOS sit at Vgs = Vbs = -vin and block vin (1.8 uA left) |
+| 200 nA left in power-down | The tub max selector at lvt L 0.35 leaked from the tub into v1 and through stage 1 to ground | Selector devices at L 1 (0.4 nA/um) |
 
 ## 2. Clock generator
 
@@ -20,7 +26,13 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | Gated logic supply sagged to 0.38 V at ss 0 C | The pd-gated lvt header at W 8 L 1 um is 120 kOhm at ss 0 C | Header W 16 L 0.5 um (20 kOhm) |
 | Plate edges 60 ns or slower with the driver sized for 1.5 kOhm | At Vgs = 0.6 V the plate drivers stay saturated through most of the swing, so R*C sizing does not hold | Drivers sized by saturation current (about 150 to 200 uA at ss 0 C 0.6 V) |
 | The decision after a timed-out edge did not open, so the following edge neither decided nor toggled | Window K began while ARM, cleared through RUN, was still high: the OPEN latch was reset as it was set, and K was a runt too short to clear RUN | K is gated by ARM low (NAND3) and window E was lengthened to 18 stages |
-| The timeout toggle was missed (P a runt at 0.28 V) | A two-stage P window is shorter than the AOI22 and inverter behind it | P spans four stages |
+| The timeout toggle was missed (P a runt at 0.28 V) | A two-stage P window is shorter than the AOI22 and inverter behind it | P spans six stages |
+| 1.8 uA in power-down after the pump was isolated | The plate pre-driver PMOS (lvt, L 0.35, 12 um) is off in power-down and leaks 56 nA/um at ff 70 C | Pre-driver PMOS at L 1 (48 um), second pre-driver resized for the larger gate |
+| Plates parked low would leak 4.5 uA through the driver PMOS at ff 70 C | lvt PMOS at L 0.35 leaks 56 nA/um; lvt NMOS at L 0.35 leaks 16 pA/um | Phases are parked high in power-down, so the NMOS drivers are the ones that are off |
+| The idle-rate counter did not clear when its clock was high | A NOR-forced master output let the open slave copy a one | The clear forces the master output high (NAND) and the slave output low (NOR) |
+| Decisions missed after the idle counters were added | Their clear inputs loaded RUN and slowed it past window K | The clear is buffered from RUN |
+| No decision after a timed-out edge when window K was short | The OPEN latch, loaded by three gates, was left half set by a 4 ns K pulse | RUN is cleared only once a decision is owed and ARM is low, ARM opens only with RUN low, and window E spans 14 stages |
+| Start-up stalled near 0.87 V at slow_cold | RUN was cleared within window P after a timeout, so the phase flip-flop saw a pulse of a few gate delays | RUN is cleared only after OPEN is set in window K |
 
 ## 3. Comparator
 
@@ -41,3 +53,5 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 |---|---|---|
 | Three mid-level crossings of a plate in one toggle | The plate wobbles around mid-swing while the pump switches turn | Plate toggles are counted with a Schmitt trigger at 1/4 and 3/4 of vin |
 | comp_timing lo measurements negative | Decision 5 fell on the fb step and came out hi | fb step moved, measurements windowed |
+| clkgen_timing counted a toggle in the wrong segment | At 0.6 V a toggle lands more than the 100 ns guard after its edge | Toggles are counted over the edge window shifted by the shortest edge-to-toggle delay |
+| Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
