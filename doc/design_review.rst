@@ -86,4 +86,5 @@ each fault that held, its severity, the fix, and the run that covers it. The run
      - High
      - clk duty is specified as 35 to 65 %; the edge-to-decision time plus the decision time must
        stay below the shortest half period (175 ns).
-     - ``regulation`` at 35 % and 65 % duty at slow_cold (not built yet, listed as pending)
+     - ``regulation_duty35`` and ``regulation_duty65`` at slow_cold (rows function_duty35 and
+       function_duty65)
