@@ -81,7 +81,7 @@ Block rows at typical (project rows in `signoff/sunlift.toml`) are printed by th
     make sim     # regulation at typical 0.6 V, its figures, and docs/startup_tt.png
     make test    # netlists, unit tests, the whole signoff run, then signoff/pending
 
-`.ci/run` installs what these use and runs `make test`, which lasts about 30 minutes on 8 cores.
+`.ci/run` installs what these use and runs `make test`; in a clean clone it took 1538 s (25.6 min) on 8 cores, ending in SIGNOFF OPEN.
 
 ## 4. Tools
 
