@@ -13,12 +13,17 @@ SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt
 
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+# xschem netlist of one leaf: $(call xschem_netlist,SCHEMATIC,TARGET,CELL)
+define xschem_netlist
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $(1)
+	@test -s $(2) || { echo "xschem wrote no netlist for $(1)"; exit 1; }
+	@grep -q '^\.subckt $(3) ' $(2) || { echo "$(2) has no .subckt $(3)"; exit 1; }
+endef
+
+build/xschem/%.spice: xschem/%.sch
+	$(call xschem_netlist,$<,$@,$*)
 
 # The pump's p-well-to-tub junctions have their anode off ground (on vin and v1).
 # There the kit pw2dn card's 1e-12 Ohm series resistance leaves ngspice-45 an
@@ -28,10 +33,7 @@ PW2DN      := sky130_fd_pr__model__parasitic__diode_pw2dn
 DIODES     := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 
 build/xschem/sunlift_pump.spice: xschem/sunlift_pump.sch
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	@grep -q '^\.subckt sunlift_pump ' $@ || { echo "$@ has no .subckt sunlift_pump"; exit 1; }
+	$(call xschem_netlist,$<,$@,sunlift_pump)
 	@test -f $(DIODES) || { echo "no kit diode models at $(DIODES)"; exit 1; }
 	awk '/^\.subckt +$(PW2DN) a c/,/^\.ends/' $(DIODES) > $@.pw2dn
 	@test "$$(grep -c '^+ rs = ' $@.pw2dn)" = 1 || { echo "kit $(PW2DN) card not as expected"; exit 1; }

@@ -103,6 +103,11 @@ def transitions(time, value, low, high):
     return np.array(found)
 
 
+def plate_transitions(time, value, vin):
+    """Toggles of a plate driven from vin: whole swings between vin/4 and 3 vin/4."""
+    return transitions(time, value, vin / 4, 3 * vin / 4)
+
+
 def integral(time, value, start, stop):
     """Trapezoid integral of value over [start, stop], ends interpolated."""
     if not (time[0] <= start < stop <= time[-1]):
@@ -164,7 +169,7 @@ def input_power(table):
 
 def toggles(table, start, stop, vin):
     """Phase toggles (pa transitions) and clock edges inside the window."""
-    pa_edges = transitions(table["time"], table["v(xdut.pa)"], vin / 4, 3 * vin / 4)
+    pa_edges = plate_transitions(table["time"], table["v(xdut.pa)"], vin)
     clk_edges = crossings(table["time"], table["v(clksrc)"], vin / 2)
     count = lambda edges: int(np.sum((edges >= start) & (edges < stop)))
     return count(pa_edges), count(clk_edges), pa_edges
@@ -283,20 +288,18 @@ def edge_response(clk_edges, pa_edges, pb_edges, start, stop, toggling=True):
     lag = min(delays) if toggling and delays else 0.0
     toggles = pa_edges[(pa_edges >= start + EDGE_GUARD + lag) & (pa_edges < stop + lag)]
     doubles = int(np.sum(np.diff(toggles) < CLOCK_PERIOD / 4)) if toggles.size > 1 else 0
-    skews = []
-    for toggle in toggles:
-        if pb_edges.size == 0:
-            raise MeasureError("pb never switches")
-        skews.append(np.min(np.abs(pb_edges - toggle)))
-    return edges.size, toggles.size, doubles, np.array(delays), np.array(skews)
+    if toggles.size and pb_edges.size == 0:
+        raise MeasureError("pb never switches")
+    skews = np.array([np.min(np.abs(pb_edges - toggle)) for toggle in toggles])
+    return edges.size, toggles.size, doubles, np.array(delays), skews
 
 
 def clkgen_timing(table):
     time = table["time"]
     vin = float(np.median(table["v(vin)"]))
     clk_edges = crossings(time, table["v(clksrc)"], vin / 2)
-    pa_edges = transitions(time, table["v(pa)"], vin / 4, 3 * vin / 4)
-    pb_edges = transitions(time, table["v(pb)"], vin / 4, 3 * vin / 4)
+    pa_edges = plate_transitions(time, table["v(pa)"], vin)
+    pb_edges = plate_transitions(time, table["v(pb)"], vin)
     figures, errors, doubles, skew = {}, 0, 0, 0.0
     for name, start, stop, expected in CLKGEN_SEGMENTS:
         edges, toggles, double, delays, skews = edge_response(clk_edges, pa_edges, pb_edges,

@@ -19,7 +19,7 @@ def main(table_path, png_path):
     table = measure.read_table(table_path, measure.COMMON)
     time = table["time"] * 1e6
     vin = float(np.median(table["v(vin)"]))
-    toggles = measure.transitions(table["time"], table["v(xdut.pa)"], vin / 4, 3 * vin / 4) * 1e6
+    toggles = measure.plate_transitions(table["time"], table["v(xdut.pa)"], vin) * 1e6
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})

@@ -111,11 +111,12 @@ class Gates:
         self._m("p", x, on_low, y, vdd)
 
 
-def toggle_ff(gates, name, clock, clear, clear_b, note=""):
-    """Rising-edge toggle flip-flop with an asynchronous clear; q is the output.
+def toggle_ff(gates, name, clock, clear=None, clear_b=None, note=""):
+    """Rising-edge toggle flip-flop; q is the output, d its complement.
 
-    The clear forces the master's output high and the slave's output low, so
-    the flip-flop clears whichever latch is open.
+    With a clear, the clear forces the master's output high and the slave's
+    output low, so the flip-flop clears whichever latch is open; without one
+    those two gates are plain inverters.
     """
     g, v = gates, "vg"
     ckn, ckp = f"{name}_cn", f"{name}_cp"
@@ -123,14 +124,20 @@ def toggle_ff(gates, name, clock, clear, clear_b, note=""):
     sl, q, d = f"{name}_s", f"{name}_q", f"{name}_d"
     g.inv(ckn, clock, v, note=note)
     g.inv(ckp, ckn, v)
-    g.tgate(d, m, ckn, ckp, v)
-    g.nand2(mb, m, clear_b, v)
+    g.tgate(d, m, ckn, ckp, v, "master, open while the clock is low")
+    if clear is None:
+        g.inv(mb, m, v)
+    else:
+        g.nand2(mb, m, clear_b, v)
     g.inv(mf, mb, v)
-    g.tgate(mf, m, ckp, ckn, v)
-    g.tgate(mb, sl, ckp, ckn, v)
-    g.nor2(q, sl, clear, v)
-    g.inv(d, q, v)
-    g.tgate(d, sl, ckn, ckp, v)
+    g.tgate(mf, m, ckp, ckn, v, "master keeper")
+    g.tgate(mb, sl, ckp, ckn, v, "slave, open while the clock is high")
+    if clear is None:
+        g.inv(q, sl, v)
+    else:
+        g.nor2(q, sl, clear, v)
+    g.inv(d, q, v, note="d = not q: the flip-flop toggles")
+    g.tgate(d, sl, ckn, ckp, v, "slave keeper")
     return q, d
 
 
@@ -218,16 +225,7 @@ def control(gates):
     g.inv("cmpb", "cmp", v, CN, CP)
 
     s.section("phase flip-flop: toggles on each rising RUN")
-    g.inv("rn", "run", v)
-    g.inv("rp", "rn", v)
-    g.tgate("d", "m", "rn", "rp", v, "master, open while RUN is low")
-    g.inv("mb", "m", v)
-    g.inv("mf", "mb", v)
-    g.tgate("mf", "m", "rp", "rn", v, "master keeper")
-    g.tgate("mb", "sl", "rp", "rn", v, "slave, open while RUN is high")
-    g.inv("q", "sl", v)
-    g.inv("d", "q", v, note="d = not q: the flip-flop toggles")
-    g.tgate("d", "sl", "rn", "rp", v, "slave keeper")
+    return toggle_ff(gates, "ph", "run")
 
 
 def driver(gates, phase, q):
@@ -272,9 +270,9 @@ def main(path):
     sheet.diode("DV", "model__parasitic__diode_pd2nw", "vss", "vin", 200, 60,
                 "logic and header n-well to substrate")
 
-    control(gates)
-    driver(gates, "pa", "q")
-    driver(gates, "pb", "d")
+    q, d = control(gates)
+    driver(gates, "pa", q)
+    driver(gates, "pb", d)
     sheet.write(path)
 
 
