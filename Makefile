@@ -7,11 +7,16 @@ CELLS      := sunlift_clkgen sunlift_pump sunlift_div sunlift_comp sunlift_clamp
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/sunlift.toml
 PYTHON     ?= python3
-SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt
+SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: netlist sim test unit signoff clean
+.PHONY: deps netlist sim test unit signoff clean
 
 netlist: $(NETLISTS)
+
+# Python packages the measurements, plots and tests import
+deps:
+	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
 # xschem netlist of one leaf: $(call xschem_netlist,SCHEMATIC,TARGET,CELL)
 define xschem_netlist
@@ -42,18 +47,20 @@ build/xschem/sunlift_pump.spice: xschem/sunlift_pump.sch
 	rm $@.pw2dn
 	@test "$$(grep -c 'sunlift_pw2dn_norz' $@)" -ge 4 || { echo "$@: pw2dn not replaced"; exit 1; }
 
-# regulation at typical, its figures and the start-up plot
-sim: netlist
-	signoff sim $(CONFIG) regulation --corner tt --at vdd=0.6
-	$(PYTHON) scripts/plot_startup.py $(SIMDIR)/vdd=0.6/regulation.dat docs/startup_tt.png
+# one regulation run at typical 0.6 V (no mismatch samples), its figures and the start-up plot
+sim: deps netlist
+	signoff sim $(CONFIG) regulation --corner tt --at vdd=0.6 --samples 0
+	@test -s $(SIMDIR)/regulation.dat || { echo "no table at $(SIMDIR)/regulation.dat"; exit 1; }
+	$(PYTHON) scripts/plot_startup.py $(SIMDIR)/regulation.dat build/startup_tt.png
+	@echo "start-up plot: build/startup_tt.png"
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-test: netlist unit signoff
+test: deps netlist unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

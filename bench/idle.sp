@@ -1,6 +1,6 @@
 * idle.sp  enabled at no load from a precharged output
 .include spice/sunlift.spice
-.param iload=0 pd_before=0 pd_after=0 t_enable=1u duty=0.5
+.param iload=0 duty=0.5 pd_before=0 pd_pulse=0 pd_after=0 t_pulse=0.5u t_enable=1u clk_stop=1 clk_start=1 t_load=0 t_mark=1
 .include bench/macro_sources.spice
 .ic v(vout)=1.19
 * pump rails near their running levels, so the window starts after the stages fill

@@ -1,6 +1,6 @@
 * regulation_duty35.sp  regulation with a 35 % clk duty
 .include spice/sunlift.spice
-.param iload=5u pd_before=0 pd_after=0 t_enable=1u duty=0.35
+.param iload=5u duty=0.35 pd_before=0 pd_pulse=0 pd_after=0 t_pulse=0.5u t_enable=1u clk_stop=1 clk_start=1 t_load=0 t_mark=1
 .include bench/macro_sources.spice
 .ic v(vout)=0
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) i(vload)

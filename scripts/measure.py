@@ -5,7 +5,8 @@
 """Reads the table a whole-macro deck writes with wrdata and prints its figures.
 
 Usage: measure.py BENCH [TABLE]   (BENCH: regulation, regulation_duty35,
-regulation_duty65, idle, powerdown, wake, clkgen_timing)
+regulation_duty65, idle, powerdown, wake, wake_charged, wake_pd_pulse,
+wake_clock_pause, load_step, clkgen_timing)
 
 TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
 so the script exits non-zero and prints no figure.
@@ -255,6 +256,35 @@ def wake(table, enable):
     }
 
 
+def event_time(table):
+    """The one rising edge of the bench's event marker v(mark), 0 to 1 V."""
+    time, mark = table["time"], table["v(mark)"]
+    edges = crossings(time, mark, 0.5)
+    if edges.size != 1:
+        raise MeasureError(f"the event marker crosses 0.5 V {edges.size} times, expected once")
+    if np.interp(edges[0] + 1e-9, time, mark) < np.interp(edges[0] - 1e-9, time, mark):
+        raise MeasureError("the event marker falls: no event edge")
+    return float(edges[0])
+
+
+def load_step(table):
+    """Output excursion and pump activity after a load step at the event."""
+    time, vout = table["time"], table["v(vout)"]
+    vin = float(np.median(table["v(vin)"]))
+    event = event_time(table)
+    low, high = extremes(time, vout, event, time[-1])
+    before, _, _ = toggles(table, event - 4e-6, event, vin)
+    after, edges, _ = toggles(table, event, time[-1], vin)
+    return {
+        "vout_min_v": low,
+        "vout_max_v": high,
+        "toggles_before": before,
+        "toggles_after": after,
+        "regulates": int(0 < after < edges and low >= VOUT_TARGET - VOUT_TOLERANCE
+                         and high <= VOUT_TARGET + VOUT_TOLERANCE),
+    }
+
+
 # clkgen_timing segments: (start, stop, result, toggles expected on each edge)
 CLKGEN_SEGMENTS = (
     ("early_lo", 1e-6, 4e-6, 1),
@@ -345,6 +375,11 @@ def main(argv):
     elif bench == "wake":
         table = read_table(path, COMMON + ["v(pd)"])
         figures = wake(table, enable_time(table))
+    elif bench in ("wake_charged", "wake_pd_pulse", "wake_clock_pause"):
+        table = read_table(path, COMMON + ["v(mark)"])
+        figures = wake(table, event_time(table))
+    elif bench == "load_step":
+        figures = load_step(read_table(path, COMMON + ["v(mark)"]))
     elif bench == "clkgen_timing":
         figures = clkgen_timing(read_table(path, ["time", "v(vin)", "i(vvin)", "v(clksrc)", "v(pa)",
                                                   "v(pb)"]))

@@ -342,3 +342,69 @@ def test_idle_window_runs_from_burst_to_burst():
     expected = (0.5e-6 * 40e-6 + 19.5e-6 * 500e-9) / 20e-6
     assert figures["iin_na"] == pytest.approx(expected * 1e9, rel=0.01)
     assert figures["toggle_cycles"] == 2
+
+
+# ---------------------------------------------------------------------------
+# restart cases and the load step
+# ---------------------------------------------------------------------------
+def marked(table, event, falling=False):
+    level = np.where(table["time"] < event, 0.0, 1.0)
+    table["v(mark)"] = 1.0 - level if falling else level
+    return table
+
+
+def test_event_time_finds_the_marker_edge():
+    table = marked(record(20e-6, ramp_then(1.2)), 7.3e-6)
+    assert measure.event_time(table) == pytest.approx(7.3e-6, abs=2 * STEP)
+
+
+def test_event_time_refuses_a_falling_marker():
+    with pytest.raises(measure.MeasureError):
+        measure.event_time(marked(record(20e-6, ramp_then(1.2)), 7.3e-6, falling=True))
+
+
+def test_event_time_refuses_a_missing_edge():
+    table = record(20e-6, ramp_then(1.2))
+    table["v(mark)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.event_time(table)
+
+
+def test_recovery_after_a_pause_is_timed_from_the_event():
+    event = 20e-6
+    dip = lambda time: np.where((time > event - 10e-6) & (time < event + 6e-6), 0.7, 1.2)
+    table = marked(record(80e-6, dip), event)
+    figures = measure.wake(table, measure.event_time(table))
+    # the 10 us mean is within 2 % of 1.2 V once 0.48 us of the 0.5 V dip is left in it
+    assert figures["wake_us"] == pytest.approx(15.52, abs=0.05)
+    assert figures["started"] == 1
+
+
+def step_droop(depth, at):
+    def vout(time):
+        return 1.2 - depth * np.exp(-((time - at - 1e-6) / 0.5e-6) ** 2)
+    return vout
+
+
+@pytest.mark.parametrize("depth", [0.03, 0.12])
+def test_load_step_known_droop(depth):
+    table = marked(record(30e-6, step_droop(depth, 12e-6), pa=skipping_phase), 12e-6)
+    figures = measure.load_step(table)
+    assert figures["vout_min_v"] == pytest.approx(1.2 - depth, abs=1e-3)
+    assert figures["regulates"] == int(depth < 0.075)
+
+
+def test_load_step_with_no_toggle_after_the_step_does_not_regulate():
+    table = marked(record(30e-6, lambda time: 1.2 + 0 * time, pa=lambda time: 0 * time), 12e-6)
+    assert measure.load_step(table)["regulates"] == 0
+
+
+def test_load_step_excursion_in_both_orders():
+    bump = lambda time: 1.2 + 0.05 * np.exp(-((time - 14e-6) / 0.3e-6) ** 2) \
+        - 0.04 * np.exp(-((time - 20e-6) / 0.3e-6) ** 2)
+    dip_first = lambda time: 1.2 - 0.04 * np.exp(-((time - 14e-6) / 0.3e-6) ** 2) \
+        + 0.05 * np.exp(-((time - 20e-6) / 0.3e-6) ** 2)
+    for vout in (bump, dip_first):
+        figures = measure.load_step(marked(record(30e-6, vout, pa=skipping_phase), 12e-6))
+        assert figures["vout_min_v"] == pytest.approx(1.16, abs=1e-3)
+        assert figures["vout_max_v"] == pytest.approx(1.25, abs=1e-3)
