@@ -9,7 +9,7 @@ CONFIG     := signoff/sunlift.toml
 PYTHON     ?= python3
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist sim test unit signoff clean
+.PHONY: deps netlist sim test unit signoff crossings clean
 
 netlist: $(NETLISTS)
 
@@ -63,6 +63,11 @@ signoff: netlist
 test: deps netlist unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the ranges (outside CI)
+CROSSING_BENCHES := pump_strength clkgen_timing comp_timing div_ratio clamp_discharge
+crossings: netlist
+	scripts/crossings.sh $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
