@@ -3,11 +3,13 @@
 * comp_supply.sp  two comparators on one slowly ramped vout, decisions at
 * 4 M/s (cmp high 190 ns of each 250 ns, 5 ns edges through 1 kOhm):
 *   xa  as in the macro: fb from the divider on vout + 40 mV (fb = vout/2 +
-*       20 mV), vref 0.6 V through 100 kOhm. A working comparator says lo up
-*       to vout = 1.16 V and hi above.
-*   xb  stress: vref = vout/2 through 100 kOhm (a reference not yet up) and
-*       fb = vout/2 + 20 mV, so a working comparator says hi at every vout;
-*       only the block's supply floor keeps hi down.
+*       20 mV), vref 0.6 V through 100 kOhm. On the ramp fb lags by about
+*       12 mV (the divider's RC), so xa's errors are read from fb - vref
+*       itself: a working comparator says lo below vref and hi above.
+*   xb, xc, xd  stress: vref = vout/2 through 100 kOhm (a reference not yet
+*       up) and fb = vout/2 + 20 mV, so a working comparator says hi at every
+*       vout; only the block's supply floor keeps hi down. Three instances
+*       draw three mismatch samples of the floor a run.
 *   0-50 us      vout 0 -> 1.3 V (26 mV/us, 6.5 mV a decision), 200 decisions
 *   50-52 us     vout 1.3 -> 1.2 V, decisions go on
 *   52-55 us     cmp held low (reset)            iq over 54-55 us
@@ -15,10 +17,13 @@
 *   58-59 us     cmp low, vout 1.2 -> 1.1 V
 *   59-62 us     cmp held high, xa says lo       iq over 61-62 us
 * Figures:
-*   hi_min_vout_v   lowest vout at which hi rises in either comparator
-*   lo_wrong_count  xa: lo at vout >= 1.19 V (fb 15 mV over vref)
-*   hi_miss_count   xb: a decision at vout >= 1.10 V without hi
-*   both_count      decisions in which hi and lo both rose, either comparator
+*   hi_min_vout_v   lowest vout at which hi rises in any comparator
+*   hi_floor_max_v  highest of the stress instances' floors: the floor must
+*                   lie below the output band's bottom, 1.125 V
+*   lo_wrong_count  xa: lo with fb at least 15 mV over vref (3 sigma of a
+*                   5 mV offset) as the decision ends
+*   hi_miss_count   xb, xc, xd: a decision at vout >= 1.10 V without hi
+*   both_count      decisions in which hi and lo both rose, any comparator
 *   run_miss_count  xa: a decision at 0.8 <= vout <= 1.1 V without lo
 *                   (counts as "run" in clkgen; reported, not a fault)
 *   iq_vout_na, iq_vin_na  largest mean current of xa over the three holds
@@ -62,6 +67,12 @@ erfb  vrsb 0 vr 0 0.5
 rrefb vrsb vrefb 100k
 cwrb  vrefb 0 15f
 xb vinb voutb 0 fbb2 vrefb cmp cmpb hib lob sunlift_comp
+rrefc vrsb vrefc 100k
+cwrc  vrefc 0 15f
+xc vinb voutb 0 fbb2 vrefc cmp cmpb hic loc sunlift_comp
+rrefd vrsb vrefd 100k
+cwrd  vrefd 0 15f
+xd vinb voutb 0 fbb2 vrefd cmp cmpb hid lod sunlift_comp
 
 * clkgen inputs and wires
 cwha hia 0 10f
@@ -72,6 +83,18 @@ xhpa hiab hia vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
 xhna hiab hia 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 xlpa loab loa vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
 xlna loab loa 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+cwhc hic 0 10f
+cwlc loc 0 10f
+cwhd hid 0 10f
+cwld lod 0 10f
+xhpc hicb hic vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
+xhnc hicb hic 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+xlpc locb loc vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
+xlnc locb loc 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+xhpd hidb hid vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
+xhnd hidb hid 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+xlpd lodb lod vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
+xlnd lodb lod 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 xhpb hibb hib vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
 xhnb hibb hib 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 xlpb lobb lob vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
@@ -79,7 +102,7 @@ xlnb lobb lob 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 
 .tran 4n 62u
 .control
-save time v(cmp) v(vr) v(hia) v(loa) v(hib) v(lob) i(vvina) i(vvoa) v(vin)
+save time v(cmp) v(vr) v(fba) v(vrefa) v(hia) v(loa) v(hib) v(lob) v(hic) v(loc) v(hid) v(lod) i(vvina) i(vvoa) v(vin)
 run
 let vh = v(vin)[0]/2
 let n = length(time)
@@ -92,30 +115,50 @@ let ha = (v(hia) gt vh)[1,n-1]
 let la = (v(loa) gt vh)[1,n-1]
 let hb = (v(hib) gt vh)[1,n-1]
 let lb = (v(lob) gt vh)[1,n-1]
+let hc = (v(hic) gt vh)[1,n-1]
+let lc = (v(loc) gt vh)[1,n-1]
+let hd = (v(hid) gt vh)[1,n-1]
+let ld = (v(lod) gt vh)[1,n-1]
 let dn = (cr[0,n-2] - cr[1,n-1]) gt 0.5
 let ramp = t1 lt 52u
 let cnt = n - 1
 let decisions = mean(dn * ramp) * cnt
-let lo_wrong_count = mean(dn * ramp * (vo ge 1.19) * la) * cnt
-let hi_miss_count = mean(dn * ramp * (vo ge 1.10) * (1 - hb)) * cnt
-let both_count = mean(dn * ramp * (ha * la + hb * lb)) * cnt
+let ov = (v(fba) - v(vrefa))[1,n-1]
+let lo_wrong_count = mean(dn * ramp * (ov ge 0.015) * la) * cnt
+let hi_miss_count = mean(dn * ramp * (vo ge 1.10) * (3 - hb - hc - hd)) * cnt
+let both_count = mean(dn * ramp * (ha * la + hb * lb + hc * lc + hd * ld)) * cnt
 let run_miss_count = mean(dn * ramp * (vo ge 0.8) * (vo le 1.1) * (1 - la)) * cnt
 * first hi of each comparator
 let ta = -1
 let tb = -1
+let tc = -1
+let td = -1
 meas tran ta when v(hia)=$&vh rise=1
 meas tran tb when v(hib)=$&vh rise=1
+meas tran tc when v(hic)=$&vh rise=1
+meas tran td when v(hid)=$&vh rise=1
 let va = 9
 let vb = 9
+let vc = 9
+let vd = 9
 if ta > 0
   meas tran va find v(vr) at=$&ta
 end
 if tb > 0
   meas tran vb find v(vr) at=$&tb
 end
+if tc > 0
+  meas tran vc find v(vr) at=$&tc
+end
+if td > 0
+  meas tran vd find v(vr) at=$&td
+end
 let hi_a_min_vout_v = va
 let hi_b_min_vout_v = vb
-let hi_min_vout_v = min(va, vb)
+let hi_c_min_vout_v = vc
+let hi_d_min_vout_v = vd
+let hi_min_vout_v = min(min(va, vb), min(vc, vd))
+let hi_floor_max_v = max(vb, max(vc, vd))
 * quiescent currents of xa (sources deliver negative current)
 let i1 = 1
 let i2 = 1
@@ -141,9 +184,9 @@ let iq_vin_hi_na = -j2*1e9
 let iq_vin_lo_na = -j3*1e9
 let iq_vout_na = max(iq_vout_reset_na, max(iq_vout_hi_na, iq_vout_lo_na))
 let iq_vin_na = max(iq_vin_reset_na, max(iq_vin_hi_na, iq_vin_lo_na))
-print decisions hi_a_min_vout_v hi_b_min_vout_v hi_min_vout_v lo_wrong_count hi_miss_count both_count run_miss_count
+print decisions hi_a_min_vout_v hi_b_min_vout_v hi_c_min_vout_v hi_d_min_vout_v hi_min_vout_v hi_floor_max_v lo_wrong_count hi_miss_count both_count run_miss_count
 print iq_vout_reset_na iq_vout_hi_na iq_vout_lo_na iq_vin_reset_na iq_vin_hi_na iq_vin_lo_na iq_vout_na iq_vin_na
-if ta < 0 or tb < 0 or i1 ge 1 or i2 ge 1 or i3 ge 1 or j1 ge 1 or j2 ge 1 or j3 ge 1
+if ta < 0 or tb < 0 or tc < 0 or td < 0 or i1 ge 1 or i2 ge 1 or i3 ge 1 or j1 ge 1 or j2 ge 1 or j3 ge 1
   echo "comp_supply: a measurement failed (hi never rose, or a current was not found)"
   quit 1
 end

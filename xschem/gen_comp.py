@@ -5,16 +5,24 @@
 """Writes xschem/sunlift_comp.sch.
 
 vin-level cmp/cmpb are shifted up to vout by a cross-coupled pair with
-starved loads, a StrongARM from vout compares fb with vref, and two dynamic
+starved loads, a StrongARM from vout compares fb with vref, an SR latch of
+two cross-coupled NAND gates takes its result, and two dynamic
 down-shifters in the vin domain give hi and lo, both low while cmp is low.
+
+SR latch: its set inputs are the StrongARM outputs through inverters with a
+low threshold, so the precharge (of, or high) clears it every reset and it
+is set only once one output has fallen well below the common-mode dip of
+the integration, i.e. after regeneration. The first side set holds the
+other clear: exactly one of nh, nl falls a decision, and no result outlives
+the decision it answers. The latch holds nothing across decisions.
 
 Supply floor of hi: gh is pulled up only by an hvt PMOS (|Vt| about 1 V at
 L 1) into a diode, which MDH mirrors at 2x against the vin-domain keeper.
 The hvt current rises by a decade per 80-100 mV of vout, so the keeper's
-spread over corners and vin (about 30x) moves the floor by about 130 mV
-only: below about 1.0 V of vout the comparator can say lo or nothing,
-which clkgen reads as "run". Once xh falls, MGX opens the diode: gh snaps
-to vout and no current flows for the rest of the decision.
+spread over corners and vin moves the floor little; at ss 0 C the latch
+itself starts working near 1.0 V. Below the floor the comparator says lo
+or nothing, which clkgen reads as "run". Once xh falls, MGX opens the
+diode: gh snaps to vout and no current flows for the rest of the decision.
 """
 
 import os
@@ -34,19 +42,19 @@ LAT_P = (1, 0.3)          # StrongARM latch
 LAT_N = (1, 0.3)
 INP = (4, 1)              # input pair, W*L = 4 um^2: sigma(dVt) 2.6 mV
 TAIL = (1, 0.15)
-FLOOR_P = (1, 1)          # gh pull-up, hvt L 1: the hi supply floor (|Vt| 0.91-1.08 V)
+FLOOR_P = (1, 1)          # gh pull-up, hvt L 1: the hi supply floor (W 3 cost 15 fC a hi)
 LO_P = (0.42, 0.15)       # gl pull-up, std-Vt
-BUF1_P = (0.42, 0.15)     # first result buffer, the StrongARM's only load
-BUF1_N = (0.42, 0.15)
-BUF2_P = (0.42, 0.15)     # second result buffer
-BUF2_N = (0.84, 0.15)
+SENSE_P = (0.42, 0.5)      # latch set inverters, the StrongARM's only load: weak pull-up,
+SENSE_N = (0.84, 0.15)     # strong pull-down: threshold about 0.4 vout
+NAND_P = (0.42, 0.15)      # latch NAND gates
+NAND_N = (0.84, 0.15)
 OUT_N = (0.42, 0.15)      # gh, gl reset pull-downs
 MIRROR = (0.42, 1)        # gh diode
 PULL = (0.84, 1)          # hi pull-down, 2x the gh diode
 PULL_LO = (0.84, 0.15)    # lo pull-down: lo works from low vout
 FOOT = (1, 0.5)           # down-shifter footers on cmp, lvt L 0.5: most current per W at 0.6 V
 PRECH = (1, 0.5)          # down-shifter precharge on cmp
-KEEP = (0.42, 1)          # down-shifter keepers: the reference current of the hi floor
+KEEP = (0.42, 2)          # down-shifter keepers, the hi floor's reference: L 2 centres it
 DRV_P = (1, 1)            # hi/lo driver PMOS: L 1 for leakage at ff 70 C
 DRV_N = (1, 0.5)          # hi/lo driver NMOS, lvt L 0.5: reset edge at ss 0 C, 0.6 V
 DRV_R = (1, 0.5)          # hi/lo reset NMOS on cmpb
@@ -87,27 +95,32 @@ def main(path):
     s.mos("MI2", "nfet_01v8", "dr", "vref", "tail", "vss", *INP, 1, "mirror of MI1")
     s.mos("MT", "nfet_01v8", "tail", "clk", "vss", "vss", *TAIL, 1, "tail, on hard at Vgs = vout")
 
-    s.section("result buffers (vout): equal minimum loads on of and or, full swing for the floor")
+    s.section("SR latch (vout): cleared by the precharge, set only after regeneration")
     for o in ("of", "or"):
-        s.mos(f"MB{o[1].upper()}1", "pfet_01v8", f"{o}b", o, "vout", "vout", *BUF1_P, 1,
-              "minimum: the only load on the StrongARM output" if o == "of" else "same as on of")
-        s.mos(f"MB{o[1].upper()}2", "nfet_01v8", f"{o}b", o, "vss", "vss", *BUF1_N, 1, "minimum")
-        s.mos(f"MB{o[1].upper()}3", "pfet_01v8", f"{o}2", f"{o}b", "vout", "vout", *BUF2_P, 1,
-              "second inverter: a clean full swing on the result gates")
-        s.mos(f"MB{o[1].upper()}4", "nfet_01v8", f"{o}2", f"{o}b", "vss", "vss", *BUF2_N, 1,
-              "pulls of2/or2 fully to 0: the floor PMOS sees |Vgs| = vout")
+        s.mos(f"MS{o[1].upper()}1", "pfet_01v8", f"{o}b", o, "vout", "vout", *SENSE_P, 1,
+              "weak pull-up: threshold 0.47-0.48 V at vout 1.2 V (tt, ss 0 C)" if o == "of" else "same as on of")
+        s.mos(f"MS{o[1].upper()}2", "nfet_01v8", f"{o}b", o, "vss", "vss", *SENSE_N, 1,
+              "the output that stays high dips to 0.92 V at most before they part (vout 1.2 V)"
+              if o == "of" else "same as on of")
+    for q, set_, other in (("nh", "ofb", "nl"), ("nl", "orb", "nh")):
+        side = q[1].upper()
+        s.mos(f"ML{side}1", "pfet_01v8", q, set_, "vout", "vout", *NAND_P, 1, "NAND: clear while the set input is low")
+        s.mos(f"ML{side}2", "pfet_01v8", q, other, "vout", "vout", *NAND_P, 1, "cross-coupled: the first side set holds the other off")
+        s.mos(f"ML{side}3", "nfet_01v8", q, set_, f"m{q}", "vss", *NAND_N, 1, "series pull-down")
+        s.mos(f"ML{side}4", "nfet_01v8", f"m{q}", other, "vss", "vss", *NAND_N, 1,
+              "low only with the other side still clear: exactly one result a decision")
 
     s.section("result gates (vout): gh needs the hvt floor, gl does not")
-    s.mos("MO1", "pfet_01v8_hvt", "gh", "of2", "vout", "vout", *FLOOR_P, 1,
+    s.mos("MO1", "pfet_01v8_hvt", "gh", "nh", "vout", "vout", *FLOOR_P, 1,
           "hvt at L 1: |Vt| 0.91 (ff 70 C) to 1.08 V (ss 0 C); gh stays low below it")
-    s.mos("MO2", "nfet_01v8", "gh", "of2", "vss", "vss", *OUT_N, 1, "reset pull-down")
+    s.mos("MO2", "nfet_01v8", "gh", "nh", "vss", "vss", *OUT_N, 1, "reset pull-down")
     s.mos("MG", "nfet_01v8", "gh", "gh", "gk", "vss", *MIRROR, 1,
           "diode: gh carries MO1's current to the hi pull-down, a mirror of ratio MDH/MG")
     s.mos("MGX", "nfet_01v8_lvt", "gk", "xh", "vss", "vss", *FOOT, 1,
           "opens once xh has fallen: no current after a hi, gh snaps to vout (same as the footer)")
-    s.mos("MO3", "pfet_01v8", "gl", "or2", "vout", "vout", *LO_P, 1,
+    s.mos("MO3", "pfet_01v8", "gl", "nl", "vout", "vout", *LO_P, 1,
           "std-Vt, short: lo works from about 0.8 V")
-    s.mos("MO4", "nfet_01v8", "gl", "or2", "vss", "vss", *OUT_N, 1, "reset pull-down")
+    s.mos("MO4", "nfet_01v8", "gl", "nl", "vss", "vss", *OUT_N, 1, "reset pull-down")
 
     for side, g, x, sx, out in (("H", "gh", "xh", "sh", "hi"), ("L", "gl", "xl", "sl", "lo")):
         s.section(f"{out} down-shifter (vin): precharged to vin while cmp is low")

@@ -378,10 +378,10 @@ C {devices/lab_pin.sym} 2060 840 0 0 {name=l74 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 2100 870 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2100 840 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {tail, on hard at Vgs = vout} 2150 820 0 0 0.2 0.2 {}
-T {result buffers (vout): equal minimum loads on of and or, full swing for the floor} 0 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=MBF1
+T {SR latch (vout): cleared by the precharge, set only after regeneration} 0 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=MSF1
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -397,9 +397,9 @@ C {devices/lab_pin.sym} 20 1190 0 1 {name=l77 sig_type=std_logic lab=ofb}
 C {devices/lab_pin.sym} -20 1160 0 0 {name=l78 sig_type=std_logic lab=of}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l79 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 20 1160 0 1 {name=l80 sig_type=std_logic lab=vout}
-T {minimum: the only load on the StrongARM output} 70 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1160 0 0 {name=MBF2
-W=0.42
+T {weak pull-up: threshold 0.47-0.48 V at vout 1.2 V (tt, ss 0 C)} 70 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1160 0 0 {name=MSF2
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -416,10 +416,10 @@ C {devices/lab_pin.sym} 540 1130 0 1 {name=l81 sig_type=std_logic lab=ofb}
 C {devices/lab_pin.sym} 500 1160 0 0 {name=l82 sig_type=std_logic lab=of}
 C {devices/lab_pin.sym} 540 1190 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1160 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {minimum} 590 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1160 0 0 {name=MBF3
+T {the output that stays high dips to 0.92 V at most before they part (vout 1.2 V)} 590 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1160 0 0 {name=MSR1
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -431,12 +431,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1190 0 1 {name=l85 sig_type=std_logic lab=of2}
-C {devices/lab_pin.sym} 1020 1160 0 0 {name=l86 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 1060 1190 0 1 {name=l85 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 1020 1160 0 0 {name=l86 sig_type=std_logic lab=or}
 C {devices/lab_pin.sym} 1060 1130 0 1 {name=l87 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1060 1160 0 1 {name=l88 sig_type=std_logic lab=vout}
-T {second inverter: a clean full swing on the result gates} 1110 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1160 0 0 {name=MBF4
+T {same as on of} 1110 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1160 0 0 {name=MSR2
 W=0.84
 L=0.15
 nf=1
@@ -450,12 +450,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1130 0 1 {name=l89 sig_type=std_logic lab=of2}
-C {devices/lab_pin.sym} 1540 1160 0 0 {name=l90 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 1580 1130 0 1 {name=l89 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 1540 1160 0 0 {name=l90 sig_type=std_logic lab=or}
 C {devices/lab_pin.sym} 1580 1190 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 1160 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {pulls of2/or2 fully to 0: the floor PMOS sees |Vgs| = vout} 1630 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1160 0 0 {name=MBR1
+T {same as on of} 1630 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1160 0 0 {name=MLH1
 W=0.42
 L=0.15
 nf=1
@@ -469,31 +469,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 1190 0 1 {name=l93 sig_type=std_logic lab=orb}
-C {devices/lab_pin.sym} 2060 1160 0 0 {name=l94 sig_type=std_logic lab=or}
+C {devices/lab_pin.sym} 2100 1190 0 1 {name=l93 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 2060 1160 0 0 {name=l94 sig_type=std_logic lab=ofb}
 C {devices/lab_pin.sym} 2100 1130 0 1 {name=l95 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 2100 1160 0 1 {name=l96 sig_type=std_logic lab=vout}
-T {same as on of} 2150 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1160 0 0 {name=MBR2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 1130 0 1 {name=l97 sig_type=std_logic lab=orb}
-C {devices/lab_pin.sym} 2580 1160 0 0 {name=l98 sig_type=std_logic lab=or}
-C {devices/lab_pin.sym} 2620 1190 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 1160 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {minimum} 2670 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1360 0 0 {name=MBR3
+T {NAND: clear while the set input is low} 2150 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1160 0 0 {name=MLH2
 W=0.42
 L=0.15
 nf=1
@@ -507,12 +488,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1390 0 1 {name=l101 sig_type=std_logic lab=or2}
-C {devices/lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=orb}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l103 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 20 1360 0 1 {name=l104 sig_type=std_logic lab=vout}
-T {second inverter: a clean full swing on the result gates} 70 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MBR4
+C {devices/lab_pin.sym} 2620 1190 0 1 {name=l97 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 2580 1160 0 0 {name=l98 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2620 1130 0 1 {name=l99 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2620 1160 0 1 {name=l100 sig_type=std_logic lab=vout}
+T {cross-coupled: the first side set holds the other off} 2670 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MLH3
 W=0.84
 L=0.15
 nf=1
@@ -526,11 +507,106 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1330 0 1 {name=l105 sig_type=std_logic lab=or2}
-C {devices/lab_pin.sym} 500 1360 0 0 {name=l106 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l101 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=ofb}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=l103 sig_type=std_logic lab=mnh}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {series pull-down} 70 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MLH4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l105 sig_type=std_logic lab=mnh}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l106 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 540 1390 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1360 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {pulls of2/or2 fully to 0: the floor PMOS sees |Vgs| = vout} 590 1340 0 0 0.2 0.2 {}
+T {low only with the other side still clear: exactly one result a decision} 590 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1360 0 0 {name=MLL1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1390 0 1 {name=l109 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 1020 1360 0 0 {name=l110 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 1060 1330 0 1 {name=l111 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1060 1360 0 1 {name=l112 sig_type=std_logic lab=vout}
+T {NAND: clear while the set input is low} 1110 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1360 0 0 {name=MLL2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1390 0 1 {name=l113 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 1540 1360 0 0 {name=l114 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l115 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1580 1360 0 1 {name=l116 sig_type=std_logic lab=vout}
+T {cross-coupled: the first side set holds the other off} 1630 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1360 0 0 {name=MLL3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1330 0 1 {name=l117 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2060 1360 0 0 {name=l118 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 2100 1390 0 1 {name=l119 sig_type=std_logic lab=mnl}
+C {devices/lab_pin.sym} 2100 1360 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {series pull-down} 2150 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1360 0 0 {name=MLL4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1330 0 1 {name=l121 sig_type=std_logic lab=mnl}
+C {devices/lab_pin.sym} 2580 1360 0 0 {name=l122 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 2620 1390 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1360 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {low only with the other side still clear: exactly one result a decision} 2670 1340 0 0 0.2 0.2 {}
 T {result gates (vout): gh needs the hvt floor, gl does not} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1680 0 0 {name=MO1
 W=1
@@ -546,10 +622,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1710 0 1 {name=l109 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} -20 1680 0 0 {name=l110 sig_type=std_logic lab=of2}
-C {devices/lab_pin.sym} 20 1650 0 1 {name=l111 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 20 1680 0 1 {name=l112 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l125 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l126 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l127 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l128 sig_type=std_logic lab=vout}
 T {hvt at L 1: |Vt| 0.91 (ff 70 C) to 1.08 V (ss 0 C); gh stays low below it} 70 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1680 0 0 {name=MO2
 W=0.42
@@ -565,10 +641,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1650 0 1 {name=l113 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 500 1680 0 0 {name=l114 sig_type=std_logic lab=of2}
-C {devices/lab_pin.sym} 540 1710 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1680 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1650 0 1 {name=l129 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 500 1680 0 0 {name=l130 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 540 1710 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1680 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {reset pull-down} 590 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1680 0 0 {name=MG
 W=0.42
@@ -584,10 +660,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1650 0 1 {name=l117 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1020 1680 0 0 {name=l118 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1060 1710 0 1 {name=l119 sig_type=std_logic lab=gk}
-C {devices/lab_pin.sym} 1060 1680 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1650 0 1 {name=l133 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1020 1680 0 0 {name=l134 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1060 1710 0 1 {name=l135 sig_type=std_logic lab=gk}
+C {devices/lab_pin.sym} 1060 1680 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {diode: gh carries MO1's current to the hi pull-down, a mirror of ratio MDH/MG} 1110 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1680 0 0 {name=MGX
 W=1
@@ -603,10 +679,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1650 0 1 {name=l121 sig_type=std_logic lab=gk}
-C {devices/lab_pin.sym} 1540 1680 0 0 {name=l122 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 1580 1710 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 1680 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1650 0 1 {name=l137 sig_type=std_logic lab=gk}
+C {devices/lab_pin.sym} 1540 1680 0 0 {name=l138 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 1580 1710 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1680 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {opens once xh has fallen: no current after a hi, gh snaps to vout (same as the footer)} 1630 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1680 0 0 {name=MO3
 W=0.42
@@ -622,10 +698,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 1710 0 1 {name=l125 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 2060 1680 0 0 {name=l126 sig_type=std_logic lab=or2}
-C {devices/lab_pin.sym} 2100 1650 0 1 {name=l127 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2100 1680 0 1 {name=l128 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 1710 0 1 {name=l141 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 2060 1680 0 0 {name=l142 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2100 1650 0 1 {name=l143 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 1680 0 1 {name=l144 sig_type=std_logic lab=vout}
 T {std-Vt, short: lo works from about 0.8 V} 2150 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1680 0 0 {name=MO4
 W=0.42
@@ -641,10 +717,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 1650 0 1 {name=l129 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 2580 1680 0 0 {name=l130 sig_type=std_logic lab=or2}
-C {devices/lab_pin.sym} 2620 1710 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 1680 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1650 0 1 {name=l145 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 2580 1680 0 0 {name=l146 sig_type=std_logic lab=nl}
+C {devices/lab_pin.sym} 2620 1710 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1680 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {reset pull-down} 2670 1660 0 0 0.2 0.2 {}
 T {hi down-shifter (vin): precharged to vin while cmp is low} 0 1900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MQH
@@ -661,14 +737,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l133 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l134 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l135 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l136 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l149 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l150 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l151 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l152 sig_type=std_logic lab=vin}
 T {precharge: xh back at vin within about 10 ns at ss 0 C, 0.6 V} 70 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2000 0 0 {name=MKH
 W=0.42
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -680,10 +756,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2030 0 1 {name=l137 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 500 2000 0 0 {name=l138 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 540 1970 0 1 {name=l139 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 540 2000 0 1 {name=l140 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l153 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l154 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l155 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l156 sig_type=std_logic lab=vin}
 T {keeper, off once hi has risen: no static path; the floor's reference} 590 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2000 0 0 {name=MDH
 W=0.84
@@ -699,10 +775,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1970 0 1 {name=l141 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 1020 2000 0 0 {name=l142 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 1060 2030 0 1 {name=l143 sig_type=std_logic lab=sh}
-C {devices/lab_pin.sym} 1060 2000 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1970 0 1 {name=l157 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l158 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 1060 2030 0 1 {name=l159 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 1060 2000 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {mirror of MG: sinks 2x MO1's current; xh falls only if that beats the keeper} 1110 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2000 0 0 {name=MFH
 W=1
@@ -718,10 +794,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1970 0 1 {name=l145 sig_type=std_logic lab=sh}
-C {devices/lab_pin.sym} 1540 2000 0 0 {name=l146 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 1580 2030 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 2000 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=l161 sig_type=std_logic lab=sh}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=l162 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1580 2030 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {footer: no fight with the precharge in reset} 1630 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2000 0 0 {name=MH1
 W=1
@@ -737,10 +813,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2030 0 1 {name=l149 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2060 2000 0 0 {name=l150 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2100 1970 0 1 {name=l151 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2100 2000 0 1 {name=l152 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l165 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 2060 2000 0 0 {name=l166 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l167 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2000 0 1 {name=l168 sig_type=std_logic lab=vin}
 T {driver, L 1: 2 nA/um off at ff 70 C (136 at L 0.35)} 2150 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2000 0 0 {name=MH2
 W=1
@@ -756,10 +832,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 1970 0 1 {name=l153 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2580 2000 0 0 {name=l154 sig_type=std_logic lab=xh}
-C {devices/lab_pin.sym} 2620 2030 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 2000 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1970 0 1 {name=l169 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 2580 2000 0 0 {name=l170 sig_type=std_logic lab=xh}
+C {devices/lab_pin.sym} 2620 2030 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2000 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {driver} 2670 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MHR
 W=1
@@ -775,10 +851,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l157 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l158 sig_type=std_logic lab=cmpb}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l173 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l174 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {pulls hi low as soon as cmpb rises: reset does not wait for xh} 70 2180 0 0 0.2 0.2 {}
 T {lo down-shifter (vin): precharged to vin while cmp is low} 0 2420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2520 0 0 {name=MQL
@@ -795,14 +871,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2550 0 1 {name=l161 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} -20 2520 0 0 {name=l162 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 20 2490 0 1 {name=l163 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 2520 0 1 {name=l164 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l177 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l178 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l179 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l180 sig_type=std_logic lab=vin}
 T {precharge: xl back at vin within about 10 ns at ss 0 C, 0.6 V} 70 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2520 0 0 {name=MKL
 W=0.42
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -814,10 +890,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2550 0 1 {name=l165 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 500 2520 0 0 {name=l166 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 540 2490 0 1 {name=l167 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 540 2520 0 1 {name=l168 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2550 0 1 {name=l181 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 500 2520 0 0 {name=l182 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 540 2490 0 1 {name=l183 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 540 2520 0 1 {name=l184 sig_type=std_logic lab=vin}
 T {keeper, off once lo has risen: no static path} 590 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2520 0 0 {name=MDL
 W=0.84
@@ -833,10 +909,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 2490 0 1 {name=l169 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 1020 2520 0 0 {name=l170 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1060 2550 0 1 {name=l171 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1060 2520 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 2490 0 1 {name=l185 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 1020 2520 0 0 {name=l186 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1060 2550 0 1 {name=l187 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 1060 2520 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {pull-down, gate at vout level, short: lo from low vout} 1110 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2520 0 0 {name=MFL
 W=1
@@ -852,10 +928,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 2490 0 1 {name=l173 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1540 2520 0 0 {name=l174 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 1580 2550 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 2520 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2490 0 1 {name=l189 sig_type=std_logic lab=sl}
+C {devices/lab_pin.sym} 1540 2520 0 0 {name=l190 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1580 2550 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2520 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {footer: no fight with the precharge in reset} 1630 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2520 0 0 {name=ML1
 W=1
@@ -871,10 +947,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2550 0 1 {name=l177 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 2060 2520 0 0 {name=l178 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 2100 2490 0 1 {name=l179 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 2100 2520 0 1 {name=l180 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2550 0 1 {name=l193 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 2060 2520 0 0 {name=l194 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 2100 2490 0 1 {name=l195 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2100 2520 0 1 {name=l196 sig_type=std_logic lab=vin}
 T {driver, L 1: 2 nA/um off at ff 70 C (136 at L 0.35)} 2150 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2520 0 0 {name=ML2
 W=1
@@ -890,10 +966,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 2490 0 1 {name=l181 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 2580 2520 0 0 {name=l182 sig_type=std_logic lab=xl}
-C {devices/lab_pin.sym} 2620 2550 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 2520 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2490 0 1 {name=l197 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 2580 2520 0 0 {name=l198 sig_type=std_logic lab=xl}
+C {devices/lab_pin.sym} 2620 2550 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2520 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {driver} 2670 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2720 0 0 {name=MLR
 W=1
@@ -909,15 +985,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2690 0 1 {name=l185 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} -20 2720 0 0 {name=l186 sig_type=std_logic lab=cmpb}
-C {devices/lab_pin.sym} 20 2750 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2720 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l201 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l202 sig_type=std_logic lab=cmpb}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {pulls lo low as soon as cmpb rises: reset does not wait for xl} 70 2700 0 0 0.2 0.2 {}
 T {reference reservoir and wells} 0 2940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3040 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3010 0 1 {name=l189 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 0 3070 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 3010 0 1 {name=l205 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 3070 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {about 2 pF: holds the kickback on vref under 1 mV through 100 kOhm} 70 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 520 3040 0 0 {name=D1
 model=model__parasitic__diode_ps2dn
@@ -925,8 +1001,8 @@ area=90
 perim=42
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 3070 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 3010 0 1 {name=l192 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 520 3070 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 3010 0 1 {name=l208 sig_type=std_logic lab=vout}
 T {n-well of the vout-domain PMOS, about 15 x 6 um (ps2dn stands in: no ps2nw model)} 590 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1040 3040 0 0 {name=D2
 model=model__parasitic__diode_ps2dn
@@ -934,6 +1010,6 @@ area=40
 perim=28
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1040 3070 0 1 {name=l193 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1040 3010 0 1 {name=l194 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1040 3070 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 3010 0 1 {name=l210 sig_type=std_logic lab=vin}
 T {n-well of the vin-domain PMOS, about 10 x 4 um} 1110 3020 0 0 0.2 0.2 {}
