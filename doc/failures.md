@@ -46,6 +46,10 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | Reset took 21 ns at ss 0 C | hi waited for xh to recharge through the pull-down's channel | An NMOS on cmpb pulls hi and lo low directly |
 | Offset sigma 5.9 mV with a 2 um2 input pair | The kit adds mismatch at short L | 4/1 um pair, 4.2 to 4.6 mV |
 | hvt PMOS W 0.42 L 0.5 aborts the run at ss | The model's parameter check fails ("Dsub negative") | That size is avoided |
+| Every decision after the first said lo at slow_cold when decisions alternated (7 errors in 16) | fb was stepped 25 ns before cmp rose; through the divider's series switch and 1 pF top MIM fb follows with about 20 ns at ss 0 C, so it had moved only a few mV | The bench steps fb as cmp falls, as a pump toggle does |
+| A hi decision took 91 fC from vout at fast_hot | The hvt floor device at W 3 swings its 3 um2 gate with the latch on every hi | Floor device back to W 1, keepers at L 2 (half the floor's reference current): 76.8 fC |
+| Two of twelve mismatch samples counted a wrong lo on the supply ramp | The count took vout >= 1.19 V as fb 15 mV over vref, but fb lags vout/2 by about 12 mV on the ramp | The count reads fb - vref itself |
+| No result on 5 decisions at vout 0.8 to 1.1 V at slow_cold | The SR latch's weak set pull-up works only from about 1.0 V of vout at ss 0 C | Kept: no result reads as run in clkgen; printed as run_miss_count |
 
 ## 4. Benches and measurements
 
