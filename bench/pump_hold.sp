@@ -28,7 +28,7 @@ cdec vout 0 200p
 xdut vin vout 0 pa pb 0 sunlift_pump
 
 .save i(vam) i(vvin) v(vin) v(vout) v(pa) v(pb)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b)
 .tran 1n 16u
 .control
 run
@@ -74,9 +74,9 @@ let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.t2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.g2a)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2a)))
-let vj = max(vj, vecmax(0 - v(xdut.t2a)))
-let vj = max(vj, vecmax(0 - v(xdut.g2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.pw2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.t2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.g2a)))
 let vj = max(vj, vecmax(v(xdut.t2a) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.dnw2)))
@@ -84,9 +84,9 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.t2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.g2b)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2b)))
-let vj = max(vj, vecmax(0 - v(xdut.t2b)))
-let vj = max(vj, vecmax(0 - v(xdut.g2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.pw2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.t2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.g2b)))
 let vj = max(vj, vecmax(v(xdut.t2b) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.dnw2)))
@@ -94,6 +94,10 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.dnw2)))
 let vj_fwd_max_mv = vj*1e3
 
 * every terminal pair of every MOS in the block
@@ -184,6 +188,14 @@ let vox = max(vox, vecmax(abs(0 - v(xdut.g2b))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(vout))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vout))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.t2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.g2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.pw2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.t2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.g2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.pw2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b))))
 let vox_max_v = vox
 
 print iback_na iin_hold_na vj_fwd_max_mv vox_max_v

@@ -53,7 +53,7 @@ cdec vout 0 200p
 xdut vin vout 0 pa pb pdp sunlift_pump
 
 .save i(vvin) i(bpa) i(bpb) i(vpd) i(vma) i(vmb) v(vin) v(vout) v(pa) v(pb) v(pdp)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b)
 .tran 1n 16u
 .control
 run
@@ -132,9 +132,9 @@ let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.t2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.g2a)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2a)))
-let vj = max(vj, vecmax(0 - v(xdut.t2a)))
-let vj = max(vj, vecmax(0 - v(xdut.g2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.pw2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.t2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.g2a)))
 let vj = max(vj, vecmax(v(xdut.t2a) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.dnw2)))
@@ -142,9 +142,9 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.t2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.g2b)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2b)))
-let vj = max(vj, vecmax(0 - v(xdut.t2b)))
-let vj = max(vj, vecmax(0 - v(xdut.g2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.pw2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.t2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.g2b)))
 let vj = max(vj, vecmax(v(xdut.t2b) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.dnw2)))
@@ -152,6 +152,10 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.dnw2)))
 let vj_fwd_max_mv = vj*1e3
 * the same up to 13.75 us: power-down, the exit and the first lift
 let vje = -1
@@ -181,9 +185,9 @@ let vje = max(vje, vecmax(0 - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2a) - v(xdut.t2a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2a) - v(xdut.v1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2a) - v(xdut.g2a) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.pw2a) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.t2a) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.g2a) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2a) - v(xdut.pw2a) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2a) - v(xdut.t2a) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2a) - v(xdut.g2a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.t2a) - v(xdut.nw2a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(vout) - v(xdut.nw2a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2a) - v(xdut.dnw2) - 9*(1 - wexit)))
@@ -191,9 +195,9 @@ let vje = max(vje, vecmax(0 - v(xdut.nw2a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2b) - v(xdut.t2b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2b) - v(xdut.v1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2b) - v(xdut.g2b) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.pw2b) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.t2b) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.g2b) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2b) - v(xdut.pw2b) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2b) - v(xdut.t2b) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2b) - v(xdut.g2b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.t2b) - v(xdut.nw2b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(vout) - v(xdut.nw2b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw2b) - v(xdut.dnw2) - 9*(1 - wexit)))
@@ -201,6 +205,10 @@ let vje = max(vje, vecmax(0 - v(xdut.nw2b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(vout) - v(xdut.dnw2) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.dnw2) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.dnw2) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2a) - 0 - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2a) - v(xdut.dnw2) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2b) - 0 - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.pg2b) - v(xdut.dnw2) - 9*(1 - wexit)))
 let vj_exit_mv = vje*1e3
 
 * every terminal pair of every MOS in the block
@@ -292,6 +300,16 @@ let vox = max(vox, vecmax(abs(0 - v(xdut.g2b))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(vout))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vout))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.t2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.g2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.pw2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a))))
+let vox = max(vox, vecmax(abs(v(pdp) - v(xdut.pg2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.t2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.g2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.pw2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b))))
+let vox = max(vox, vecmax(abs(v(pdp) - v(xdut.pg2b))))
 let vox_max_v = vox
 
 print ipd_na ipull_max_ua vphase_exit_mv vplate_exit_min_mv vj_exit_mv

@@ -1,9 +1,8 @@
 * pump_strength: pump output current against vout, step per toggle, stress
 * ---------------------------------------------------------------------------
 * pump_strength.sp  sunlift_pump alone, driven as clkgen drives it
-*   0-2 us      vout held at 0.3 V (start-up; from 0 V the run stalls, see
-*               below)
-*   2-32 us     vout ramped 0.3 -> 1.18 V: iout_mean_ua
+*   0-2 us      vout held at 0 (start-up from a discharged output)
+*   2-32 us     vout ramped 0 -> 1.18 V: iout_mean_ua
 *   32-36 us    vout held at 1.15 V: iout_1v15_ua (34-36 us, 4 whole periods)
 *   36-38 us    vout held at 1.2 V: charge per toggle in and out over the
 *               period 37.0-37.5 us (two toggles)
@@ -21,10 +20,6 @@
 * 2 MHz, 0..vdd, each through 1 kOhm (the clkgen plate driver's size).
 * The p-well diodes have their anode off ground: the pump netlist carries the
 * kit pw2dn card less its series resistance (Makefile; traps.md).
-* With vout held below about 0.3 V the second stage swings around ground, its
-* plates and wells go below the substrate, and ngspice-45 stops within 2 us
-* (time step too small at a phase node) at tt and fast_hot; the ramp starts
-* at 0.3 V until that start-up is mended.
 * ---------------------------------------------------------------------------
 
 * Gear integration: with the trapezoidal rule the kit diodes' small series
@@ -42,7 +37,7 @@ rpb  pb_s pb 1k
 * vout: 200 pF, held by a stepped source through a bench switch (10 Ohm on);
 * the pump's own output current is i(vam), positive when it delivers (the
 * 200 pF's ramp current does not pass through vam)
-vset vset_n 0 pwl(0 0.3 2u 0.3 32u 1.18 32.01u 1.15 36u 1.15 36.01u 1.2)
+vset vset_n 0 pwl(0 0 2u 0 32u 1.18 32.01u 1.15 36u 1.15 36.01u 1.2)
 vhold hold 0 pwl(0 1 38.5u 1 38.501u 0)
 shold vset_n vout hold 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=10 roff=1e13
@@ -52,7 +47,7 @@ vam  vp vout 0
 xdut vin vp 0 pa pb 0 sunlift_pump
 
 .save i(vam) i(vvin) i(bpa) i(bpb) v(vin) v(vout) v(pa) v(pb)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b)
 .tran 1n 39.75u
 .control
 run
@@ -132,9 +127,9 @@ let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.t2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.g2a)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2a)))
-let vj = max(vj, vecmax(0 - v(xdut.t2a)))
-let vj = max(vj, vecmax(0 - v(xdut.g2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.pw2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.t2a)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.g2a)))
 let vj = max(vj, vecmax(v(xdut.t2a) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.dnw2)))
@@ -142,9 +137,9 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2a)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.t2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.v1)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.g2b)))
-let vj = max(vj, vecmax(0 - v(xdut.pw2b)))
-let vj = max(vj, vecmax(0 - v(xdut.t2b)))
-let vj = max(vj, vecmax(0 - v(xdut.g2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.pw2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.t2b)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.g2b)))
 let vj = max(vj, vecmax(v(xdut.t2b) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.dnw2)))
@@ -152,6 +147,10 @@ let vj = max(vj, vecmax(0 - v(xdut.nw2b)))
 let vj = max(vj, vecmax(v(vout) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw2)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2a) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.dnw2)))
+let vj = max(vj, vecmax(v(xdut.pg2b) - 0))
+let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.dnw2)))
 let vj_fwd_max_mv = vj*1e3
 * forward body bias: p-well above the stage input, stage output above n-well
 let vpw = max(vecmax(v(xdut.pw1a) - v(vin)), vecmax(v(xdut.pw1b) - v(vin)))
@@ -249,6 +248,14 @@ let vox = max(vox, vecmax(abs(0 - v(xdut.g2b))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(vout))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vout))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.t2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.g2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.pw2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2a))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.t2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.g2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.pw2b))))
+let vox = max(vox, vecmax(abs(v(xdut.pg2b))))
 let vox_max_v = vox
 let v1_max_v = vecmax(v(xdut.v1))
 

@@ -29,6 +29,7 @@ GROUND_W, GROUND_NF = 32, 8  # lvt: sinks 12.5 uA at ss 0 C within 0.1 V of grou
                              # while the phases ramp low at power-down exit
 # drawn junctions, estimated from the device rows until the pump core is laid out
 PW_AREA, PW_PERIM = 700, 110    # p-well of one NMOS switch, its gate restore and return
+GROUND_WELL_AREA, GROUND_WELL_PERIM = 160, 52  # p-well of a stage-2 ground switch, 16 x 10 um
 DNW_AREA, DNW_PERIM = 1900, 180  # deep n-well tub of one stage, about 56 x 34 um
 NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return, about 28 x 9 um
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
@@ -75,7 +76,11 @@ def half(sheet, k, side, low, high):
               note("returns the p-well to the stage input while the switch is off"))
     sheet.mos(f"RM{k}{upper}", "nfet_01v8_lvt", pwell, low, plate, pwell, RETURN_W, 0.35, 1,
               note("bounds the p-well: follows a plate that dips below the stage input"))
-    sheet.mos(f"ZN{k}{upper}", "nfet_01v8", pwell, "pd", "vss", "vss", 1, 0.5, 1,
+    # power-down grounds: stage 1 on the substrate; stage 2 in their own p-well
+    # in the stage tub, held at the lower of plate and ground, since a stage-2
+    # plate swings below ground in start-up (vout below vin)
+    gbody = "vss" if k == "1" else f"pg{k}{side}"
+    sheet.mos(f"ZN{k}{upper}", "nfet_01v8", pwell, "pd", "vss", gbody, 1, 0.5, 1,
               note("grounds the p-well in power-down, where the plates are grounded"))
 
     # forward body bias of the PMOS: kicked down with the twin plate
@@ -87,12 +92,19 @@ def half(sheet, k, side, low, high):
               note("bounds the n-well: follows a plate lifted above the stage output"))
 
     # power-down grounds of both top plates
-    sheet.mos(f"GT{k}{upper}", "nfet_01v8_lvt", plate, "pd", "vss", "vss",
+    sheet.mos(f"GT{k}{upper}", "nfet_01v8_lvt", plate, "pd", "vss", gbody,
               GROUND_W, 0.35, GROUND_NF,
               note("grounds the plate in power-down; sinks the plate current "
                    "while the phases ramp low at exit"))
-    sheet.mos(f"GG{k}{upper}", "nfet_01v8_lvt", gate, "pd", "vss", "vss", 1, 0.35, 1,
+    sheet.mos(f"GG{k}{upper}", "nfet_01v8_lvt", gate, "pd", "vss", gbody, 1, 0.35, 1,
               note("grounds the gate plate in power-down"))
+    if k != "1":
+        sheet.mos(f"RG{k}{upper}", "nfet_01v8_lvt", gbody, plate, "vss", gbody,
+                  RETURN_W, 0.35, 1, note("ties the ground well to ground while the plate is up"))
+        sheet.mos(f"RH{k}{upper}", "nfet_01v8_lvt", gbody, "vss", plate, gbody,
+                  RETURN_W, 0.35, 1, note("ties the ground well to the plate below ground"))
+        sheet.diode(f"DG{k}{upper}", "model__parasitic__diode_pw2dn", gbody, tub,
+                    GROUND_WELL_AREA, GROUND_WELL_PERIM, note("ground well to the stage tub"))
 
     # junctions, drawn areas (estimated). The p-well diode has its anode off
     # ground; the Makefile netlists it with the kit card less its series resistance.
@@ -125,7 +137,8 @@ def main(path):
                "the NMOS conducts and returned to the stage input by its own plate when off; "
                "an n-well likewise down and back to the stage output. The PMOS gates come from "
                "gate plates that are only restored, so a held off PMOS sits vin above the stage "
-               "input. Power-down (pd): every top plate and p-well grounded.", 0, -150, 0.2)
+               "input. Power-down (pd): every top plate and p-well grounded; stage 2's "
+               "grounds sit in their own p-well, held at the lower of plate and ground.", 0, -150, 0.2)
     for k, low, high in STAGES:
         stage(sheet, k, low, high)
     sheet.write(path)

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=pa}
 C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=pb}
 C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=pd}
-T {Every switch has its own well. A p-well is kicked up by its gate plate while the NMOS conducts and returned to the stage input by its own plate when off; an n-well likewise down and back to the stage output. The PMOS gates come from gate plates that are only restored, so a held off PMOS sits vin above the stage input. Power-down (pd): every top plate and p-well grounded.} 0 -150 0 0 0.2 0.2 {}
+T {Every switch has its own well. A p-well is kicked up by its gate plate while the NMOS conducts and returned to the stage input by its own plate when off; an n-well likewise down and back to the stage output. The PMOS gates come from gate plates that are only restored, so a held off PMOS sits vin above the stage input. Power-down (pd): every top plate and p-well grounded; stage 2's grounds sit in their own p-well, held at the lower of plate and ground.} 0 -150 0 0 0.2 0.2 {}
 T {stage 1: vin -> v1} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1A
 W=480
@@ -691,7 +691,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1580 1810 0 1 {name=l153 sig_type=std_logic lab=pw2a}
 C {devices/lab_pin.sym} 1540 1840 0 0 {name=l154 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1580 1870 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 1840 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1840 0 1 {name=l156 sig_type=std_logic lab=pg2a}
 T {grounds the p-well in power-down, where the plates are grounded} 1630 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1840 0 0 {name=KP2A model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1810 0 1 {name=l157 sig_type=std_logic lab=nw2a}
@@ -752,7 +752,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 540 2010 0 1 {name=l167 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 500 2040 0 0 {name=l168 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 540 2070 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 2040 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2040 0 1 {name=l170 sig_type=std_logic lab=pg2a}
 T {grounds the plate in power-down; sinks the plate current while the phases ramp low at exit} 590 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2040 0 0 {name=GG2A
 W=1
@@ -771,27 +771,74 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1060 2010 0 1 {name=l171 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 1020 2040 0 0 {name=l172 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1060 2070 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 2040 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 2040 0 1 {name=l174 sig_type=std_logic lab=pg2a}
 T {grounds the gate plate in power-down} 1110 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1560 2040 0 0 {name=DW2A
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2040 0 0 {name=RG2A
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2010 0 1 {name=l175 sig_type=std_logic lab=pg2a}
+C {devices/lab_pin.sym} 1540 2040 0 0 {name=l176 sig_type=std_logic lab=t2a}
+C {devices/lab_pin.sym} 1580 2070 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2040 0 1 {name=l178 sig_type=std_logic lab=pg2a}
+T {ties the ground well to ground while the plate is up} 1630 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2040 0 0 {name=RH2A
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 2010 0 1 {name=l179 sig_type=std_logic lab=pg2a}
+C {devices/lab_pin.sym} 2060 2040 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 2070 0 1 {name=l181 sig_type=std_logic lab=t2a}
+C {devices/lab_pin.sym} 2100 2040 0 1 {name=l182 sig_type=std_logic lab=pg2a}
+T {ties the ground well to the plate below ground} 2150 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2600 2040 0 0 {name=DG2A
+model=model__parasitic__diode_pw2dn
+area=160
+perim=52
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 2070 0 1 {name=l183 sig_type=std_logic lab=pg2a}
+C {devices/lab_pin.sym} 2600 2010 0 1 {name=l184 sig_type=std_logic lab=dnw2}
+T {ground well to the stage tub} 2670 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 2240 0 0 {name=DW2A
 model=model__parasitic__diode_pw2dn
 area=700
 perim=110
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 2070 0 1 {name=l175 sig_type=std_logic lab=pw2a}
-C {devices/lab_pin.sym} 1560 2010 0 1 {name=l176 sig_type=std_logic lab=dnw2}
-T {p-well to the stage tub} 1630 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2080 2040 0 0 {name=DN2A
+C {devices/lab_pin.sym} 0 2270 0 1 {name=l185 sig_type=std_logic lab=pw2a}
+C {devices/lab_pin.sym} 0 2210 0 1 {name=l186 sig_type=std_logic lab=dnw2}
+T {p-well to the stage tub} 70 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 520 2240 0 0 {name=DN2A
 model=model__parasitic__diode_pd2nw
 area=252
 perim=74
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 2070 0 1 {name=l177 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2080 2010 0 1 {name=l178 sig_type=std_logic lab=nw2a}
-T {PMOS n-well to substrate} 2150 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2040 0 0 {name=MN2B
+C {devices/lab_pin.sym} 520 2270 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 2210 0 1 {name=l188 sig_type=std_logic lab=nw2a}
+T {PMOS n-well to substrate} 590 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2240 0 0 {name=MN2B
 W=480
 L=0.35
 nf=24
@@ -805,12 +852,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 2010 0 1 {name=l179 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 2580 2040 0 0 {name=l180 sig_type=std_logic lab=t2a}
-C {devices/lab_pin.sym} 2620 2070 0 1 {name=l181 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 2620 2040 0 1 {name=l182 sig_type=std_logic lab=pw2b}
-T {mirror of A} 2670 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=MP2B
+C {devices/lab_pin.sym} 1060 2210 0 1 {name=l189 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1020 2240 0 0 {name=l190 sig_type=std_logic lab=t2a}
+C {devices/lab_pin.sym} 1060 2270 0 1 {name=l191 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1060 2240 0 1 {name=l192 sig_type=std_logic lab=pw2b}
+T {mirror of A} 1110 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2240 0 0 {name=MP2B
 W=144
 L=0.35
 nf=24
@@ -824,20 +871,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2270 0 1 {name=l183 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} -20 2240 0 0 {name=l184 sig_type=std_logic lab=g2a}
-C {devices/lab_pin.sym} 20 2210 0 1 {name=l185 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 20 2240 0 1 {name=l186 sig_type=std_logic lab=nw2b}
-T {mirror of A} 70 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2240 0 0 {name=C2B model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2210 0 1 {name=l187 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 520 2270 0 1 {name=l188 sig_type=std_logic lab=pb}
-T {mirror of A} 590 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2240 0 0 {name=CG2B model=cap_mim_m3_1 W=28.0 L=28.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2210 0 1 {name=l189 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 1040 2270 0 1 {name=l190 sig_type=std_logic lab=pb}
-T {mirror of A} 1110 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2240 0 0 {name=MG2B
+C {devices/lab_pin.sym} 1580 2270 0 1 {name=l193 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1540 2240 0 0 {name=l194 sig_type=std_logic lab=g2a}
+C {devices/lab_pin.sym} 1580 2210 0 1 {name=l195 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1580 2240 0 1 {name=l196 sig_type=std_logic lab=nw2b}
+T {mirror of A} 1630 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2240 0 0 {name=C2B model=cap_mim_m3_1 W=85.2 L=85.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 2210 0 1 {name=l197 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 2080 2270 0 1 {name=l198 sig_type=std_logic lab=pb}
+T {mirror of A} 2150 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 2240 0 0 {name=CG2B model=cap_mim_m3_1 W=28.0 L=28.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 2210 0 1 {name=l199 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 2600 2270 0 1 {name=l200 sig_type=std_logic lab=pb}
+T {mirror of A} 2670 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2440 0 0 {name=MG2B
 W=2
 L=0.35
 nf=1
@@ -851,54 +898,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 2210 0 1 {name=l191 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 1540 2240 0 0 {name=l192 sig_type=std_logic lab=t2a}
-C {devices/lab_pin.sym} 1580 2270 0 1 {name=l193 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 1580 2240 0 1 {name=l194 sig_type=std_logic lab=pw2b}
-T {mirror of A} 1630 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2240 0 0 {name=ML2B
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 2210 0 1 {name=l195 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 2060 2240 0 0 {name=l196 sig_type=std_logic lab=g2a}
-C {devices/lab_pin.sym} 2100 2270 0 1 {name=l197 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 2100 2240 0 1 {name=l198 sig_type=std_logic lab=pw2b}
-T {mirror of A} 2150 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 2240 0 0 {name=KN2B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 2210 0 1 {name=l199 sig_type=std_logic lab=pw2b}
-C {devices/lab_pin.sym} 2600 2270 0 1 {name=l200 sig_type=std_logic lab=t2a}
-T {mirror of A} 2670 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2440 0 0 {name=RN2B
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2410 0 1 {name=l201 sig_type=std_logic lab=pw2b}
-C {devices/lab_pin.sym} -20 2440 0 0 {name=l202 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 20 2410 0 1 {name=l201 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} -20 2440 0 0 {name=l202 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 20 2470 0 1 {name=l203 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 20 2440 0 1 {name=l204 sig_type=std_logic lab=pw2b}
 T {mirror of A} 70 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2440 0 0 {name=RM2B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2440 0 0 {name=ML2B
 W=1
 L=0.35
 nf=1
@@ -912,12 +917,54 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2410 0 1 {name=l205 sig_type=std_logic lab=pw2b}
-C {devices/lab_pin.sym} 500 2440 0 0 {name=l206 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 540 2470 0 1 {name=l207 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 540 2410 0 1 {name=l205 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 500 2440 0 0 {name=l206 sig_type=std_logic lab=g2a}
+C {devices/lab_pin.sym} 540 2470 0 1 {name=l207 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 540 2440 0 1 {name=l208 sig_type=std_logic lab=pw2b}
 T {mirror of A} 590 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2440 0 0 {name=ZN2B
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2440 0 0 {name=KN2B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2410 0 1 {name=l209 sig_type=std_logic lab=pw2b}
+C {devices/lab_pin.sym} 1040 2470 0 1 {name=l210 sig_type=std_logic lab=t2a}
+T {mirror of A} 1110 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2440 0 0 {name=RN2B
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2410 0 1 {name=l211 sig_type=std_logic lab=pw2b}
+C {devices/lab_pin.sym} 1540 2440 0 0 {name=l212 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1580 2470 0 1 {name=l213 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1580 2440 0 1 {name=l214 sig_type=std_logic lab=pw2b}
+T {mirror of A} 1630 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2440 0 0 {name=RM2B
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 2410 0 1 {name=l215 sig_type=std_logic lab=pw2b}
+C {devices/lab_pin.sym} 2060 2440 0 0 {name=l216 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 2100 2470 0 1 {name=l217 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 2100 2440 0 1 {name=l218 sig_type=std_logic lab=pw2b}
+T {mirror of A} 2150 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2440 0 0 {name=ZN2B
 W=1
 L=0.5
 nf=1
@@ -931,16 +978,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 2410 0 1 {name=l209 sig_type=std_logic lab=pw2b}
-C {devices/lab_pin.sym} 1020 2440 0 0 {name=l210 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1060 2470 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 2440 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {mirror of A} 1110 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2440 0 0 {name=KP2B model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2410 0 1 {name=l213 sig_type=std_logic lab=nw2b}
-C {devices/lab_pin.sym} 1560 2470 0 1 {name=l214 sig_type=std_logic lab=t2a}
-T {mirror of A} 1630 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2440 0 0 {name=RP2B
+C {devices/lab_pin.sym} 2620 2410 0 1 {name=l219 sig_type=std_logic lab=pw2b}
+C {devices/lab_pin.sym} 2580 2440 0 0 {name=l220 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2620 2470 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2440 0 1 {name=l222 sig_type=std_logic lab=pg2b}
+T {mirror of A} 2670 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2640 0 0 {name=KP2B model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2610 0 1 {name=l223 sig_type=std_logic lab=nw2b}
+C {devices/lab_pin.sym} 0 2670 0 1 {name=l224 sig_type=std_logic lab=t2a}
+T {mirror of A} 70 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2640 0 0 {name=RP2B
 W=1
 L=0.35
 nf=1
@@ -954,12 +1001,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2470 0 1 {name=l215 sig_type=std_logic lab=nw2b}
-C {devices/lab_pin.sym} 2060 2440 0 0 {name=l216 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 2100 2410 0 1 {name=l217 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2100 2440 0 1 {name=l218 sig_type=std_logic lab=nw2b}
-T {mirror of A} 2150 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2440 0 0 {name=RQ2B
+C {devices/lab_pin.sym} 540 2670 0 1 {name=l225 sig_type=std_logic lab=nw2b}
+C {devices/lab_pin.sym} 500 2640 0 0 {name=l226 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 540 2610 0 1 {name=l227 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 540 2640 0 1 {name=l228 sig_type=std_logic lab=nw2b}
+T {mirror of A} 590 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2640 0 0 {name=RQ2B
 W=2
 L=0.35
 nf=1
@@ -973,12 +1020,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 2470 0 1 {name=l219 sig_type=std_logic lab=nw2b}
-C {devices/lab_pin.sym} 2580 2440 0 0 {name=l220 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2620 2410 0 1 {name=l221 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 2620 2440 0 1 {name=l222 sig_type=std_logic lab=nw2b}
-T {mirror of A} 2670 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=GT2B
+C {devices/lab_pin.sym} 1060 2670 0 1 {name=l229 sig_type=std_logic lab=nw2b}
+C {devices/lab_pin.sym} 1020 2640 0 0 {name=l230 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1060 2610 0 1 {name=l231 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1060 2640 0 1 {name=l232 sig_type=std_logic lab=nw2b}
+T {mirror of A} 1110 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2640 0 0 {name=GT2B
 W=32
 L=0.35
 nf=8
@@ -992,12 +1039,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2610 0 1 {name=l223 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l224 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 2640 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {mirror of A} 70 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2640 0 0 {name=GG2B
+C {devices/lab_pin.sym} 1580 2610 0 1 {name=l233 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1540 2640 0 0 {name=l234 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1580 2670 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2640 0 1 {name=l236 sig_type=std_logic lab=pg2b}
+T {mirror of A} 1630 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2640 0 0 {name=GG2B
 W=1
 L=0.35
 nf=1
@@ -1011,30 +1058,77 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2610 0 1 {name=l227 sig_type=std_logic lab=g2b}
-C {devices/lab_pin.sym} 500 2640 0 0 {name=l228 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 540 2670 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 2640 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {mirror of A} 590 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1040 2640 0 0 {name=DW2B
+C {devices/lab_pin.sym} 2100 2610 0 1 {name=l237 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 2060 2640 0 0 {name=l238 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2100 2670 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 2640 0 1 {name=l240 sig_type=std_logic lab=pg2b}
+T {mirror of A} 2150 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2640 0 0 {name=RG2B
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 2610 0 1 {name=l241 sig_type=std_logic lab=pg2b}
+C {devices/lab_pin.sym} 2580 2640 0 0 {name=l242 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 2620 2670 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 2640 0 1 {name=l244 sig_type=std_logic lab=pg2b}
+T {mirror of A} 2670 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2840 0 0 {name=RH2B
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2810 0 1 {name=l245 sig_type=std_logic lab=pg2b}
+C {devices/lab_pin.sym} -20 2840 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l247 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 20 2840 0 1 {name=l248 sig_type=std_logic lab=pg2b}
+T {mirror of A} 70 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 520 2840 0 0 {name=DG2B
+model=model__parasitic__diode_pw2dn
+area=160
+perim=52
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 2870 0 1 {name=l249 sig_type=std_logic lab=pg2b}
+C {devices/lab_pin.sym} 520 2810 0 1 {name=l250 sig_type=std_logic lab=dnw2}
+T {mirror of A} 590 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1040 2840 0 0 {name=DW2B
 model=model__parasitic__diode_pw2dn
 area=700
 perim=110
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1040 2670 0 1 {name=l231 sig_type=std_logic lab=pw2b}
-C {devices/lab_pin.sym} 1040 2610 0 1 {name=l232 sig_type=std_logic lab=dnw2}
-T {mirror of A} 1110 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1560 2640 0 0 {name=DN2B
+C {devices/lab_pin.sym} 1040 2870 0 1 {name=l251 sig_type=std_logic lab=pw2b}
+C {devices/lab_pin.sym} 1040 2810 0 1 {name=l252 sig_type=std_logic lab=dnw2}
+T {mirror of A} 1110 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1560 2840 0 0 {name=DN2B
 model=model__parasitic__diode_pd2nw
 area=252
 perim=74
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 2670 0 1 {name=l233 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1560 2610 0 1 {name=l234 sig_type=std_logic lab=nw2b}
-T {mirror of A} 1630 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2640 0 0 {name=SP2A
+C {devices/lab_pin.sym} 1560 2870 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 2810 0 1 {name=l254 sig_type=std_logic lab=nw2b}
+T {mirror of A} 1630 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 2840 0 0 {name=SP2A
 W=4
 L=0.5
 nf=1
@@ -1048,12 +1142,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 2670 0 1 {name=l235 sig_type=std_logic lab=dnw2}
-C {devices/lab_pin.sym} 2060 2640 0 0 {name=l236 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2100 2610 0 1 {name=l237 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 2100 2640 0 1 {name=l238 sig_type=std_logic lab=dnw2}
-T {max selector: the tub follows the higher rail} 2150 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2640 0 0 {name=SP2B
+C {devices/lab_pin.sym} 2100 2870 0 1 {name=l255 sig_type=std_logic lab=dnw2}
+C {devices/lab_pin.sym} 2060 2840 0 0 {name=l256 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2100 2810 0 1 {name=l257 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 2100 2840 0 1 {name=l258 sig_type=std_logic lab=dnw2}
+T {max selector: the tub follows the higher rail} 2150 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2840 0 0 {name=SP2B
 W=4
 L=0.5
 nf=1
@@ -1067,17 +1161,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 2670 0 1 {name=l239 sig_type=std_logic lab=dnw2}
-C {devices/lab_pin.sym} 2580 2640 0 0 {name=l240 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 2620 2610 0 1 {name=l241 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 2620 2640 0 1 {name=l242 sig_type=std_logic lab=dnw2}
-T {mirror of A} 2670 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 2840 0 0 {name=DD2
+C {devices/lab_pin.sym} 2620 2870 0 1 {name=l259 sig_type=std_logic lab=dnw2}
+C {devices/lab_pin.sym} 2580 2840 0 0 {name=l260 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 2620 2810 0 1 {name=l261 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2620 2840 0 1 {name=l262 sig_type=std_logic lab=dnw2}
+T {mirror of A} 2670 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 3040 0 0 {name=DD2
 model=model__parasitic__diode_ps2dn
 area=1900
 perim=180
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 2870 0 1 {name=l243 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 2810 0 1 {name=l244 sig_type=std_logic lab=dnw2}
-T {tub to substrate} 70 2820 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 3070 0 1 {name=l263 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 3010 0 1 {name=l264 sig_type=std_logic lab=dnw2}
+T {tub to substrate} 70 3020 0 0 0.2 0.2 {}
