@@ -13,14 +13,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet  # noqa: E402
 
 # sizes (figures: pump_strength, pump_hold, pump_powerdown at tt, slow_cold, fast_hot)
-NMOS_W, NMOS_L, NMOS_NF = 480, 0.35, 24  # lvt L 0.35 (reverse short-channel effect): 4x the
-                                         # current per um of L 0.15 at Vgs 0.6 V, ss 0 C
-PMOS_W, PMOS_L, PMOS_NF = 144, 0.35, 24  # L 0.35 is the lvt minimum
+NMOS_W, NMOS_NF = {"1": 120, "2": 120}, {"1": 6, "2": 6}  # gate on a gate plate: full
+                                                          # vin drive; wider lost charge
+NMOS_L = 0.35  # lvt L 0.35 (reverse short-channel effect): 4x the
+# lvt L 0.35 (reverse short-channel effect): 4x the current per um of L 0.15
+# at Vgs 0.6 V, ss 0 C
+PMOS_W, PMOS_NF = 144, 24
+PMOS_L = {"1": 1.0,    # held off at Vgs 0 (gate clamped to v1): L 1 leaks 2.3 nA/um
+          "2": 0.35}   # at ff 70 C, L 0.35 133 nA/um; stage 2's is held vin above v1
+GATE2_SIDE = 36.0       # 2.6 pF: NMOS gate plate (stage 2: NMOS and PMOS gates)
 FLY_SIDE = 85.2         # 14.6 pF (12.9 pF at MIM low)
-GATE_SIDE = 28.0        # 1.6 pF: drives one PMOS gate (about 0.5 pF) to 0.75 vin
+GATE_SIDE = {"1": 28.0,  # 1.6 pF: drives one PMOS gate (about 0.5 pF) to 0.75 vin
+             "2": GATE2_SIDE}
 NKICK_SIDE = 12.0       # 288 fF: p-well kick
 PKICK_SIDE = 6.0        # 72 fF: n-well kick
 GATE_RESTORE_W = 2      # restores a gate plate; carries only gate-plate charge
+GATE_CLAMP_W = 2        # clamps a gate plate; carries only gate-plate charge
 RETURN_W = 1            # well returns: carry only well charge
 BOUND_W = 2             # n-well bound: W 4 held 150 nA more at ff 70 C in a hold
 SELECTOR = {"1": (1, 1.0),   # stage-1 tub: L 1, its off device sits at vin in power-down
@@ -32,7 +40,24 @@ PW_AREA, PW_PERIM = 700, 110    # p-well of one NMOS switch, its gate restore an
 GROUND_WELL_AREA, GROUND_WELL_PERIM = 160, 52  # p-well of a stage-2 ground switch, 16 x 10 um
 DNW_AREA, DNW_PERIM = 1900, 180  # deep n-well tub of one stage, about 56 x 34 um
 NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return, about 28 x 9 um
+BOUND_WELL = {"g": (160, 52),  # p-well of a plate ground, 16 x 10 um
+              "j": (36, 24)}   # p-well of a gate-plate ground, 6 x 6 um
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
+
+
+def bound_well(sheet, k, side, letter, node, tub, note):
+    """A p-well in the stage tub held at the lower of node and ground."""
+    well = f"p{letter}{k}{side}"
+    upper = side.upper()
+    ups = {"g": ("RG", "RH", "DG"), "j": ("RJ", "RK", "DJ")}[letter]
+    sheet.mos(f"{ups[0]}{k}{upper}", "nfet_01v8_lvt", well, node, "vss", well,
+              RETURN_W, 0.35, 1, note("ties the well to ground while the plate is up"))
+    sheet.mos(f"{ups[1]}{k}{upper}", "nfet_01v8_lvt", well, "vss", node, well,
+              RETURN_W, 0.35, 1, note("ties the well to the plate below ground"))
+    area, perim = BOUND_WELL[letter]
+    sheet.diode(f"{ups[2]}{k}{upper}", "model__parasitic__diode_pw2dn", well, tub,
+                area, perim, note("bound well to the stage tub"))
+    return well
 
 
 def half(sheet, k, side, low, high):
@@ -46,42 +71,52 @@ def half(sheet, k, side, low, high):
     mirror = upper != "A"
     note = (lambda words: "mirror of A") if mirror else (lambda words: words)
 
+    # stage 1: the gate plate is clamped high to v1 and drives the twin PMOS
+    # from v1 - vin, a full vin of gate drive at any v1; the NMOS gate is the
+    # twin flying plate. Stage 2: the gate plate is restored low to v1 and
+    # drives both twin switches; the twin flying plate is lifted only to
+    # vout, too little above v1 to drive the NMOS.
+    clamped = k == "1"
+    restored = f"n{k}{side}" if clamped else gate        # NMOS gate-drive plate
+    restored_twin = f"n{k}{other}" if clamped else gate_twin
+    ngate = restored_twin
+
     # transfer switches
-    sheet.mos(f"MN{k}{upper}", "nfet_01v8_lvt", plate, twin, low, pwell,
-              NMOS_W, NMOS_L, NMOS_NF,
+    sheet.mos(f"MN{k}{upper}", "nfet_01v8_lvt", plate, ngate, low, pwell,
+              NMOS_W[k], NMOS_L, NMOS_NF[k],
               note("restores the plate to the stage input; own p-well for forward body bias"))
     sheet.mos(f"MP{k}{upper}", "pfet_01v8_lvt", plate, gate_twin, high, nwell,
-              PMOS_W, PMOS_L, PMOS_NF,
-              note("transfers the lifted plate; gate on the twin gate plate, "
-                   "which sits vin above the stage input while this one is held off"))
+              PMOS_W, PMOS_L[k], PMOS_NF,
+              note("transfers the lifted plate; gate on the twin gate plate"))
 
     # capacitors
     sheet.mim(f"C{k}{upper}", plate, phase, FLY_SIDE, FLY_SIDE,
               note("14.6 pF flying capacitor, bottom plate on the phase"))
-    sheet.mim(f"CG{k}{upper}", gate, phase, GATE_SIDE, GATE_SIDE,
-              note("gate plate: only restored, never discharged into the output"))
-    sheet.mos(f"MG{k}{upper}", "nfet_01v8_lvt", gate, twin, low, pwell,
+    sheet.mim(f"CG{k}{upper}", gate, phase, GATE_SIDE[k], GATE_SIDE[k],
+              note("gate plate: only clamped or restored, never discharged into the output"))
+    if clamped:
+        sheet.mos(f"MH{k}{upper}", "pfet_01v8_lvt", gate, gate_twin, high, tub,
+                  GATE_CLAMP_W, 0.35, 1,
+                  note("clamps the gate plate's high level to v1: a held off PMOS "
+                       "has its gate on its source"))
+        sheet.mim(f"CN{k}{upper}", restored, phase, GATE_SIDE["2"], GATE_SIDE["2"],
+                  note("NMOS gate plate, restored to the stage input"))
+    sheet.mos(f"MG{k}{upper}", "nfet_01v8_lvt", restored, twin, low, pwell,
               GATE_RESTORE_W, 0.35, 1,
-              note("restores the gate plate to the stage input, gated as the switch "
-                   "(a pair gated by the gate plates alone stalled the simulator)"))
-    sheet.mos(f"ML{k}{upper}", "nfet_01v8_lvt", gate, gate_twin, low, pwell,
-              RETURN_W, 0.35, 1,
-              note("restores the gate plate from the twin gate plate in start-up, "
-                   "while the flying plates are held near the output"))
+              note("restores the NMOS gate plate to the stage input, gated by the twin "
+                   "flying plate (a pair gated by the gate plates alone stalled the "
+                   "simulator)"))
+    sheet.mos(f"ML{k}{upper}", "nfet_01v8_lvt", restored, restored_twin, low, pwell,
+              GATE_RESTORE_W, 0.35, 1,
+              note("restores the NMOS gate plate from the twin one"))
 
-    # forward body bias of the NMOS: kicked up with its gate plate
-    sheet.mim(f"KN{k}{upper}", pwell, twin, NKICK_SIDE, NKICK_SIDE,
+    # forward body bias of the NMOS: kicked up with its gate
+    sheet.mim(f"KN{k}{upper}", pwell, ngate, NKICK_SIDE, NKICK_SIDE,
               note("kicks the p-well up with the gate; sized at fast_hot for 0.3 V"))
     sheet.mos(f"RN{k}{upper}", "nfet_01v8_lvt", pwell, plate, low, pwell, RETURN_W, 0.35, 1,
               note("returns the p-well to the stage input while the switch is off"))
     sheet.mos(f"RM{k}{upper}", "nfet_01v8_lvt", pwell, low, plate, pwell, RETURN_W, 0.35, 1,
               note("bounds the p-well: follows a plate that dips below the stage input"))
-    # power-down grounds: stage 1 on the substrate; stage 2 in their own p-well
-    # in the stage tub, held at the lower of plate and ground, since a stage-2
-    # plate swings below ground in start-up (vout below vin)
-    gbody = "vss" if k == "1" else f"pg{k}{side}"
-    sheet.mos(f"ZN{k}{upper}", "nfet_01v8", pwell, "pd", "vss", gbody, 1, 0.5, 1,
-              note("grounds the p-well in power-down, where the plates are grounded"))
 
     # forward body bias of the PMOS: kicked down with the twin plate
     sheet.mim(f"KP{k}{upper}", nwell, twin, PKICK_SIDE, PKICK_SIDE,
@@ -91,20 +126,24 @@ def half(sheet, k, side, low, high):
     sheet.mos(f"RQ{k}{upper}", "pfet_01v8_lvt", nwell, high, plate, nwell, BOUND_W, 0.35, 1,
               note("bounds the n-well: follows a plate lifted above the stage output"))
 
-    # power-down grounds of both top plates
-    sheet.mos(f"GT{k}{upper}", "nfet_01v8_lvt", plate, "pd", "vss", gbody,
+    # power-down grounds. Stage 1's plate and p-well grounds sit on the
+    # substrate. A plate that can swing below ground (stage 2's in start-up,
+    # while vout is below vin; stage 1's clamped gate plate while v1 is) has
+    # its ground in its own p-well in the stage tub, held at the lower of that
+    # plate and ground.
+    sub = "vss" if k == "1" else bound_well(sheet, k, side, "g", plate, tub, note)
+    sheet.mos(f"ZN{k}{upper}", "nfet_01v8", pwell, "pd", "vss", sub, 1, 0.5, 1,
+              note("grounds the p-well in power-down, where the plates are grounded"))
+    sheet.mos(f"GT{k}{upper}", "nfet_01v8_lvt", plate, "pd", "vss", sub,
               GROUND_W, 0.35, GROUND_NF,
               note("grounds the plate in power-down; sinks the plate current "
                    "while the phases ramp low at exit"))
-    sheet.mos(f"GG{k}{upper}", "nfet_01v8_lvt", gate, "pd", "vss", gbody, 1, 0.35, 1,
+    gsub = bound_well(sheet, k, side, "j", gate, tub, note) if clamped else sub
+    sheet.mos(f"GG{k}{upper}", "nfet_01v8_lvt", gate, "pd", "vss", gsub, 1, 0.35, 1,
               note("grounds the gate plate in power-down"))
-    if k != "1":
-        sheet.mos(f"RG{k}{upper}", "nfet_01v8_lvt", gbody, plate, "vss", gbody,
-                  RETURN_W, 0.35, 1, note("ties the ground well to ground while the plate is up"))
-        sheet.mos(f"RH{k}{upper}", "nfet_01v8_lvt", gbody, "vss", plate, gbody,
-                  RETURN_W, 0.35, 1, note("ties the ground well to the plate below ground"))
-        sheet.diode(f"DG{k}{upper}", "model__parasitic__diode_pw2dn", gbody, tub,
-                    GROUND_WELL_AREA, GROUND_WELL_PERIM, note("ground well to the stage tub"))
+    if clamped:
+        sheet.mos(f"GN{k}{upper}", "nfet_01v8_lvt", restored, "pd", "vss", "vss", 1, 0.35, 1,
+                  note("grounds the NMOS gate plate in power-down"))
 
     # junctions, drawn areas (estimated). The p-well diode has its anode off
     # ground; the Makefile netlists it with the kit card less its series resistance.
