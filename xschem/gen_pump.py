@@ -13,31 +13,32 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet  # noqa: E402
 
 # sizes (figures: pump_strength, pump_hold, pump_powerdown at tt, slow_cold, fast_hot)
-NMOS_W, NMOS_NF = {"1": 120, "2": 120}, {"1": 6, "2": 6}  # gate on a gate plate: full
-                                                          # vin drive; wider lost charge
-NMOS_L = 0.35  # lvt L 0.35 (reverse short-channel effect): 4x the
 # lvt L 0.35 (reverse short-channel effect): 4x the current per um of L 0.15
-# at Vgs 0.6 V, ss 0 C
+# at Vgs 0.6 V, ss 0 C. The NMOS gates sit on gate plates (a full vin of drive);
+# W 240 lost more charge at fast_hot (gate-plate load, shoot-through at edges).
+NMOS_W, NMOS_NF, NMOS_L = 120, 6, 0.35
 PMOS_W, PMOS_NF = 144, 24
 PMOS_L = {"1": 1.0,    # held off at Vgs 0 (gate clamped to v1): L 1 leaks 2.3 nA/um
           "2": 0.35}   # at ff 70 C, L 0.35 133 nA/um; stage 2's is held vin above v1
-GATE2_SIDE = 36.0       # 2.6 pF: NMOS gate plate (stage 2: NMOS and PMOS gates)
+GATE2_SIDE = 36.0       # 2.6 pF: stage-2 gate plate, drives the NMOS and PMOS gates
+NGATE_SIDE = 30.0       # 1.8 pF: stage-1 NMOS gate plate (36: 2 mV more step at fast_hot)
 FLY_SIDE = 85.2         # 14.6 pF (12.9 pF at MIM low)
 GATE_SIDE = {"1": 28.0,  # 1.6 pF: drives one PMOS gate (about 0.5 pF) to 0.75 vin
              "2": GATE2_SIDE}
-NKICK_SIDE = 12.0       # 288 fF: p-well kick
-PKICK_SIDE = 6.0        # 72 fF: n-well kick
+NKICK_SIDE = 6.0        # 72 fF: p-well kick from the gate plate; 12 (288 fF) kicked a
+                        # stage-2 p-well 0.27 V over its plate in the wake at fast_hot
+PKICK_SIDE = 6.0        # 72 fF: n-well kick, stage 2 only
 GATE_RESTORE_W = 2      # restores a gate plate; carries only gate-plate charge
 GATE_CLAMP_W = 2        # clamps a gate plate; carries only gate-plate charge
 RETURN_W = 1            # well returns: carry only well charge
 BOUND_W = 2             # n-well bound: W 4 held 150 nA more at ff 70 C in a hold
 SELECTOR = {"1": (1, 1.0),   # stage-1 tub: L 1, its off device sits at vin in power-down
-            "2": (4, 0.5)}   # stage-2 tub: follows v1 at the first lift after power-down
+            "2": (40, 0.5)}  # stage-2 tub: follows v1 at the first lifts after power-down
+                             # (W 4: v1 0.65 V over the tub in the wake at slow_cold)
 GROUND_W, GROUND_NF = 32, 8  # lvt: sinks 12.5 uA at ss 0 C within 0.1 V of ground (W 20: 0.14 V)
                              # while the phases ramp low at power-down exit
 # drawn junctions, estimated from the device rows until the pump core is laid out
 PW_AREA, PW_PERIM = 700, 110    # p-well of one NMOS switch, its gate restore and return
-GROUND_WELL_AREA, GROUND_WELL_PERIM = 160, 52  # p-well of a stage-2 ground switch, 16 x 10 um
 DNW_AREA, DNW_PERIM = 1900, 180  # deep n-well tub of one stage, about 56 x 34 um
 NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return, about 28 x 9 um
 BOUND_WELL = {"g": (160, 52),  # p-well of a plate ground, 16 x 10 um
@@ -83,7 +84,7 @@ def half(sheet, k, side, low, high):
 
     # transfer switches
     sheet.mos(f"MN{k}{upper}", "nfet_01v8_lvt", plate, ngate, low, pwell,
-              NMOS_W[k], NMOS_L, NMOS_NF[k],
+              NMOS_W, NMOS_L, NMOS_NF,
               note("restores the plate to the stage input; own p-well for forward body bias"))
     sheet.mos(f"MP{k}{upper}", "pfet_01v8_lvt", plate, gate_twin, high, nwell,
               PMOS_W, PMOS_L[k], PMOS_NF,
@@ -99,7 +100,7 @@ def half(sheet, k, side, low, high):
                   GATE_CLAMP_W, 0.35, 1,
                   note("clamps the gate plate's high level to v1: a held off PMOS "
                        "has its gate on its source"))
-        sheet.mim(f"CN{k}{upper}", restored, phase, GATE_SIDE["2"], GATE_SIDE["2"],
+        sheet.mim(f"CN{k}{upper}", restored, phase, NGATE_SIDE, NGATE_SIDE,
                   note("NMOS gate plate, restored to the stage input"))
     sheet.mos(f"MG{k}{upper}", "nfet_01v8_lvt", restored, twin, low, pwell,
               GATE_RESTORE_W, 0.35, 1,
@@ -119,8 +120,9 @@ def half(sheet, k, side, low, high):
               note("bounds the p-well: follows a plate that dips below the stage input"))
 
     # forward body bias of the PMOS: kicked down with the twin plate
-    sheet.mim(f"KP{k}{upper}", nwell, twin, PKICK_SIDE, PKICK_SIDE,
-              note("kicks the n-well down while the switch conducts"))
+    if not clamped:  # stage 1's PMOS has a full vin of gate drive without it
+        sheet.mim(f"KP{k}{upper}", nwell, twin, PKICK_SIDE, PKICK_SIDE,
+                  note("kicks the n-well down while the switch conducts"))
     sheet.mos(f"RP{k}{upper}", "pfet_01v8_lvt", nwell, plate, high, nwell, RETURN_W, 0.35, 1,
               note("returns the n-well to the stage output while the switch is off"))
     sheet.mos(f"RQ{k}{upper}", "pfet_01v8_lvt", nwell, high, plate, nwell, BOUND_W, 0.35, 1,
