@@ -28,7 +28,7 @@ cdec vout 0 200p
 xdut vin vout 0 pa pb 0 sunlift_pump
 
 .save i(vam) i(vvin) v(vin) v(vout) v(pa) v(pb)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
 .tran 1n 16u
 .control
 run
@@ -53,19 +53,19 @@ let vj = max(vj, vecmax(v(xdut.pw1a) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1a) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1a)))
 let vj = max(vj, vecmax(0 - v(xdut.t1a)))
-let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.nw1a)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1a)))
+let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1a)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.t1b)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1b) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1b)))
 let vj = max(vj, vecmax(0 - v(xdut.t1b)))
-let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.nw1b)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1b)))
+let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1b)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(vin) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
@@ -118,10 +118,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.t1a))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.nw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.g1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1a))))
@@ -138,10 +138,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.t1b))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.nw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(0 - v(xdut.pw1b))))

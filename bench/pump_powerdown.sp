@@ -22,7 +22,8 @@
 .option method=gear
 
 vvin vin 0 {vdd}
-* phase drivers: 1 kOhm from vin-level sources, released 10-13.5 us
+* phase drivers: 1 kOhm from vin-level sources, released 10-13.5 us; the
+* ideal release switches stand for clkgen's plate drivers turned off
 vclk clk 0 pulse(0 1 13.5u 5n 5n 245n 500n)
 bpa  pa_s 0 v = {vdd} * (time < 13.5u ? 1 : v(clk))
 bpb  pb_s 0 v = {vdd} * (time < 12u ? 1 : (time < 13.5u ? 0 : 1 - v(clk)))
@@ -32,7 +33,9 @@ sdb  pb_s pb_d drv 0 swdrv
 rpa  pa_d pa 1k
 rpb  pb_d pb 1k
 .model swdrv sw vt=0.5 vh=0 ron=1 roff=1e13
-* weak pull-downs, on 10-13.5 us: the interface's exit ramp, 25 uA a phase
+* weak pull-downs, on 10-13.5 us: the interface's exit ramp, 25 uA a phase.
+* Ideal in this block bench only: they stand for clkgen's weak pull-downs,
+* which clkgen builds.
 * (30 pF from 0.6 V in about 0.7 us at ss 0 C, within the 40 uA allowed at
 * ff 70 C), folding to 0 near 0 V; i(vma), i(vmb) are their currents
 vpul pul 0 pwl(0 0 10u 0 10.005u 1 13.5u 1 13.505u 0)
@@ -53,7 +56,7 @@ cdec vout 0 200p
 xdut vin vout 0 pa pb pdp sunlift_pump
 
 .save i(vvin) i(bpa) i(bpb) i(vpd) i(vma) i(vmb) v(vin) v(vout) v(pa) v(pb) v(pdp)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
 .tran 1n 16u
 .control
 run
@@ -111,19 +114,19 @@ let vj = max(vj, vecmax(v(xdut.pw1a) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1a) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1a)))
 let vj = max(vj, vecmax(0 - v(xdut.t1a)))
-let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.nw1a)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1a)))
+let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1a)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.t1b)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1b) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1b)))
 let vj = max(vj, vecmax(0 - v(xdut.t1b)))
-let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.nw1b)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1b)))
+let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1b)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(vin) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
@@ -172,19 +175,19 @@ let vje = max(vje, vecmax(v(xdut.pw1a) - v(vin) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.g1a) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.pw1a) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.t1a) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(v(xdut.t1a) - v(xdut.nw1a) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.nw1a) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.t1a) - v(xdut.dnw1) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw1a) - v(xdut.dnw1) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.nw1a) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(0 - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw1b) - v(xdut.t1b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw1b) - v(vin) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.g1b) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.pw1b) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.t1b) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(v(xdut.t1b) - v(xdut.nw1b) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.nw1b) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.t1b) - v(xdut.dnw1) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.pw1b) - v(xdut.dnw1) - 9*(1 - wexit)))
-let vje = max(vje, vecmax(0 - v(xdut.nw1b) - 9*(1 - wexit)))
+let vje = max(vje, vecmax(0 - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(xdut.v1) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(v(vin) - v(xdut.dnw1) - 9*(1 - wexit)))
 let vje = max(vje, vecmax(0 - v(xdut.dnw1) - 9*(1 - wexit)))
@@ -237,10 +240,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.t1a))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.nw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.g1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1a))))
@@ -258,10 +261,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.t1b))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.nw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(v(pdp) - v(xdut.pw1b))))

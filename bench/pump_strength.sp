@@ -47,7 +47,7 @@ vam  vp vout 0
 xdut vin vp 0 pa pb 0 sunlift_pump
 
 .save i(vam) i(vvin) i(bpa) i(bpb) v(vin) v(vout) v(pa) v(pb)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
+.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
 .tran 1n 39.75u
 .control
 run
@@ -106,19 +106,19 @@ let vj = max(vj, vecmax(v(xdut.pw1a) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1a) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1a)))
 let vj = max(vj, vecmax(0 - v(xdut.t1a)))
-let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.nw1a)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1a)))
+let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1a)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.t1b)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(vin)))
 let vj = max(vj, vecmax(v(xdut.g1b) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.pw1b)))
 let vj = max(vj, vecmax(0 - v(xdut.t1b)))
-let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.nw1b)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.nw1b)))
+let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.dnw1)))
+let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.nw1b)))
+let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(v(vin) - v(xdut.dnw1)))
 let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
@@ -164,7 +164,7 @@ let vj_fwd_max_mv = vj*1e3
 let vpw = max(vecmax(v(xdut.pw1a) - v(vin)), vecmax(v(xdut.pw1b) - v(vin)))
 let vpw = max(vpw, max(vecmax(v(xdut.pw2a) - v(xdut.v1)), vecmax(v(xdut.pw2b) - v(xdut.v1))))
 let vpw_fbb_max_mv = vpw*1e3
-let vnw = max(vecmax(v(xdut.v1) - v(xdut.nw1a)), vecmax(v(xdut.v1) - v(xdut.nw1b)))
+let vnw = max(vecmax(v(xdut.v1) - v(xdut.dnw1)), vecmax(v(xdut.v1) - v(xdut.dnw1)))
 let vnw = max(vnw, max(vecmax(v(vout) - v(xdut.nw2a)), vecmax(v(vout) - v(xdut.nw2b))))
 let vnw_fbb_max_mv = vnw*1e3
 
@@ -178,10 +178,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.t1a))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.nw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1a) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.g1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1a))))
@@ -198,10 +198,10 @@ let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.t1b))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.nw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.nw1b) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.dnw1))))
+let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1b))))
 let vox = max(vox, vecmax(abs(0 - v(xdut.pw1b))))

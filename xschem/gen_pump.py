@@ -86,7 +86,8 @@ def half(sheet, k, side, low, high):
     sheet.mos(f"MN{k}{upper}", "nfet_01v8_lvt", plate, ngate, low, pwell,
               NMOS_W, NMOS_L, NMOS_NF,
               note("restores the plate to the stage input; own p-well for forward body bias"))
-    sheet.mos(f"MP{k}{upper}", "pfet_01v8_lvt", plate, gate_twin, high, nwell,
+    pbody = tub if clamped else nwell
+    sheet.mos(f"MP{k}{upper}", "pfet_01v8_lvt", plate, gate_twin, high, pbody,
               PMOS_W, PMOS_L[k], PMOS_NF,
               note("transfers the lifted plate; gate on the twin gate plate"))
 
@@ -119,14 +120,17 @@ def half(sheet, k, side, low, high):
     sheet.mos(f"RM{k}{upper}", "nfet_01v8_lvt", pwell, low, plate, pwell, RETURN_W, 0.35, 1,
               note("bounds the p-well: follows a plate that dips below the stage input"))
 
-    # forward body bias of the PMOS: kicked down with the twin plate
-    if not clamped:  # stage 1's PMOS has a full vin of gate drive without it
+    # stage 1's PMOS sits in the tub, max(vin, v1): a plate lifted over v1 is
+    # within 0.32 V of it (a floating n-well held only to within a threshold
+    # of the plate lost 0.54 V at slow_cold). Stage 2's has its own n-well,
+    # kicked down with the twin plate for forward body bias.
+    if not clamped:
         sheet.mim(f"KP{k}{upper}", nwell, twin, PKICK_SIDE, PKICK_SIDE,
                   note("kicks the n-well down while the switch conducts"))
-    sheet.mos(f"RP{k}{upper}", "pfet_01v8_lvt", nwell, plate, high, nwell, RETURN_W, 0.35, 1,
-              note("returns the n-well to the stage output while the switch is off"))
-    sheet.mos(f"RQ{k}{upper}", "pfet_01v8_lvt", nwell, high, plate, nwell, BOUND_W, 0.35, 1,
-              note("bounds the n-well: follows a plate lifted above the stage output"))
+        sheet.mos(f"RP{k}{upper}", "pfet_01v8_lvt", nwell, plate, high, nwell, RETURN_W, 0.35, 1,
+                  note("returns the n-well to the stage output while the switch is off"))
+        sheet.mos(f"RQ{k}{upper}", "pfet_01v8_lvt", nwell, high, plate, nwell, BOUND_W, 0.35, 1,
+                  note("bounds the n-well: follows a plate lifted above the stage output"))
 
     # power-down grounds. Stage 1's plate and p-well grounds sit on the
     # substrate. A plate that can swing below ground (stage 2's in start-up,
@@ -151,8 +155,9 @@ def half(sheet, k, side, low, high):
     # ground; the Makefile netlists it with the kit card less its series resistance.
     sheet.diode(f"DW{k}{upper}", "model__parasitic__diode_pw2dn", pwell, tub, PW_AREA, PW_PERIM,
                 note("p-well to the stage tub"))
-    sheet.diode(f"DN{k}{upper}", "model__parasitic__diode_pd2nw", "vss", nwell,
-                NW_AREA, NW_PERIM, note("PMOS n-well to substrate"))
+    if not clamped:
+        sheet.diode(f"DN{k}{upper}", "model__parasitic__diode_pd2nw", "vss", nwell,
+                    NW_AREA, NW_PERIM, note("PMOS n-well to substrate"))
 
 
 def stage(sheet, k, low, high):
@@ -166,7 +171,8 @@ def stage(sheet, k, low, high):
     sheet.mos(f"SP{k}B", "pfet_01v8_lvt", f"dnw{k}", low, high, f"dnw{k}", width, length, 1,
               "mirror of A")
     sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", f"dnw{k}",
-                DNW_AREA, DNW_PERIM, "tub to substrate")
+                DNW_AREA + (2 * NW_AREA if k == "1" else 0), DNW_PERIM,
+                "tub to substrate (stage 1: with its PMOS n-wells)")
 
 
 def main(path):
