@@ -72,11 +72,13 @@ def half(sheet, k, side, low, high):
     mirror = upper != "A"
     note = (lambda words: "mirror of A") if mirror else (lambda words: words)
 
-    # stage 1: the gate plate is clamped high to v1 and drives the twin PMOS
-    # from v1 - vin, a full vin of gate drive at any v1; the NMOS gate is the
-    # twin flying plate. Stage 2: the gate plate is restored low to v1 and
-    # drives both twin switches; the twin flying plate is lifted only to
-    # vout, too little above v1 to drive the NMOS.
+    # Gate plates. Stage 1: the gate plate g is clamped high to v1 and drives
+    # the twin PMOS down to v1 - vin, a full vin of drive at any v1 (restored
+    # to vin it starved the PMOS at slow_cold); a second plate n, restored to
+    # vin, drives the twin NMOS. Stage 2: one gate plate, restored to v1,
+    # drives both twin switches; it holds a PMOS vin above v1 in a hold. The
+    # flying plates drive no gates: a lifted plate rises only to its stage
+    # output, too little above the stage input to turn an NMOS on.
     clamped = k == "1"
     restored = f"n{k}{side}" if clamped else gate        # NMOS gate-drive plate
     restored_twin = f"n{k}{other}" if clamped else gate_twin
@@ -114,7 +116,7 @@ def half(sheet, k, side, low, high):
 
     # forward body bias of the NMOS: kicked up with its gate
     sheet.mim(f"KN{k}{upper}", pwell, ngate, NKICK_SIDE, NKICK_SIDE,
-              note("kicks the p-well up with the gate; sized at fast_hot for 0.3 V"))
+              note("kicks the p-well up with the gate"))
     sheet.mos(f"RN{k}{upper}", "nfet_01v8_lvt", pwell, plate, low, pwell, RETURN_W, 0.35, 1,
               note("returns the p-well to the stage input while the switch is off"))
     sheet.mos(f"RM{k}{upper}", "nfet_01v8_lvt", pwell, low, plate, pwell, RETURN_W, 0.35, 1,
@@ -180,12 +182,12 @@ def main(path):
     sheet.text("Typed out by gen_pump.py; edit the script, not this file.", 0, -350, 0.3)
     sheet.ports([("vin", "io"), ("vout", "io"), ("vss", "io"),
                  ("pa", "in"), ("pb", "in"), ("pd", "in")])
-    sheet.text("Every switch has its own well. A p-well is kicked up by its gate plate while "
-               "the NMOS conducts and returned to the stage input by its own plate when off; "
-               "an n-well likewise down and back to the stage output. The PMOS gates come from "
-               "gate plates that are only restored, so a held off PMOS sits vin above the stage "
-               "input. Power-down (pd): every top plate and p-well grounded; stage 2's "
-               "grounds sit in their own p-well, held at the lower of plate and ground.", 0, -150, 0.2)
+    sheet.text("Every NMOS has its own p-well, kicked up with its gate and returned to the "
+               "stage input when off. Stage 1: PMOS gates on plates clamped high to v1, NMOS "
+               "gates on plates restored to vin, PMOS in the tub. Stage 2: one gate plate "
+               "restored to v1 drives both switches; PMOS n-wells kicked down while they "
+               "conduct. Power-down (pd): every top plate and p-well grounded; stage 2's "
+               "grounds sit in p-wells held at the lower of plate and ground.", 0, -150, 0.2)
     for k, low, high in STAGES:
         stage(sheet, k, low, high)
     sheet.write(path)

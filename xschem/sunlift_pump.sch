@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=pa}
 C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=pb}
 C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=pd}
-T {Every switch has its own well. A p-well is kicked up by its gate plate while the NMOS conducts and returned to the stage input by its own plate when off; an n-well likewise down and back to the stage output. The PMOS gates come from gate plates that are only restored, so a held off PMOS sits vin above the stage input. Power-down (pd): every top plate and p-well grounded; stage 2's grounds sit in their own p-well, held at the lower of plate and ground.} 0 -150 0 0 0.2 0.2 {}
+T {Every NMOS has its own p-well, kicked up with its gate and returned to the stage input when off. Stage 1: PMOS gates on plates clamped high to v1, NMOS gates on plates restored to vin, PMOS in the tub. Stage 2: one gate plate restored to v1 drives both switches; PMOS n-wells kicked down while they conduct. Power-down (pd): every top plate and p-well grounded; stage 2's grounds sit in p-wells held at the lower of plate and ground.} 0 -150 0 0 0.2 0.2 {}
 T {stage 1: vin -> v1} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1A
 W=120
@@ -124,7 +124,7 @@ T {restores the NMOS gate plate from the twin one} 590 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=KN1A model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l27 sig_type=std_logic lab=pw1a}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l28 sig_type=std_logic lab=n1b}
-T {kicks the p-well up with the gate; sized at fast_hot for 0.3 V} 1110 300 0 0 0.2 0.2 {}
+T {kicks the p-well up with the gate} 1110 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 320 0 0 {name=RN1A
 W=1
 L=0.35
@@ -711,7 +711,7 @@ T {restores the NMOS gate plate from the twin one} 2670 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1840 0 0 {name=KN2A model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1810 0 1 {name=l159 sig_type=std_logic lab=pw2a}
 C {devices/lab_pin.sym} 0 1870 0 1 {name=l160 sig_type=std_logic lab=g2b}
-T {kicks the p-well up with the gate; sized at fast_hot for 0.3 V} 70 1820 0 0 0.2 0.2 {}
+T {kicks the p-well up with the gate} 70 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1840 0 0 {name=RN2A
 W=1
 L=0.35
