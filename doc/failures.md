@@ -16,6 +16,18 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | The pump bench under-read the ramp current by 7.9 uA | The 200 pF ramp current passed through the measuring source | An ammeter in series with the pump's vout pin |
 | Power-down input current 22 to 67 uA at ff 70 C, 0.8 V | With the output clamped to ground, the lvt switches at Vgs = 0 (56 nA/um at L 0.35, ff 70 C) and the forward-biased stage-2 source junctions conduct from vin | In power-down stage 1's p-well and plates are grounded, so its NMOS sit at Vgs = Vbs = -vin and block vin (1.8 uA left) |
 | 200 nA left in power-down | The tub max selector at lvt L 0.35 leaked from the tub into v1 and through stage 1 to ground | Selector devices at L 1 (0.4 nA/um) |
+| A gate-plate pump stopped within 1 us at tt (time step too small) | The PMOS gate plates were restored only by a pair cross-coupled from the gate plates themselves | Gate plates restored by a device gated from the twin plate, plus a small pair from the gate plates |
+| Start-up from vout = 0: stage-2 plates, p-wells and v1 at -0.45 V | Power-down grounds with their body on the substrate sat on nodes that swing below ground while vout is below vin | Stage-2 grounds in their own p-wells in the stage-2 tub, each well held at the lower of its plate and ground |
+| Output current flat at about 9 uA at slow_cold | The stage-1 PMOS gate plate was restored to vin, so the PMOS conducted only while its plate was more than vin plus a threshold | Stage-1 PMOS gate plates clamped high to v1 by a cross-coupled pair |
+| A stage-2 gate plate stuck low, 7 uA mean | A gate-plate clamp referred to the stage tub followed v1's ripple and latched | Clamp to the stage output, stage 1 only |
+| Stage 1 collapsed below ground in start-up | Its NMOS were gated by the twin flying plate while v1 was pulled below ground | NMOS gates on their own gate plates, restored to the stage input |
+| Stage-2 restore 0.2 V short once stage 1 was strong | The twin flying plate rises only to vout, little above v1 | Stage-2 NMOS gated from the stage-2 gate plate |
+| Charge ratio 5.97 at fast_hot | The stage-1 PMOS, held at Vgs = 0, leaked 133 nA/um at L 0.35 | L 1 |
+| The power-down exit run stopped at fast_hot (time step too small) | A 288 fF p-well kick on the larger gate-plate swing floated the stage-2 p-well 0.27 V above its plate | 72 fF kick |
+| v1 0.65 V above the stage-2 tub in the first lift after power-down at slow_cold | The tub selector was too slow | Selector 40/0.5 |
+| Stage-1 plate 0.54 V above its PMOS n-well at slow_cold | A floating n-well is held only to within a threshold | Stage-1 PMOS in the stage-1 tub, max(vin, v1) |
+| Charge ratio 3.40 at fast_hot against 3.26 (open) | Gate-plate loads, and probably the restoring NMOS still conducting as its plate starts to rise | Best of four sizings; a smaller gate plate or NMOS costs the step limit |
+| Plates up to 0.46 V above their n-well after a lift, p-wells 0.43 V above their plate in start-up (open) | The plate overshoots the stage output by the stage excess; the bound devices act only beyond a threshold | Three attempts recorded in signoff/pending; the n-well kick is kept |
 
 ## 2. Clock generator
 
