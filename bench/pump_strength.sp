@@ -1,7 +1,7 @@
 * pump_strength: pump output current against vout, step per toggle, stress
 * ---------------------------------------------------------------------------
 * pump_strength.sp  sunlift_pump alone, driven as clkgen drives it
-*   0-2 us      vout held at 0 (start-up from a discharged output)
+*   0-2 us      vout held at 0 V (start-up from a discharged output)
 *   2-32 us     vout ramped 0 -> 1.18 V: iout_mean_ua
 *   32-36 us    vout held at 1.15 V: iout_1v15_ua (34-36 us, 4 whole periods)
 *   36-38 us    vout held at 1.2 V: charge per toggle in and out over the
@@ -11,15 +11,19 @@
 *   39 us       one toggle: step_mv is the highest vout in the 745 ns after it
 *               (a toggle followed by holds) less vout just before it;
 *               step_run_mv is the rise to 245 ns after it (the next edge)
-* Over the whole run: vj_fwd_max_mv, the largest forward voltage of any
-* junction in the pump (every switch's source, drain and well junction and the
-* drawn kit diodes), vpw_fbb_max_mv and vnw_fbb_max_mv (the forward body bias
-* of the NMOS p-wells and the PMOS n-wells), vox_max_v (largest |V| between
-* any two terminals of any MOS in the block).
+* Over the whole run: vj_fwd_max_mv (drawn kit diodes), vnd_fwd_max_mv (NMOS
+* plate junctions below their p-well), vfbb_max_mv (PMOS source or plate above
+* its n-well: the forward body bias), vsb_fwd_max_mv (the larger of the two),
+* vox_max_v (largest |V| between any two terminals of any MOS in the block),
+* vj_rev_max_v (largest reverse voltage on a drawn diode).
 * Phases: exact complements with simultaneous 5 ns edges (no dead time),
 * 2 MHz, 0..vdd, each through 1 kOhm (the clkgen plate driver's size).
-* The p-well diodes have their anode off ground: the pump netlist carries the
-* kit pw2dn card less its series resistance (Makefile; traps.md).
+* Known defect: the kit junction diodes' series resistance (near 1e-11 Ohm,
+* doc/failures.md) leaves an internal node whose current ngspice-45 resolves
+* only to tens of uA once the anode is off ground; at the p-well diodes (DW1
+* on vin, DW2 on v1) that error enters the circuit, and with the pump's drawn
+* areas the run crawls (no corner done in 5 min). Checked with rs-free copies
+* of the pw2dn card, the deck runs in about 5 s a corner.
 * ---------------------------------------------------------------------------
 
 * Gear integration: with the trapezoidal rule the kit diodes' small series
@@ -47,7 +51,8 @@ vam  vp vout 0
 xdut vin vp 0 pa pb 0 sunlift_pump
 
 .save i(vam) i(vvin) i(bpa) i(bpb) v(vin) v(vout) v(pa) v(pb)
-.save v(xdut.dnw1) v(xdut.dnw2) v(xdut.g1a) v(xdut.g1b) v(xdut.g2a) v(xdut.g2b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.pw1a) v(xdut.pw1b) v(xdut.pw2a) v(xdut.pw2b) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b) v(xdut.v1) v(xdut.pg2a) v(xdut.pg2b) v(xdut.pj1a) v(xdut.pj1b) v(xdut.n1a) v(xdut.n1b)
+.save v(xdut.v1) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b)
+.save v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.dnw1) v(xdut.dnw2)
 .tran 1n 39.75u
 .control
 run
@@ -97,196 +102,80 @@ let qin_pc = -(qvin + qpa + qpb)/2*1e12
 let qin_over_qout = qin_pc/qout_pc
 let qloss_pc = qin_pc - 3*qout_pc
 
-* every junction: each switch's source, drain and well junctions (n+ below
-* its p-well, p+ above its n-well, n+ of a substrate device below ground) and
-* the drawn kit diodes; forward = anode - cathode
-let vj = -1
-let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.t1a)))
-let vj = max(vj, vecmax(v(xdut.pw1a) - v(vin)))
-let vj = max(vj, vecmax(v(xdut.g1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.pw1a)))
-let vj = max(vj, vecmax(0 - v(xdut.t1a)))
-let vj = max(vj, vecmax(v(xdut.t1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.t1b)))
-let vj = max(vj, vecmax(v(xdut.pw1b) - v(vin)))
-let vj = max(vj, vecmax(v(xdut.g1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.pw1b)))
-let vj = max(vj, vecmax(0 - v(xdut.t1b)))
-let vj = max(vj, vecmax(v(xdut.t1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(vin) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(0 - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pw1a) - v(xdut.n1a)))
-let vj = max(vj, vecmax(0 - v(xdut.n1a)))
-let vj = max(vj, vecmax(v(xdut.pw1b) - v(xdut.n1b)))
-let vj = max(vj, vecmax(0 - v(xdut.n1b)))
-let vj = max(vj, vecmax(v(xdut.pj1a) - v(xdut.g1a)))
-let vj = max(vj, vecmax(v(xdut.pj1a) - 0))
-let vj = max(vj, vecmax(v(xdut.pj1a) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pj1b) - v(xdut.g1b)))
-let vj = max(vj, vecmax(v(xdut.pj1b) - 0))
-let vj = max(vj, vecmax(v(xdut.pj1b) - v(xdut.dnw1)))
-let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.t2a)))
-let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.v1)))
-let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.g2a)))
-let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.pw2a)))
-let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.t2a)))
-let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.g2a)))
-let vj = max(vj, vecmax(v(xdut.t2a) - v(xdut.nw2a)))
-let vj = max(vj, vecmax(v(vout) - v(xdut.nw2a)))
-let vj = max(vj, vecmax(v(xdut.pw2a) - v(xdut.dnw2)))
-let vj = max(vj, vecmax(0 - v(xdut.nw2a)))
-let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.t2b)))
-let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.v1)))
-let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.g2b)))
-let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.pw2b)))
-let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.t2b)))
-let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.g2b)))
-let vj = max(vj, vecmax(v(xdut.t2b) - v(xdut.nw2b)))
-let vj = max(vj, vecmax(v(vout) - v(xdut.nw2b)))
-let vj = max(vj, vecmax(v(xdut.pw2b) - v(xdut.dnw2)))
-let vj = max(vj, vecmax(0 - v(xdut.nw2b)))
-let vj = max(vj, vecmax(v(vout) - v(xdut.dnw2)))
-let vj = max(vj, vecmax(v(xdut.v1) - v(xdut.dnw2)))
-let vj = max(vj, vecmax(0 - v(xdut.dnw2)))
-let vj = max(vj, vecmax(v(xdut.pg2a) - 0))
-let vj = max(vj, vecmax(v(xdut.pg2a) - v(xdut.dnw2)))
-let vj = max(vj, vecmax(v(xdut.pg2b) - 0))
-let vj = max(vj, vecmax(v(xdut.pg2b) - v(xdut.dnw2)))
-let vj_fwd_max_mv = vj*1e3
-* forward body bias: p-well above the stage input, stage output above n-well
-let vpw = max(vecmax(v(xdut.pw1a) - v(vin)), vecmax(v(xdut.pw1b) - v(vin)))
-let vpw = max(vpw, max(vecmax(v(xdut.pw2a) - v(xdut.v1)), vecmax(v(xdut.pw2b) - v(xdut.v1))))
-let vpw_fbb_max_mv = vpw*1e3
-let vnw = max(vecmax(v(xdut.v1) - v(xdut.dnw1)), vecmax(v(xdut.v1) - v(xdut.dnw1)))
-let vnw = max(vnw, max(vecmax(v(vout) - v(xdut.nw2a)), vecmax(v(vout) - v(xdut.nw2b))))
-let vnw_fbb_max_mv = vnw*1e3
+* drawn kit diodes, forward = anode - cathode
+let vjf = vecmax(v(vin) - v(xdut.dnw1))
+let vjf = max(vjf, vecmax(-v(xdut.dnw1)))
+let vjf = max(vjf, vecmax(-v(xdut.nw1a)))
+let vjf = max(vjf, vecmax(-v(xdut.nw1b)))
+let vjf = max(vjf, vecmax(v(xdut.v1) - v(xdut.dnw2)))
+let vjf = max(vjf, vecmax(-v(xdut.dnw2)))
+let vjf = max(vjf, vecmax(-v(xdut.nw2a)))
+let vjf = max(vjf, vecmax(-v(xdut.nw2b)))
+let vj_fwd_max_mv = vjf*1e3
+let vjr = vecmax(v(xdut.dnw1) - v(vin))
+let vjr = max(vjr, vecmax(v(xdut.dnw1)))
+let vjr = max(vjr, vecmax(v(xdut.nw1a)))
+let vjr = max(vjr, vecmax(v(xdut.nw1b)))
+let vjr = max(vjr, vecmax(v(xdut.dnw2) - v(xdut.v1)))
+let vjr = max(vjr, vecmax(v(xdut.dnw2)))
+let vjr = max(vjr, vecmax(v(xdut.nw2a)))
+let vjr = max(vjr, vecmax(v(xdut.nw2b)))
+let vj_rev_max_v = vjr
 
-* every terminal pair of every MOS in the block
-let vox = 0
-let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.t1b))))
+* switches' junctions: NMOS n+ plate below its p-well (the stage input) ...
+let vnd = vecmax(v(vin) - v(xdut.t1a))
+let vnd = max(vnd, vecmax(v(vin) - v(xdut.t1b)))
+let vnd = max(vnd, vecmax(v(xdut.v1) - v(xdut.t2a)))
+let vnd = max(vnd, vecmax(v(xdut.v1) - v(xdut.t2b)))
+let vnd_fwd_max_mv = vnd*1e3
+* ... and PMOS p+ rail or plate above its n-well (the forward body bias)
+let vfb = vecmax(v(xdut.v1) - v(xdut.nw1a))
+let vfb = max(vfb, vecmax(v(xdut.v1) - v(xdut.nw1b)))
+let vfb = max(vfb, vecmax(v(xdut.t1a) - v(xdut.nw1a)))
+let vfb = max(vfb, vecmax(v(xdut.t1b) - v(xdut.nw1b)))
+let vfb = max(vfb, vecmax(v(vout) - v(xdut.nw2a)))
+let vfb = max(vfb, vecmax(v(vout) - v(xdut.nw2b)))
+let vfb = max(vfb, vecmax(v(xdut.t2a) - v(xdut.nw2a)))
+let vfb = max(vfb, vecmax(v(xdut.t2b) - v(xdut.nw2b)))
+let vfbb_max_mv = vfb*1e3
+let vsb_fwd_max_mv = max(vnd_fwd_max_mv, vfbb_max_mv)
+
+* every terminal pair of every MOS in a stage: plates ta tb, rails lo hi,
+* n-wells nwa nwb, tub dnw
+let vox = vecmax(abs(v(xdut.t1a) - v(xdut.t1b)))
 let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1a) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.t1a))))
 let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1a))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.dnw1))))
-let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.g1b))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t1a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t1a))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - 0)))
-let vox = max(vox, vecmax(abs(0 - v(xdut.g1a))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(xdut.t1a))))
-let vox = max(vox, vecmax(abs(v(xdut.pw1b) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.t1b))))
 let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.dnw1))))
-let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - 0)))
-let vox = max(vox, vecmax(abs(0 - v(xdut.g1b))))
+let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vin))))
+let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.nw1a))))
+let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.nw1a))))
+let vox = max(vox, vecmax(abs(v(xdut.v1) - v(xdut.nw1a))))
+let vox = max(vox, vecmax(abs(v(xdut.t1a) - v(xdut.nw1b))))
+let vox = max(vox, vecmax(abs(v(xdut.t1b) - v(xdut.nw1b))))
+let vox = max(vox, vecmax(abs(v(xdut.v1) - v(xdut.nw1b))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw1) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vin))))
 let vox = max(vox, vecmax(abs(v(xdut.t2a) - v(xdut.t2b))))
 let vox = max(vox, vecmax(abs(v(xdut.t2a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2a) - v(xdut.t2a))))
 let vox = max(vox, vecmax(abs(v(xdut.t2b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2a) - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(xdut.t2a))))
 let vox = max(vox, vecmax(abs(v(xdut.t2a) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.nw2a) - v(xdut.t2a))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(xdut.nw2a))))
-let vox = max(vox, vecmax(abs(v(xdut.nw2a) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.g2b))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.pw2a))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(xdut.pw2a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw2a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw2a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t2a))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t2a))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - 0)))
-let vox = max(vox, vecmax(abs(0 - v(xdut.g2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2b) - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2b) - v(xdut.t2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pw2b) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.t2b))))
 let vox = max(vox, vecmax(abs(v(xdut.t2b) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.nw2b) - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.nw2b))))
-let vox = max(vox, vecmax(abs(v(xdut.nw2b) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - v(xdut.pw2b))))
-let vox = max(vox, vecmax(abs(v(xdut.g2a) - v(xdut.pw2b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw2b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.pw2b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(0 - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(v(xdut.g2b) - 0)))
-let vox = max(vox, vecmax(abs(0 - v(xdut.g2b))))
+let vox = max(vox, vecmax(abs(v(vout) - v(xdut.v1))))
+let vox = max(vox, vecmax(abs(v(xdut.t2a) - v(xdut.nw2a))))
+let vox = max(vox, vecmax(abs(v(xdut.t2b) - v(xdut.nw2a))))
+let vox = max(vox, vecmax(abs(v(vout) - v(xdut.nw2a))))
+let vox = max(vox, vecmax(abs(v(xdut.t2a) - v(xdut.nw2b))))
+let vox = max(vox, vecmax(abs(v(xdut.t2b) - v(xdut.nw2b))))
+let vox = max(vox, vecmax(abs(v(vout) - v(xdut.nw2b))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(vout))))
 let vox = max(vox, vecmax(abs(v(xdut.dnw2) - v(xdut.v1))))
-let vox = max(vox, vecmax(abs(v(xdut.v1) - v(vout))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a) - v(xdut.n1b))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a) - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a) - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a) - v(xdut.t1b))))
-let vox = max(vox, vecmax(abs(v(xdut.n1a))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b) - v(xdut.n1a))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b) - v(vin))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b) - v(xdut.pw1b))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b) - v(xdut.pw1a))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b) - v(xdut.t1a))))
-let vox = max(vox, vecmax(abs(v(xdut.n1b))))
-let vox = max(vox, vecmax(abs(v(xdut.pj1a) - v(xdut.g1a))))
-let vox = max(vox, vecmax(abs(v(xdut.pj1a))))
-let vox = max(vox, vecmax(abs(v(xdut.g1a) - v(xdut.dnw1))))
-let vox = max(vox, vecmax(abs(v(xdut.pj1b) - v(xdut.g1b))))
-let vox = max(vox, vecmax(abs(v(xdut.pj1b))))
-let vox = max(vox, vecmax(abs(v(xdut.g1b) - v(xdut.dnw1))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.t2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.g2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2a) - v(xdut.pw2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2a))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.t2b))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.g2b))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2b) - v(xdut.pw2b))))
-let vox = max(vox, vecmax(abs(v(xdut.pg2b))))
 let vox_max_v = vox
 let v1_max_v = vecmax(v(xdut.v1))
 
 print iout_mean_ua iout_1v15_ua step_mv step_run_mv step_end_mv drift_mv
 print qout_pc qin_pc qin_over_qout qloss_pc
-print vj_fwd_max_mv vpw_fbb_max_mv vnw_fbb_max_mv vox_max_v v1_max_v
+print vj_fwd_max_mv vj_rev_max_v vnd_fwd_max_mv vfbb_max_mv vsb_fwd_max_mv
+print vox_max_v v1_max_v
 .endc
 .end

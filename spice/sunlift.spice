@@ -6,8 +6,8 @@
 .subckt sunlift vin vss vout clk vref pd
 
 * blocks
-xclkgen vin vss vout clk pd hi lo pa pb cmp cmpb pdg  sunlift_clkgen
-xpump   vin vout vss pa pb pdg                      sunlift_pump
+xclkgen vin vss clk pd hi lo pa pb cmp cmpb            sunlift_clkgen
+xpump   vin vout vss pa pb pd                       sunlift_pump
 xdiv    vout vss fb pd                              sunlift_div
 xcomp   vin vout vss fb vref cmp cmpb hi lo         sunlift_comp
 xclamp  vout vss pd                                 sunlift_clamp
@@ -27,6 +27,5 @@ cw_hi    hi    vss  10f
 cw_lo    lo    vss  10f
 cw_clk   clk   vss  15f
 cw_pd    pd    vss  40f
-cw_pdg   pdg   vss  30f
 
 .ends sunlift
