@@ -16,6 +16,18 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | The pump bench under-read the ramp current by 7.9 uA | The 200 pF ramp current passed through the measuring source | An ammeter in series with the pump's vout pin |
 | Power-down input current 22 to 67 uA at ff 70 C, 0.8 V | With the output clamped to ground, the lvt switches at Vgs = 0 (56 nA/um at L 0.35, ff 70 C) and the forward-biased stage-2 source junctions conduct from vin | In power-down stage 1's p-well and plates are grounded, so its NMOS sit at Vgs = Vbs = -vin and block vin (1.8 uA left) |
 | 200 nA left in power-down | The tub max selector at lvt L 0.35 leaked from the tub into v1 and through stage 1 to ground | Selector devices at L 1 (0.4 nA/um) |
+
+
+
+### 1.1 Pump variants with forward body bias on every switch (not adopted)
+
+Three variants of the pump were built with a p-well a switch, gate plates for the held PMOS and power-down
+grounds on every top plate (pump_strength, pump_hold, pump_powerdown and pump_skew benches at tt, slow_cold and
+fast_hot, schematic). None is in the macro: the first could not tolerate the clock generator's phase skew, the
+last tolerates it but is too weak at slow_cold. Their failures are kept here because they bound the next attempt.
+
+| failure | cause | fix |
+|---|---|---|
 | A gate-plate pump stopped within 1 us at tt (time step too small) | The PMOS gate plates were restored only by a pair cross-coupled from the gate plates themselves | Gate plates restored by a device gated from the twin plate, plus a small pair from the gate plates |
 | Start-up from vout = 0: stage-2 plates, p-wells and v1 at -0.45 V | Power-down grounds with their body on the substrate sat on nodes that swing below ground while vout is below vin | Stage-2 grounds in their own p-wells in the stage-2 tub, each well held at the lower of its plate and ground |
 | Output current flat at about 9 uA at slow_cold | The stage-1 PMOS gate plate was restored to vin, so the PMOS conducted only while its plate was more than vin plus a threshold | Stage-1 PMOS gate plates clamped high to v1 by a cross-coupled pair |
@@ -28,6 +40,8 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | Stage-1 plate 0.54 V above its PMOS n-well at slow_cold | A floating n-well is held only to within a threshold | Stage-1 PMOS in the stage-1 tub, max(vin, v1) |
 | Charge ratio 3.40 at fast_hot against 3.26 (open) | Gate-plate loads, and probably the restoring NMOS still conducting as its plate starts to rise | Best of four sizings; a smaller gate plate or NMOS costs the step limit |
 | Plates up to 0.46 V above their n-well after a lift, p-wells 0.43 V above their plate in start-up (open) | The plate overshoots the stage output by the stage excess; the bound devices act only beyond a threshold | Three attempts recorded in signoff/pending; the n-well kick is kept |
+| Output current at 1.15 V fell from 13.6 to 0.55 uA at slow_cold with 10 ns of skew between pa and pb (25.9 to 7.2 uA at tt); in the macro at slow_cold the output stalled at 0.52 to 1.0 V toggling on every edge | Gate plates on the phases keep both NMOS of a stage on while both phases are high, so the lifted plates are dumped to the stage input, and both PMOS on while both are low, so the output flows back into the plates | Stage-1 switches and the stage-2 PMOS gated by the twin flying plate, which falls as soon as its plate dumps charge: 8.3 uA with 25 ns of skew |
+| The skew-tolerant variant gave 9.0 uA at 1.15 V and 8.4 uA mean at slow_cold (limits 10 and 13) and did not regulate in the macro at slow_cold (mean 1.19 V, ripple 143 mV) | Without gate plates the stage-1 switches see only the plate swing; wider switches stalled from start-up under skew | Not mended: the macro keeps the first-cut pump, which gives 10.1 uA and tolerates 40 ns of skew (9.2 uA) |
 
 ## 2. Clock generator
 
@@ -45,6 +59,28 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | Decisions missed after the idle counters were added | Their clear inputs loaded RUN and slowed it past window K | The clear is buffered from RUN |
 | No decision after a timed-out edge when window K was short | The OPEN latch, loaded by three gates, was left half set by a 4 ns K pulse | RUN is cleared only once a decision is owed and ARM is low, ARM opens only with RUN low, and window E spans 14 stages |
 | Start-up stalled near 0.87 V at slow_cold | RUN was cleared within window P after a timeout, so the phase flip-flop saw a pulse of a few gate delays | RUN is cleared only after OPEN is set in window K |
+
+
+### 2.1 Clock generator rewrite (not adopted)
+
+A rewrite for a smaller held current, a pd/pdg power-down sequence with a slow exit ramp and drivers with
+reverse-biased wells off was built in two rounds (clkgen_timing and clkgen_powerdown at three corners, whole-macro
+regulation at tt, slow_cold and fast_hot, schematic). It regulated at tt 0.6 V (54.8 %) but not at slow_cold
+0.6 V (the output sagged to 0.5 V, pa-pb skew 22 ns against a pump that then tolerated none) nor at fast_hot
+0.8 V (no decision opened at 0.8 V), held 1.7 uA at tt and 5 uA at fast_hot, and kept 449 transistors. The macro
+keeps the first-cut clock generator.
+
+| failure | cause | fix |
+|---|---|---|
+| Phase flip-flop never toggled | The slave was written through a transmission gate from the master's own node, and the slave keeper flipped the master | Slave written from dedicated inverters; keepers at L 2 |
+| Hold counter never counted | It counted hi pulses a few ns wide with L 1 gates | A latch set by hi while the decision is open, cleared each edge |
+| Exit counter too slow at slow_cold (1.5 us a gate) | Ungated L 2 PMOS logic at ss 0 C 0.6 V | Counter moved into the gated logic |
+| Exit ramp time constant 1.8 us at slow_cold | A 4 um ramp switch limited the current | 20 um switch with a 3.5 um res_xhigh_po |
+| Simulation crawled after the exit | pdg from an L 2 gate took 200 ns to fall and left the drivers at mid-level | pdg buffered |
+| A decision lost after a time-out on a falling edge (the D4 kind) | RUN cleared while the timed-out decision was still closing | RUN clears only with OPEN low; an owed decision found at an edge counts as RUN |
+| pa-pb skew 50 ns at slow_cold | The pre-driver header (20/1 PMOS, about 4 uA at ss) drooped, so falling edges were late | Header 40/0.35: 22 ns, still over 10 ns (open) |
+| No decision opened at 0.8 V at tt and fast_hot | The 7-tap edge window was too short for its gate to swing at 0.8 V | Open |
+| The whole-macro wake run aborted at 45.6 us at tt (time step too small at a power-down sequencer node) | A minimum-size sequencer node with no defined level after the exit | Sequencer rebuilt in the second round; not re-run under signoff |
 
 ## 3. Comparator
 
@@ -71,3 +107,15 @@ its fix. All runs are schematic-level ngspice runs on the sky130A models.
 | comp_timing lo measurements negative | Decision 5 fell on the fb step and came out hi | fb step moved, measurements windowed |
 | clkgen_timing counted a toggle in the wrong segment | At 0.6 V a toggle lands more than the 100 ns guard after its edge | Toggles are counted over the edge window shifted by the shortest edge-to-toggle delay |
 | Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
+
+## 5. Pump layout
+
+| failure | cause | fix |
+|---|---|---|
+| 3160 Magic DRC errors at the first draw | Vias drawn exactly as wide as their metals | One via procedure paints both metals 0.05 um beyond every via |
+| NMOS diffusion and p-taps in the tubs became PMOS diffusion and n-taps | n-well painted over the whole tub after the devices, then erased; Magic keeps the conversion | n-well painted only outside the p-well islands |
+| capm.11 and met3 spacing errors at the kick MIMs | Contacts in tabs beside the MIM | Contacts on an extension of the bottom plate 1.6 um from the MIM; top plate carried out on met4 |
+| Every port shorted to the substrate on a rerun | `load` read the last run's .mag and the script painted over it | The script deletes its .mag first |
+| The junction diodes cannot pass LVS | Magic extracts no well junction, and signoff reads the series-resistance-free pw2dn copy as an ideal element | LVS against the schematic less its junction diodes (the Makefile checks that the removed names are the drawn ones); the drawn junctions are written as a subcircuit that the pump bench ties on |
+| Extracted output current 9.7 uA against 13.4 uA on the schematic (gate-plate variant, slow_cold) | Gate-plate tracks beside their complements, long tracks | Quiet rails between paired tracks, gate tracks nearest the devices: 12.0 uA |
+
