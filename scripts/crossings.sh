@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # crossings.sh  block benches at the crossings, recorded in doc/crossings.md
 # ---------------------------------------------------------------------------
-# Usage: scripts/crossings.sh BENCH...   Four runs at a time, one thread each.
+# Usage: scripts/crossings.sh BENCH...   Two runs at a time, one thread each.
 # Every run's output is recorded as signoff prints it, failures too.
 set -u
 cd "$(dirname "$0")/.."
@@ -26,7 +26,7 @@ run_one() {
   echo "exit status $?" >> "build/crossings/$tag.log"
 }
 export -f run_one
-xargs -P 4 -L 1 bash -c 'run_one "$0" "$1" "$2"' < "$out/runs.txt"
+xargs -P 2 -L 1 bash -c 'run_one "$0" "$1" "$2"' < "$out/runs.txt"
 
 {
   echo "# Sunlift block benches at the crossings"
