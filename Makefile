@@ -7,9 +7,11 @@ CELLS      := sunlift_clkgen sunlift_pump sunlift_div sunlift_comp sunlift_clamp
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/sunlift.toml
 PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
+CONFIGS    := signoff/sunlift.toml signoff/sunlift_pump.toml
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist sim test unit signoff crossings clean
+.PHONY: deps netlist layout sim test unit signoff crossings clean
 
 netlist: $(NETLISTS)
 
@@ -47,6 +49,37 @@ build/xschem/sunlift_pump.spice: xschem/sunlift_pump.sch
 	rm $@.pw2dn
 	@test "$$(grep -c 'sunlift_pw2dn_norz' $@)" -ge 4 || { echo "$@: pw2dn not replaced"; exit 1; }
 
+# ---- pump core layout --------------------------------------------------------
+# Magic draws the pump (layout/sunlift_pump.tcl) into build/layout: the .mag,
+# the GDS, and its drawn well junctions as a subcircuit. Magic extracts no
+# well junction, so LVS takes the schematic less its junction diodes
+# (sunlift_pump.lvs.spice) and the pump benches tie the drawn ones to the cell.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/sunlift_pump
+JUNCTION   := ^X(D[A-Z0-9]+) .*(parasitic__diode_|sunlift_pw2dn_norz)
+
+layout: $(LAYOUT).gds $(LAYOUT).lvs.spice doc/sunlift_pump_layout.png
+
+$(LAYOUT).gds: layout/sunlift_pump.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sunlift_pump.tcl > magic.log 2>&1
+	@grep -E '^(DRC errors|junction)' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@test -f $(DIODES) || { echo "no kit diode models at $(DIODES)"; exit 1; }
+	awk '/^\.subckt +$(PW2DN) a c/,/^\.ends/' $(DIODES) | sed '/^+ rs = /d; s/$(PW2DN)/sunlift_pw2dn_norz/' >> $(LAYOUT).junctions.spice
+
+# the schematic less its junction diodes, which must be the drawn ones by name
+$(LAYOUT).lvs.spice: build/xschem/sunlift_pump.spice $(LAYOUT).gds
+	grep -vE '$(JUNCTION)' $< | awk '/^\.subckt +sunlift_pw2dn_norz/{skip=1} !skip{print} /^\.ends/{skip=0}' > $@
+	@grep -oE '$(JUNCTION)' $< | sed -E 's/^X(D[A-Z0-9]+) .*/\1/' | sort > $@.wanted
+	@grep -oE '^X(D[A-Z0-9]+) ' $(LAYOUT).junctions.spice | sed -E 's/^X//; s/ $$//' | sort > $@.drawn
+	@diff $@.wanted $@.drawn || { echo "schematic junction diodes (<) differ from the drawn ones (>)"; exit 1; }
+	@rm $@.wanted $@.drawn
+
+# a small picture of the layout, committed; made by this rule
+doc/sunlift_pump_layout.png: $(LAYOUT).gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # one regulation run at typical 0.6 V (no mismatch samples), its figures and the start-up plot
 sim: deps netlist
 	signoff sim $(CONFIG) regulation --corner tt --at vdd=0.6 --samples 0
@@ -57,10 +90,11 @@ sim: deps netlist
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+# every configuration in signoff/; a failed one fails make after all have run
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: deps netlist unit signoff
+test: deps netlist layout unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
