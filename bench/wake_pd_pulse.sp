@@ -7,7 +7,7 @@
 .ic v(xdut.xpump.v1)={2*vdd} v(xdut.xpump.t1a)={1.5*vdd} v(xdut.xpump.t1b)={1.5*vdd}
 .ic v(xdut.xpump.t2a)={2.5*vdd} v(xdut.xpump.t2b)={2.5*vdd}
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) v(mark)
-.tran 20n 50u
+.tran 20n 65u
 .control
 run
 set wr_singlescale
