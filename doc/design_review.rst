@@ -4,87 +4,195 @@ Sunlift design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by working concrete cases through it. The table below keeps
-each fault that held, its severity, the fix, and the run that covers it. The runs named are rows of
-``signoff/sunlift.toml``; their results at typical are in ``docs/review.md``.
+The plan and the first whole circuit were reviewed by working concrete cases through them. The table
+below keeps each fault that held: its failing case, its severity, the fix taken (or the reason for
+none), the run that covers it and that run's result. Runs are rows of ``signoff/sunlift.toml`` or
+``signoff/sunlift_pump.toml``; results come from the ``signoff run`` recorded in the README
+(section 2) unless a line names another run, and say whether they are schematic or extracted.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 8 26 15 15
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covering run
+     - Result
    * - R1
-     - A fixed decision delay in the vin domain stops tracking the comparator, which runs from vout;
-       at 0.8 V every decision is late and vout runs open.
+     - A fixed decision delay in the vin domain stops tracking the comparator, which runs from vout; at 0.8 V every decision is late and vout runs open.
      - High
      - Self-timed control: a result line ends the decision; none by the next edge counts as run.
-     - ``clkgen_timing`` (early, late, absent), ``regulation`` ripple at fast_hot
+     - ``clkgen_timing`` (early, late, absent); ``regulation`` ripple at fast_hot 0.8 V
+     - Met: 0 toggle errors at every corner; ripple at fast_hot 0.8 V 54.2 mV (limit 60). Open: one double toggle and a 172 ns time-out delay at slow_cold.
    * - R2
      - Kickback through the 100 kOhm reference source shifts vref by tens of mV.
      - High
      - 2 pF MIM on vref inside the comparator.
-     - ``comp_kickback``
+     - ``comp_kickback`` at every corner
+     - Met at every corner: 0.50 / 0.74 / 0.45 mV left (tt / slow_cold / fast_hot).
    * - R3
      - No single node can bias the deep n-well of both stages in every mode.
      - High
      - One tub a stage, on a max selector of the stage's rails.
-     - ``pump_strength`` junction figures
+     - ``pump_strength`` junction rows
+     - Met: drawn diodes at most 137 mV forward; switch junctions 439 to 645 mV forward, open (D7).
    * - R4
      - pd-driven well returns cannot work above vin.
      - Medium
-     - Parked phases return the wells; pd-driven returns only on vin or vss.
-     - ``powerdown`` at fast_hot
+     - pd-driven returns only on vin or vss.
+     - ``powerdown`` at fast_hot 0.8 V 70 C
+     - Met: 135.5 nA at fast_hot 0.8 V 70 C (limit 150).
    * - R5
-     - A decision latched in the vout domain can hold the pump off during start-up.
+     - A decision latched in the vout domain can hold the pump off in start-up.
      - High
-     - No decision state in the vout domain; hi cannot assert below about 1.0 V.
-     - ``comp_supply``, ``wake``
+     - Decision state in the vin domain; hi cannot assert below about 1.0 V; the SR latch is cleared every decision.
+     - ``comp_supply``; ``wake``; ``wake_charged``, ``wake_pd_pulse``, ``wake_clock_pause`` at slow_cold
+     - Met: hi floor 1.004 to 1.072 V over corners and mismatch; wake at every corner at 0.6 V; restarts from a charged output and after a clock pause at slow_cold. Open: the slow_cold 0.8 V wake run timed out (D2).
    * - R6
      - A ratioed vin-to-vout shifter burns the idle budget.
      - Medium
-     - cmp and cmpb shifted by cross-coupled pairs with no static path.
-     - ``comp_supply`` quiescent currents, ``idle``
+     - Cross-coupled shifters with no static path.
+     - ``idle``
+     - Met: 950 nA at tt 0.6 V (limit 1300).
    * - B1
      - The wake-up budget left out the 5 uA load.
      - High
-     - Pump floor of 10 uA at 1.15 V, mean 13 uA over 0 to 1.18 V, at slow_cold 0.6 V.
-     - ``pump_strength`` at slow_cold, ``wake``
+     - Pump floor of 10 uA at 1.15 V and 13 uA mean at slow_cold.
+     - ``pump_strength`` at every corner; ``wake``
+     - Met 10.13 uA at 1.15 V at slow_cold; open: mean 12.0 uA against 13. Wake 47.9 us at slow_cold (limit 50).
    * - B2
      - clkgen timing and its power-down leakage could not both hold.
      - High
      - lvt logic behind a pd-gated header; plate drivers with forward body bias.
-     - ``clkgen_timing``, ``powerdown`` at fast_hot
+     - ``clkgen_timing``; ``powerdown`` at fast_hot
+     - Power-down met (135.5 nA); clkgen timing open at slow_cold (skew 85 ns).
    * - B3
      - A decision on every edge costs more than the idle limit allows.
      - Medium
      - Idle rate of one decision in four edges after 16 holds.
-     - ``idle``
+     - ``idle``; ``load_step`` at slow_cold and fast_hot
+     - Met: idle 950 nA at tt; load step out of the idle rate stays within 1.174 to 1.257 V at slow_cold and fast_hot.
    * - B4
      - The CI time budget was spent before any block bench.
      - Medium
-     - Whole-macro runs of at most 1.5 min, windows ending at settling plus 20 us.
-     - the CI run and its timing table
+     - Regulation runs end 40 us after the output reaches its band.
+     - the CI run (README, section 5)
+     - Open: the whole run took 27 min on 8 cores next to other work; whole-macro runs 1.5 to 6 min, the slow_cold 0.8 V wake run more than 15.
    * - C1
-     - A decision that finishes just after the next clock edge toggles the pump twice: once at the
-       edge as a timeout, once more on the late result, which can stall start-up.
+     - A decision that finishes just after the next edge toggles the pump twice.
      - High
-     - On a timeout the phases toggle once, cmp returns low, and the next decision opens only after
-       both result lines have been seen low; a late result finds no open decision.
-     - ``clkgen_timing`` segments with the result 260 ns late and swept from 200 to 300 ns
+     - One toggle at a time-out; the next decision opens only after both result lines were seen low.
+     - ``clkgen_timing`` at every corner
+     - Met: 0 toggle errors at every corner; one double toggle at slow_cold, open.
    * - C2
-     - done arrives from the StrongARM before hi has passed its latch and shifter, so clkgen can
-       latch the wrong decision.
+     - done reaches clkgen before hi has passed its latch, so clkgen can take the wrong decision.
      - High
-     - Two result lines, hi and lo, both low in reset; clkgen acts on whichever rises.
-     - ``comp_timing`` (wrong line), ``comp_supply`` error counts
+     - Two result lines, hi and lo, both low in reset.
+     - ``comp_timing`` (wrong line), ``comp_supply``
+     - Met at every corner: wrong line at most 6 mV; no decision with both lines high.
    * - C3
-     - With a 35 % clock duty at ss 0 C a decision opened on one edge is unfinished at the next and
-       counts as run, forcing the pump on.
+     - With a 35 % clock duty at ss 0 C a decision is unfinished at the next edge and counts as run.
      - High
-     - clk duty is specified as 35 to 65 %; the edge-to-decision time plus the decision time must
-       stay below the shortest half period (175 ns).
-     - ``regulation_duty35`` and ``regulation_duty65`` at slow_cold (rows function_duty35 and
-       function_duty65)
+     - clk duty specified as 35 to 65 %.
+     - ``regulation_duty35``, ``regulation_duty65`` at slow_cold
+     - Met: both duty limits regulate at slow_cold.
+   * - D1
+     - Static current at fast_hot 0.6 V: clkgen 9.1 uA while holding, the pump 3.9 uA back from vout; efficiency 26.2 %.
+     - High
+     - Planned: held PMOS gates from auxiliary capacitors, drivers' wells reverse-biased, lvt only on the decision path. Built in a pump variant (230 nA held) and a clkgen rewrite (1.7 to 5 uA), neither adopted (doc/failures.md, 1.1 and 2.1).
+     - ``clkgen_hold_current``, ``clkgen_hold_current_hot``, ``pump_hold_current``, ``efficiency``
+     - Open: clkgen holds 691 nA (tt) and 10.5 uA (fast_hot), the pump returns 3.9 uA at fast_hot; efficiency 26.1 % at fast_hot 0.6 V.
+   * - D2
+     - Power-down exit drives both plates low at once and every top plate below ground; the simulator stalled at slow_cold 0.8 V.
+     - High
+     - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, not adopted.
+     - ``wake`` and ``startup`` at every corner and both vin ends
+     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes.
+   * - D3
+     - No SR latch; a slow_cold mismatch sample said lo on every decision (vout 1.324 V).
+     - High
+     - SR latch after the StrongARM, cleared by its precharge; results pass only after regeneration.
+     - ``comp_*`` rows at every corner with mismatch samples; ``vout_mean_mismatch``
+     - Met: the worst mismatch sample of each corner at 1.221 / 1.257 / 1.234 V (tt / slow_cold / fast_hot, 8 samples a corner); offset sigma at most 4.1 mV; fresh results on alternating decisions at every corner.
+   * - D4
+     - Silent holds at fast_hot 0.6 V gave 69.7 mV of ripple.
+     - Medium
+     - Traced in the clkgen rewrite: an owed decision that never opened left no trace; an owed decision found at an edge counts as run there. The first-cut clkgen is kept.
+     - ``ripple`` at fast_hot
+     - Met in the macro's regulation: ripple 54.2 mV at fast_hot (was 69.7 mV).
+   * - D5
+     - CI took 24.8 min, whole-macro runs 150 to 380 s.
+     - Medium
+     - Regulation runs stop 40 us after the band is reached; block rows at every corner added.
+     - the CI run
+     - Open: 27 min for the whole run; see B4.
+   * - D6
+     - The NMOS switches had no body bias.
+     - Medium
+     - Built in the pump variants (a p-well a switch, kick MIM, return); not adopted because of skew intolerance and strength at slow_cold.
+     - ``pump_strength`` at every corner (variants: doc/failures.md, 1.1)
+     - Open: not in the macro (pending nmos_body_bias).
+   * - D7
+     - Switch junctions beyond the 0.3 V bound with no row.
+     - Medium
+     - Rows on every switch junction and drawn diode.
+     - ``pump_junction_forward``, ``pump_switch_junction`` at every corner
+     - Rows built; pump_switch_junction open (645 mV at fast_hot).
+   * - D8
+     - The hi floor had no upper bound.
+     - Medium
+     - Floor re-centred; upper bound 1.10 V over corners and mismatch.
+     - ``comp_hi_floor``, ``comp_hi_floor_top``
+     - Met: highest floor 1.072 V at slow_cold over mismatch (bound 1.10 V).
+   * - D9
+     - The crossings of the ranges were never run.
+     - Medium
+     - ``make crossings`` runs each block's shortest bench at the crossings.
+     - doc/crossings.md
+     - Run and recorded (doc/crossings.md); clkgen skew at ss with MIM high, clkgen leakage at ff, pump junctions and the divider's pd leakage at ff 0.6 V missed there (pending crossings_misses).
+   * - D10
+     - ``make sim`` failed on a clean clone and ran eight mismatch samples.
+     - Low
+     - The plot reads the folder signoff writes; one run, no samples; Python packages installed by make.
+     - ``make sim`` in a fresh clone
+     - Met: ``make sim`` passes in a fresh clone with one regulation run and its plot.
+   * - E1
+     - No well rail can reverse-bias the held stage-2 PMOS; an NMOS well on a max selector is forward.
+     - High
+     - Gate plates for the held PMOS, NMOS wells returned to their source (pump variants, not adopted).
+     - ``pump_hold_current`` at every corner
+     - Open: 3.9 uA held at fast_hot with the first-cut pump; 220 nA in the skew-tolerant variant, not adopted.
+   * - E2
+     - An SR latch that keeps its state hands clkgen the previous decision.
+     - High
+     - The precharge clears the latch.
+     - ``comp_alternate`` at every corner
+     - Met at every corner: 0 stale results.
+   * - E3
+     - The idle rate broke the rule that a missing decision counts as run.
+     - Medium
+     - Skipped edges are scheduled holds (first-cut clkgen: its idle rate counts only due decisions).
+     - ``idle``, ``load_step``
+     - Met: idle 950 nA at tt; the load step recovers at slow_cold and fast_hot.
+   * - E4
+     - No power-down parking gave empty capacitors, a rising first edge and 150 nA together.
+     - High
+     - Parking high with grounded plates and a slow exit ramp (built in the variants, not adopted).
+     - ``powerdown`` at fast_hot; ``wake``
+     - Met for the current (135.5 nA); the exit sequence is open (D2).
+   * - E5
+     - The static and timing budgets could not both hold with the first cut's gate count.
+     - High
+     - A gate-list rewrite (449 transistors, not adopted).
+     - ``clkgen_hold_current``; ``clkgen_timing`` at slow_cold
+     - Open: 691 nA held at tt; the rewrite (449 transistors) did not work at every corner.
+
+2. Sources
+----------
+
+Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
+plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
+plan. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
+recorded in the README, with mismatch where a row has samples.
