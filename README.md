@@ -3,14 +3,18 @@
 Sunlift is a switched-capacitor step-up macro for SKY130 (sky130A). It lifts the 0.6 to 0.8 V storage
 node of a small energy harvester to a regulated 1.2 V rail for an IoT sensor node at 5 uA, and has a
 power-down pin. A two-stage cross-coupled charge pump (3x ideal) is driven from the input by a
-self-timed clock generator; a StrongARM comparator supplied from the output compares half the output
-with a 0.6 V reference on each clock edge and skips pump pulses while the output is high. The pump's
-PMOS switches use forward body bias: each n-well is kicked toward its gate while the switch conducts
-and returned to its source when it is off.
+self-timed clock generator. A StrongARM comparator with an SR latch, supplied from the output, compares
+half the output with a 0.6 V reference on each clock edge and skips pump pulses while the output is
+high. The pump's PMOS switches use forward body bias: each n-well is kicked toward its gate while the
+switch conducts and returned to its source when it is off. The pump core is drawn in Magic and signed
+off on its own (DRC, LVS, extracted output current); the whole macro is simulated with the pump's
+schematic, whose junction areas are the drawn ones.
 
-This is a first whole circuit at transistor level (schematic, estimated wire loads). Corners,
-mismatch, the drawn pump core and the model come next; what is not met or not built is listed in
-`signoff/pending`.
+What is not met or not built is listed in `signoff/pending`, which `make test` prints. Two redesigns
+toward the static-current and power-down findings of the review (a pump with forward body bias on every
+switch and gate plates for its held PMOS, and a smaller clock generator with a sequenced power-down
+exit) were built and simulated but not adopted, because neither works in the macro at every corner yet;
+`doc/failures.md` (sections 1.1 and 2.1) keeps what they showed.
 
 ## 1. Block diagram
 
@@ -21,8 +25,8 @@ The blocks and their ports are shown below. Each leaf is an xschem schematic in 
  clk, pd --> sunlift_clkgen (vin) -- pa, pb --------> sunlift_pump (2 stages, MIM, FBB) --+--> vout
               ^ hi, lo     | cmp, cmpb                ^ pd                                |
               |            v                                                              |
-           sunlift_comp (StrongARM from vout; shifters vin <-> vout) <-- fb -- sunlift_div <--+
-              ^ vref (2 pF MIM inside)                              sunlift_clamp <-- pd -+
+           sunlift_comp (StrongARM + SR latch from vout) <-- fb -- sunlift_div <----------+
+              ^ vref (2 pF MIM inside)                             sunlift_clamp <-- pd --+
 ```
 
 The macro ports are listed in the following table.
@@ -33,78 +37,133 @@ The macro ports are listed in the following table.
 | vss | supply | 0 V | ground and substrate |
 | vout | output | 1.2 V | regulated rail, 200 pF decoupling outside the macro |
 | clk | input | 0 to vin, 2 MHz, duty 35 to 65 % | both edges open a decision |
-| vref | input | 0.6 V | reference, through its source impedance |
+| vref | input | 0.6 V | reference, through its source impedance (benches: 100 kOhm) |
 | pd | input | 0 to vin | 1 = power-down: phases parked high, divider open, output clamped |
 
 Each clock edge opens one decision. clkgen raises `cmp`, the comparator answers on `hi` (fb above
 vref: hold) or `lo` (run), and clkgen toggles the phase pair on `lo` and holds it on `hi`. An edge
 that finds the decision still open toggles the phases there and ignores the late result; the next
-decision opens only after both result lines have been seen low. `pa` and `pb` are exact complements
-with simultaneous edges, because dead time makes the cross-coupled PMOS conduct backwards. The edge
-window and the decision time together must stay below the shortest half period that the clock duty
-allows (175 ns).
+decision opens only after both result lines have been seen low. The comparator's SR latch is cleared
+by the StrongARM's precharge, so no result outlives its decision. `pa` and `pb` are exact complements
+with simultaneous edges, because dead time makes the cross-coupled PMOS conduct backwards.
 
 ## 2. Results
 
-The table gives every locked row of the specification, its limit, the figure at typical, and its
-state. All figures come from the schematic, in the `signoff run signoff/sunlift.toml` of this
-commit (report in `build/signoff/sunlift/report.json`); rows not met stand in `signoff/pending` with
-their figure and reason.
+The table below gives every row of `signoff/sunlift.toml`, locked and project rows alike: its limit, the
+worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
+of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
+from the `signoff run signoff/sunlift.toml` of 2026-12-25 on this design (27 min on 8 cores shared with
+other work; verdict SIGNOFF FAIL before the pending list was brought up to these figures). Every figure
+is from the schematic: transistor netlists from xschem, estimated wire loads, the pump's junction areas
+as drawn. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
+gave no figure (a run timed out; the model is not built).
 
-| row | limit | figure at typical | worst over the corners | state |
-|---|---|---|---|---|
-| function_tt | regulates | 1 (tt 0.7 V) | | met |
-| function | regulates at every corner | 1 | 1 at tt, slow_cold, fast_hot | met |
-| vout_mean | 1.125 to 1.275 V | 1.208 V (0.6 V), 1.218 V (0.8 V) | 1.225 V, fast_hot 0.8 V | met |
-| vout_mean_mismatch | 1.125 to 1.275 V, 8 samples a corner | 1.211 to 1.221 V | 1.324 V, slow_cold sample 3 | pending |
-| ripple | at most 60 mV pk-pk | 38.5 mV (0.6 V), 39.2 mV (0.8 V) | 69.7 mV, fast_hot 0.6 V | pending |
-| efficiency | at least 40 % at 0.6 V | 52.3 % | 26.2 %, fast_hot | pending |
-| efficiency_typical_stretch | at least 55 % (stretch) | 52.3 % | | missed, gates nothing |
-| iq_enabled | at most 1300 nA, tt 0.6 V | 1426 nA | | pending |
-| ipd | at most 150 nA, 0.8 V 70 C | 29.0 nA | 135.5 nA, fast_hot | met |
-| ipd_stretch | at most 20 nA, 0.8 V 25 C (stretch) | 4.2 nA | 14.6 nA, fast_hot | met |
-| wake | at most 50 us, 0.6 V | 27.5 us | 45.4 us, slow_cold | met |
-| startup | starts at 0.6 and 0.8 V | 1 | one run (slow_cold 0.8 V) did not finish | pending |
-| model_wake | at most 15 % | not built | | pending |
+| row | limit | unit | tt | slow_cold | fast_hot | margin | source |
+|---|---|---|---|---|---|---|---|
+| function_tt | >= 1 | 1 = regulating | 1 |  |  | +0 | schematic |
+| function | >= 1 | 1 = regulating | 1 | 1 | 1 | +0 | schematic |
+| vout_mean | 1.125 to 1.275 | V | 1.22 | 1.216 | 1.23 | +0.0454 | schematic |
+| vout_mean_mismatch | 1.125 to 1.275 | V | 1.221 | 1.257 | 1.234 | +0.0185 | schematic |
+| ripple | <= 60 | mV pk-pk | 39.81 | 50.95 | 54.22 | +5.78 | schematic |
+| efficiency | >= 40 | % | 52.23 | 47.91 | 26.07 | -13.9 | schematic |
+| efficiency_typical_stretch (stretch) | >= 55 | % | 52.23 |  |  | -2.77 | schematic |
+| iq_enabled | <= 1300 | nA | 950.5 |  |  | +349 | schematic |
+| ipd | <= 150 | nA | 28.95 | 10.03 | 135.5 | +14.5 | schematic |
+| ipd_stretch (stretch) | <= 20 | nA | 4.169 | 2.814 | 14.55 | +5.45 | schematic |
+| wake | <= 50 | us | 27.68 | 47.91 | 30.89 | +2.09 | schematic |
+| startup | >= 1 | 1 = started |  |  |  | no figure |  |
+| model_wake | <= 15 | % |  |  |  | no figure |  |
+| function_duty35 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
+| function_duty65 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
+| div_ratio | 0.495 to 0.505 | V/V | 0.4988 | 0.4983 | 0.4992 | +0.00325 | schematic |
+| div_current | <= 60 | nA | 50.74 | 59.62 | 44.15 | +0.378 | schematic |
+| div_powerdown | <= 1 | nA | 0.04105 | 0.0702 | 0.06536 | +0.93 | schematic |
+| clamp_discharge | <= 20 | us | 1.567 | 10.21 | 0.6462 | +9.79 | schematic |
+| clamp_leakage | <= 1 | nA | 0.01261 | 0.002128 | 0.2538 | +0.746 | schematic |
+| clkgen_toggles | <= 0 | toggles | 0 | 0 | 0 | +0 | schematic |
+| clkgen_double_toggles | <= 0 | half periods | 0 | 1 | 0 | -1 | schematic |
+| clkgen_phase_skew | <= 10 | ns | 6.49 | 84.99 | 3.631 | -75 | schematic |
+| clkgen_timeout_delay | <= 100 | ns | 24.28 | 171.8 | 11.09 | -71.8 | schematic |
+| clkgen_hold_current | <= 300 | nA | 691 | 598.5 |  | -391 | schematic |
+| clkgen_hold_current_hot | <= 1500 | nA |  |  | 1.05e+04 | -9e+03 | schematic |
+| comp_decision_time | <= 150 | ns | 23.81 | 68.64 | 12.9 | +81.4 | schematic |
+| comp_decision_time_mismatch | <= 150 | ns | 24.21 | 71.63 | 13.2 | +78.4 | schematic |
+| comp_reset_time | <= 15 | ns | 2.784 | 7.572 | 1.95 | +7.43 | schematic |
+| comp_charge | <= 80 | fC | 66.58 | 62.97 | 76.82 | +3.18 | schematic |
+| comp_wrong_line | <= 0.1 | V | 0.002172 | 0.006075 | 0.001652 | +0.0939 | schematic |
+| comp_fresh_results | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
+| comp_offset | <= 5 | mV | 3.882 | 3.723 | 4.075 | +0.925 | schematic |
+| comp_hi_floor | >= 0.95 | V | 1.014 | 1.053 | 1.004 | +0.0541 | schematic |
+| comp_hi_floor_top | <= 1.1 | V | 1.051 | 1.072 | 1.033 | +0.0278 | schematic |
+| comp_supply_errors | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
+| comp_supply_errors_mismatch | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
+| comp_supply_misses | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
+| comp_both_lines | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
+| comp_kickback | <= 1 | mV | 0.499 | 0.739 | 0.4453 | +0.261 | schematic |
+| pump_current_1v15 | >= 10 | uA | 20.24 | 10.13 | 31.33 | +0.131 | schematic |
+| pump_mean_current | >= 13 | uA | 22.93 | 12 | 35.18 | -1 | schematic |
+| pump_step | <= 40 | mV | 26.02 | 13.24 | 44.01 | -4.01 | schematic |
+| pump_charge_ratio | 3 to 3.26 | C/C | 3.223 | 3.472 | 3.328 | -0.212 | schematic |
+| pump_junction_forward | <= 300 | mV | 125.2 | 136.6 | 71.62 | +163 | schematic |
+| pump_switch_junction | <= 300 | mV | 556.3 | 438.6 | 645.4 | -345 | schematic |
+| pump_oxide | <= 1.95 | V | 0.5563 | 0.507 | 0.6454 | +1.3 | schematic |
+| pump_hold_current | <= 300 | nA | 34.34 | 0.3214 | 3906 | -3.61e+03 | schematic |
+| restart_charged | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
+| restart_pd_pulse | >= 1 | 1 = settled |  | 0 |  | -1 | schematic |
+| restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
+| load_step_low | >= 1.125 | V |  | 1.184 | 1.174 | +0.049 | schematic |
+| load_step_high | <= 1.275 | V |  | 1.257 | 1.23 | +0.0176 | schematic |
 
-Every figure is from the schematic (transistor netlists from xschem, estimated wire loads), made by
-`signoff run signoff/sunlift.toml` on 2026-12-25 (28 min on 8 cores). The run also holds two rows of
-the clock duty limits (regulation at 35 % and 65 % duty at slow_cold, both met) and 31 block rows
-at typical, of which clkgen_hold_current (877 nA against 300 nA) is missed. Efficiency figures rest
-on the pump's p-well junctions netlisted from the kit card less its series resistance, which ngspice
-cannot solve (section 4). The last line of that run is SIGNOFF FAIL until the pending rows close.
+The pump core's own configuration, `signoff/sunlift_pump.toml` (kind analog, the lock's three
+corners), ends in SIGNOFF PASS: zero errors in the kit's KLayout deck and Magic's full rules, an LVS
+match (28 devices, 6 ports), a capacitance extraction (4.8 pF of wiring) and the output current at
+1.15 V on the extracted layout, 20.65 / 10.08 / 32.11 uA at tt / slow_cold / fast_hot (limit 10 uA),
+against 20.22 / 10.11 / 31.31 uA on the schematic with the drawn junctions. The cell is
+372 x 139 um (51,812 um2). Its layout is shown in `doc/sunlift_pump_layout.png`.
 
-Block rows at typical (project rows in `signoff/sunlift.toml`) are printed by the same run.
+Two planted faults are caught: a stage-1 flying capacitor wired to the wrong phase
+(`tests/faults/fly_cap_wrong_phase.patch`, caught by `pump_current_1v15`) and a flying capacitor drawn
+smaller than its twin (`tests/faults/small_flying_cap.patch`, caught by LVS).
 
 ## 3. Commands
 
-    make sim     # regulation at typical 0.6 V, its figures, and docs/startup_tt.png
-    make test    # netlists, unit tests, the whole signoff run, then signoff/pending
+    make sim        # one regulation run at typical 0.6 V, its figures, and build/startup_tt.png
+    make test       # netlists, layout, unit tests, signoff run on both configurations, signoff/pending
+    make layout     # the pump core in Magic (build/layout) and doc/sunlift_pump_layout.png
+    make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 
-`.ci/run` installs what these use and runs `make test`; in a clean clone it took 1538 s (25.6 min) on 8 cores, ending in SIGNOFF OPEN.
+`.ci/run` installs what these use and runs `make test`. `make sim` and `make test` install the Python
+packages they import when they are missing.
 
 ## 4. Tools
 
-Sunlift needs ngspice (45), xschem, Python 3 with NumPy, Matplotlib and pytest, GNU make, the sky130A
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. The last line of
-`signoff run` is the verdict: only SIGNOFF PASS is signed off. The xschem leaf schematics of the
-pump, clock generator and comparator are typed out by `xschem/gen_pump.py`, `xschem/gen_clkgen.py`
-and `xschem/gen_comp.py`; edit those scripts, not the generated `.sch` files.
+Sunlift needs ngspice (45), xschem, Magic, KLayout (its Python module, through `$PYTHON_EXE`), Python 3
+with NumPy, Matplotlib and pytest, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. The last line of `signoff run` is the verdict: only SIGNOFF
+PASS is signed off. The xschem leaf schematics of the pump, clock generator and comparator are typed out
+by `xschem/gen_pump.py`, `xschem/gen_clkgen.py` and `xschem/gen_comp.py`; edit those scripts, not the
+generated `.sch` files. `doc/sunlift_pump_layout.png` is generated by `make layout` and committed.
 
 The pump's p-well-to-tub junctions have their anode off ground. There the kit's pw2dn card, with its
-1e-12 Ohm series resistance, makes ngspice-45 create and lose charge, so `make netlist` appends to
-the pump netlist the kit's own card without that resistance, read from `$PDK_ROOT` at build time.
+1e-12 Ohm series resistance, makes ngspice-45 create and lose charge, so `make netlist` appends to the
+pump netlist the kit's own card without that resistance, read from `$PDK_ROOT` at build time. Magic
+extracts no well junction, so the pump's LVS compares the layout with the schematic less its junction
+diodes (the Makefile checks that they are the drawn ones by name), and the pump's extracted bench ties
+the drawn junctions to the cell.
 
 ## 5. Run times
 
-Each whole-macro ngspice run of the signoff run above took, with eight runs in parallel:
-power-down 10 to 13 s, wake 160 to 290 s, idle 250 s, regulation 150 to 380 s (76 us simulated).
-The plan allowed 1.5 min a run; the slow_cold 0.8 V wake run did not finish in 8 minutes. Block
-benches take 4 to 65 s.
+Each run of the signoff run above, one ngspice thread each, eight at a time: regulation 87 to 292 s
+(31 runs, each ending 40 us after the output first reaches 1.15 V), the duty-limit regulation runs
+about 300 s, idle 237 s, wake 150 to 320 s and one wake run (slow_cold 0.8 V) past its 15-minute limit,
+the restart runs 150 to 170 s, the load step 64 to 117 s, power-down 10 to 13 s; block benches 3 to 75 s.
+The plan allowed 1.5 min for a whole-macro run: the first-cut clock generator's 363 transistors set
+the time (pending `run_time`).
 
 ## 6. Documents
 
-- `docs/failures.md`: design failures met, with cause and fix.
-- `docs/review.md`: each plan-review finding with the run that shows it and its result at typical.
-- `doc/design_review.rst`: the review table (failing case, severity, fix, covering run).
-- `docs/startup_tt.png`: start-up at typical, 0.6 V, 5 uA (schematic, from `make sim`).
+- `doc/design_review.rst`: each review finding with its failing case, severity, fix, covering run and result.
+- `doc/failures.md`: design failures met, with cause and fix, including the variants not adopted.
+- `doc/crossings.md`: the block benches at the crossings of the ranges (`make crossings`).
+- `doc/startup_tt.png`: start-up at typical, 0.6 V, 5 uA (schematic, from an earlier `make sim`).
+- `doc/sunlift_pump_layout.png`: the drawn pump core (generated by `make layout`).
