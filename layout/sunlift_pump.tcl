@@ -25,24 +25,17 @@ file delete -force sunlift_pump.mag
 load sunlift_pump -force
 snap internal
 
-# paint one rectangle, um, mirrored by side
+# paint or erase one rectangle, um, mirrored by side
 set side 1
-proc R {layer x1 y1 x2 y2} {
+proc B {x1 y1 x2 y2} {
     global side
     set a [expr {$side * $x1}]
     set b [expr {$side * $x2}]
     if {$a > $b} { set t $a; set a $b; set b $t }
     box values ${a}um ${y1}um ${b}um ${y2}um
-    paint $layer
 }
-proc E {layer x1 y1 x2 y2} {
-    global side
-    set a [expr {$side * $x1}]
-    set b [expr {$side * $x2}]
-    if {$a > $b} { set t $a; set a $b; set b $t }
-    box values ${a}um ${y1}um ${b}um ${y2}um
-    erase $layer
-}
+proc R {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; paint $layer }
+proc E {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; erase $layer }
 
 # a via with both its metals 0.05 um beyond it on every side
 array set below {via1 metal1 via2 metal2 via3 metal3}
