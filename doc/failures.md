@@ -107,6 +107,7 @@ keeps the first-cut clock generator.
 | comp_timing lo measurements negative | Decision 5 fell on the fb step and came out hi | fb step moved, measurements windowed |
 | clkgen_timing counted a toggle in the wrong segment | At 0.6 V a toggle lands more than the 100 ns guard after its edge | Toggles are counted over the edge window shifted by the shortest edge-to-toggle delay |
 | Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
+| The restart after a 5 us power-down pulse was judged unsettled at slow_cold | The output was back at 1.22 V 28 us after the pulse, but the 50 us record ended before its 10 us mean had settled | The bench runs to 65 us |
 
 ## 5. Pump layout
 
@@ -118,4 +119,3 @@ keeps the first-cut clock generator.
 | Every port shorted to the substrate on a rerun | `load` read the last run's .mag and the script painted over it | The script deletes its .mag first |
 | The junction diodes cannot pass LVS | Magic extracts no well junction, and signoff reads the series-resistance-free pw2dn copy as an ideal element | LVS against the schematic less its junction diodes (the Makefile checks that the removed names are the drawn ones); the drawn junctions are written as a subcircuit that the pump bench ties on |
 | Extracted output current 9.7 uA against 13.4 uA on the schematic (gate-plate variant, slow_cold) | Gate-plate tracks beside their complements, long tracks | Quiet rails between paired tracks, gate tracks nearest the devices: 12.0 uA |
-
