@@ -49,7 +49,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Decision state in the vin domain; hi cannot assert below about 1.0 V; the SR latch is cleared every decision.
      - ``comp_supply``; ``wake``; ``wake_charged``, ``wake_pd_pulse``, ``wake_clock_pause`` at slow_cold
-     - Met: hi floor 1.004 to 1.072 V over corners and mismatch; wake at every corner at 0.6 V; restarts from a charged output and after a clock pause at slow_cold. Open: the slow_cold 0.8 V wake run timed out (D2).
+     - Met: hi floor 1.004 to 1.072 V over corners and mismatch; wake at every corner at 0.6 V; restarts from a charged output, after a 5 us power-down pulse and after a 20 us clock pause at slow_cold. Open: the slow_cold 0.8 V wake run timed out (D2).
    * - R6
      - A ratioed vin-to-vout shifter burns the idle budget.
      - Medium
