@@ -21,10 +21,10 @@ FLY_SIDE = 85.2                 # 14.6 pF (12.9 pF at MIM low): least for 10 uA 
                                 # 12 pF gave 8.4 uA
 KICK_SIDE = 4.0                 # 32 fF: about 0.1 V of FBB at ss; 2x the area changed nothing there
 RET_W = 1                       # well return and tub selector: carry only well charge
-# drawn junctions, as laid out in layout/sunlift_pump.tcl
-PW_AREA, PW_PERIM = 1005, 198   # p-well of one stage's NMOS pair, two islands of 502.5 um2
-DNW_AREA, DNW_PERIM = 1729, 263  # deep n-well tub of one stage, two halves
-NW_AREA, NW_PERIM = 237, 62     # n-well of one PMOS switch and its return device
+# drawn junctions, estimated from the device rows until the pump core is laid out
+PW_AREA, PW_PERIM = 1250, 148   # p-well of one stage's NMOS pair, about 48 x 26 um
+DNW_AREA, DNW_PERIM = 1730, 172  # deep n-well tub of one stage, about 54 x 32 um
+NW_AREA, NW_PERIM = 252, 74     # n-well of one PMOS switch and its return device, about 28 x 9 um
 STAGES = (("1", "vin", "v1"), ("2", "v1", "vout"))
 
 
@@ -84,11 +84,11 @@ def stage(sheet, k, low, high):
     if k == "1":
         isolation(sheet)
     sheet.diode(f"DW{k}", "model__parasitic__diode_pw2dn", well, dnw, PW_AREA, PW_PERIM,
-                "p-well of both NMOS (tied to the stage input) to the tub; drawn area")
+                "p-well of both NMOS (tied to the stage input) to the tub; area estimated")
     sheet.diode(f"DD{k}", "model__parasitic__diode_ps2dn", "vss", dnw, DNW_AREA, DNW_PERIM,
-                "tub to substrate; drawn area")
+                "tub to substrate; area estimated")
     sheet.diode(f"DN{k}A", "model__parasitic__diode_pd2nw", "vss", nwa, NW_AREA, NW_PERIM,
-                "PMOS n-well to substrate; drawn area")
+                "PMOS n-well to substrate; area estimated")
     sheet.diode(f"DN{k}B", "model__parasitic__diode_pd2nw", "vss", nwb, NW_AREA, NW_PERIM,
                 "mirror of A")
 

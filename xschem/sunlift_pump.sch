@@ -260,35 +260,35 @@ C {devices/lab_pin.sym} 1580 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {mirror of MGA} 1630 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2080 520 0 0 {name=DW1
 model=model__parasitic__diode_pw2dn
-area=1005
-perim=198
+area=1250
+perim=148
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2080 550 0 1 {name=l57 sig_type=std_logic lab=pw1}
 C {devices/lab_pin.sym} 2080 490 0 1 {name=l58 sig_type=std_logic lab=dnw1}
-T {p-well of both NMOS (tied to the stage input) to the tub; drawn area} 2150 500 0 0 0.2 0.2 {}
+T {p-well of both NMOS (tied to the stage input) to the tub; area estimated} 2150 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2600 520 0 0 {name=DD1
 model=model__parasitic__diode_ps2dn
-area=1729
-perim=263
+area=1730
+perim=172
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2600 550 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2600 490 0 1 {name=l60 sig_type=std_logic lab=dnw1}
-T {tub to substrate; drawn area} 2670 500 0 0 0.2 0.2 {}
+T {tub to substrate; area estimated} 2670 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 720 0 0 {name=DN1A
 model=model__parasitic__diode_pd2nw
-area=237
-perim=62
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 750 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l62 sig_type=std_logic lab=nw1a}
-T {PMOS n-well to substrate; drawn area} 70 700 0 0 0.2 0.2 {}
+T {PMOS n-well to substrate; area estimated} 70 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 520 720 0 0 {name=DN1B
 model=model__parasitic__diode_pd2nw
-area=237
-perim=62
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 750 0 1 {name=l63 sig_type=std_logic lab=vss}
@@ -465,35 +465,35 @@ C {devices/lab_pin.sym} 2620 1240 0 1 {name=l104 sig_type=std_logic lab=dnw2}
 T {mirror of A} 2670 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 1440 0 0 {name=DW2
 model=model__parasitic__diode_pw2dn
-area=1005
-perim=198
+area=1250
+perim=148
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l105 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 0 1410 0 1 {name=l106 sig_type=std_logic lab=dnw2}
-T {p-well of both NMOS (tied to the stage input) to the tub; drawn area} 70 1420 0 0 0.2 0.2 {}
+T {p-well of both NMOS (tied to the stage input) to the tub; area estimated} 70 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 520 1440 0 0 {name=DD2
 model=model__parasitic__diode_ps2dn
-area=1729
-perim=263
+area=1730
+perim=172
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 1470 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1410 0 1 {name=l108 sig_type=std_logic lab=dnw2}
-T {tub to substrate; drawn area} 590 1420 0 0 0.2 0.2 {}
+T {tub to substrate; area estimated} 590 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1040 1440 0 0 {name=DN2A
 model=model__parasitic__diode_pd2nw
-area=237
-perim=62
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 1470 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1410 0 1 {name=l110 sig_type=std_logic lab=nw2a}
-T {PMOS n-well to substrate; drawn area} 1110 1420 0 0 0.2 0.2 {}
+T {PMOS n-well to substrate; area estimated} 1110 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1560 1440 0 0 {name=DN2B
 model=model__parasitic__diode_pd2nw
-area=237
-perim=62
+area=252
+perim=74
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1560 1470 0 1 {name=l111 sig_type=std_logic lab=vss}

@@ -8,7 +8,7 @@ half the output with a 0.6 V reference on each clock edge and skips pump pulses 
 high. The pump's PMOS switches use forward body bias: each n-well is kicked toward its gate while the
 switch conducts and returned to its source when it is off. The pump core is drawn in Magic and signed
 off on its own (DRC, LVS, extracted output current); the whole macro is simulated with the pump's
-schematic, whose junction areas are the drawn ones.
+schematic, with its first estimates of the junction areas (section 4).
 
 What is not met or not built is listed in `signoff/pending`, which `make test` prints. Two redesigns
 toward the static-current and power-down findings of the review (a pump with forward body bias on every
@@ -54,8 +54,7 @@ worst figure at each corner over the input points and mismatch samples it runs, 
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
 from the `signoff run signoff/sunlift.toml` of 2026-12-25 on this design (27 min on 8 cores shared with
 other work; verdict SIGNOFF FAIL before the pending list was brought up to these figures). Every figure
-is from the schematic: transistor netlists from xschem, estimated wire loads, the pump's junction areas
-as drawn. The restart after a power-down pulse was judged unsettled in that run because its record ended 50 us in, before the 10 us mean had settled; its bench now runs to 65 us, and its figure here (settled, 29.9 us) is from `signoff sim signoff/sunlift.toml wake_pd_pulse --corner slow_cold --at vdd=0.6` on the lengthened bench. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
+is from the schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The restart after a power-down pulse was judged unsettled in that run because its record ended 50 us in, before the 10 us mean had settled; its bench now runs to 65 us, and its figure here (settled, 29.9 us, run while the pump schematic carried the drawn junction areas) is from `signoff sim signoff/sunlift.toml wake_pd_pulse --corner slow_cold --at vdd=0.6` on the lengthened bench. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
 gave no figure (a run timed out; the model is not built).
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
@@ -149,7 +148,10 @@ The pump's p-well-to-tub junctions have their anode off ground. There the kit's 
 pump netlist the kit's own card without that resistance, read from `$PDK_ROOT` at build time. Magic
 extracts no well junction, so the pump's LVS compares the layout with the schematic less its junction
 diodes (the Makefile checks that they are the drawn ones by name), and the pump's extracted bench ties
-the drawn junctions to the cell.
+the drawn junctions to the cell. The pump schematic keeps its first estimates of those junctions (for
+instance 1250 um2 of p-well a stage against 1005 um2 drawn): with the drawn figures the whole-macro wake
+runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes, where they take 3 to 5 with the
+estimates, so the drawn figures wait for the power-down exit sequence (pending `pump_layout_in_macro`).
 
 ## 5. Run times
 

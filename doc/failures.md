@@ -119,3 +119,4 @@ keeps the first-cut clock generator.
 | Every port shorted to the substrate on a rerun | `load` read the last run's .mag and the script painted over it | The script deletes its .mag first |
 | The junction diodes cannot pass LVS | Magic extracts no well junction, and signoff reads the series-resistance-free pw2dn copy as an ideal element | LVS against the schematic less its junction diodes (the Makefile checks that the removed names are the drawn ones); the drawn junctions are written as a subcircuit that the pump bench ties on |
 | Extracted output current 9.7 uA against 13.4 uA on the schematic (gate-plate variant, slow_cold) | Gate-plate tracks beside their complements, long tracks | Quiet rails between paired tracks, gate tracks nearest the devices: 12.0 uA |
+| With the drawn junction areas in the pump schematic, the whole-macro wake runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes (3 to 5 minutes with the estimates) | Not analysed; the power-down exit drives both plates low at once and every top plate below ground (review D2), where the simulator is slowest | The schematic keeps the estimates until the exit sequence is in the macro (pending) |
