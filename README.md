@@ -120,8 +120,8 @@ match (28 devices, 6 ports), a capacitance extraction (4.8 pF of wiring) and the
 against 20.22 / 10.11 / 31.31 uA on the schematic with the drawn junctions. The cell is
 372 x 139 um (51,812 um2). Its layout is shown in `doc/sunlift_pump_layout.png`.
 
-Two planted faults are caught: a stage-1 flying capacitor wired to the wrong phase
-(`tests/faults/fly_cap_wrong_phase.patch`, caught by `pump_current_1v15`) and a flying capacitor drawn
+Two planted faults are caught: a stage-1 flying capacitor typed smaller than its twin
+(`tests/faults/fly_cap_small.patch`, caught by `pump_current_1v15` at slow_cold) and a flying capacitor drawn
 smaller than its twin (`tests/faults/small_flying_cap.patch`, caught by LVS).
 
 ## 3. Commands
