@@ -25,6 +25,18 @@ file delete -force sunlift_pump.mag
 load sunlift_pump -force
 snap internal
 
+# one stage's tub from x: the selector's n-well region, then the NMOS
+# p-well island on pwell; returns the x after it
+proc stage_tub {B k low high pwell x} {
+    if {$B} { set sel [D plvt SELECT $low $high dnw$k] } else { set sel [D plvt SELECT $high $low dnw$k] }
+    set nw [row $x n dnw$k [list $sel]]
+    set x [expr {[lindex $nw 1] + 4.0}]
+    set pw [row $x p $pwell [list [D nlvt NMOS t${k}b $low t${k}a]]]
+    junction DD$k ps2dn vss dnw$k [tub [list $pw] [list $nw]]
+    junction DW$k pw2dn $pwell dnw$k [well $pw]
+    return [expr {[lindex $pw 1] + 10.0}]
+}
+
 # paint or erase one rectangle, um, mirrored by side
 set side 1
 proc B {x1 y1 x2 y2} {
@@ -280,24 +292,12 @@ proc half {} {
     set x [expr {-$HALFW + 4.0}]
     # stage-1 tub: n-well region with the selector, p-well island pw1
     # (shared with the B half's island through the pw1 track)
-    if {$B} { set sel [D plvt SELECT vin v1 dnw1] } else { set sel [D plvt SELECT v1 vin dnw1] }
-    set nw1 [row $x n dnw1 [list $sel]]
-    set x [expr {[lindex $nw1 1] + 4.0}]
-    set pw1 [row $x p pw1 [list [D nlvt NMOS t1b vin t1a]]]
-    junction DD1 ps2dn vss dnw1 [tub [list $pw1] [list $nw1]]
-    junction DW1 pw2dn pw1 dnw1 [well $pw1]
-    set x [expr {[lindex $pw1 1] + 10.0}]
+    set x [stage_tub $B 1 vin v1 pw1 $x]
     # substrate: plate ground
     set r [row $x p vss [list [D n PDGROUND pd vss t1a]]]
     set x [expr {[lindex $r 1] + 10.0}]
     # stage-2 tub: n-well region with the selector, p-well island on v1
-    if {$B} { set sel [D plvt SELECT v1 vout dnw2] } else { set sel [D plvt SELECT vout v1 dnw2] }
-    set nw2 [row $x n dnw2 [list $sel]]
-    set x [expr {[lindex $nw2 1] + 4.0}]
-    set pw2 [row $x p v1 [list [D nlvt NMOS t2b v1 t2a]]]
-    junction DD2 ps2dn vss dnw2 [tub [list $pw2] [list $nw2]]
-    junction DW2 pw2dn v1 dnw2 [well $pw2]
-    set x [expr {[lindex $pw2 1] + 10.0}]
+    set x [stage_tub $B 2 v1 vout v1 $x]
     # PMOS switches, each stage in its own n-well with its return device
     foreach {k high} {1 v1 2 vout} {
         set np [row $x n nw${k}a [list [D plvt PMOS t${k}b $high t${k}a] \
