@@ -54,7 +54,7 @@ worst figure at each corner over the input points and mismatch samples it runs, 
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
 from the `signoff run signoff/sunlift.toml` of 2026-12-25 on this design (27 min on 8 cores shared with
 other work; verdict SIGNOFF FAIL before the pending list was brought up to these figures). Every figure
-is from the schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The restart after a power-down pulse was judged unsettled in that run because its record ended 50 us in, before the 10 us mean had settled; its bench now runs to 65 us, and its figure here (settled, 29.9 us, run while the pump schematic carried the drawn junction areas) is from `signoff sim signoff/sunlift.toml wake_pd_pulse --corner slow_cold --at vdd=0.6` on the lengthened bench. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
+is from the schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The restart after a power-down pulse was judged unsettled in that run because its record ended 50 us in, before the 10 us mean had settled; its bench now runs to 65 us, and its figure here (settled, 31.8 us) is from `signoff sim signoff/sunlift.toml wake_pd_pulse --corner slow_cold --at vdd=0.6` on the lengthened bench. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
 gave no figure (a run timed out; the model is not built).
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
