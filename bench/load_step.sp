@@ -3,9 +3,7 @@
 .param iload=5u duty=0.5 pd_before=0 pd_pulse=0 pd_after=0 t_pulse=0.5u t_enable=1u clk_stop=1 clk_start=1 t_load=14u t_mark=14u
 .include bench/macro_sources.spice
 .ic v(vout)=1.2
-* pump rails near their running levels, so the run starts regulating
-.ic v(xdut.xpump.v1)={2*vdd} v(xdut.xpump.t1a)={1.5*vdd} v(xdut.xpump.t1b)={1.5*vdd}
-.ic v(xdut.xpump.t2a)={2.5*vdd} v(xdut.xpump.t2b)={2.5*vdd}
+.include bench/pump_precharge.spice
 .save v(vout) v(vin) i(vvin) v(clksrc) i(vclk) v(vrefsrc) i(vvref) v(xdut.pa) v(mark)
 .tran 20n 30u
 .control
