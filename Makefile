@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS    := signoff/sunlift.toml signoff/sunlift_pump.toml
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist layout sim test unit signoff crossings clean
+.PHONY: deps netlist layout sim test unit signoff crossings datasheet clean
 
 netlist: $(NETLISTS)
 
@@ -102,6 +102,16 @@ test: deps netlist layout unit signoff
 CROSSING_BENCHES := pump_strength clkgen_timing comp_timing div_ratio clamp_discharge
 crossings: netlist
 	scripts/crossings.sh $(CROSSING_BENCHES)
+
+# datasheet sweeps, plots and tables (outside CI); VALUES is a signoff run's
+# values table, by default the last `signoff run` of this configuration
+VALUES ?= build/signoff/sunlift/spec/values.csv
+RUN    ?= the last signoff run of $(CONFIG) in this checkout
+datasheet: deps netlist layout
+	scripts/datasheet.sh
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc --into doc/datasheet.md
+	$(PYTHON) scripts/datasheet_table.py $(VALUES) $(CONFIG) signoff/pending --run "$(RUN)" \
+	  --into doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 """Reads the table a whole-macro deck writes with wrdata and prints its figures.
 
 Usage: measure.py BENCH [TABLE]   (BENCH: regulation, regulation_duty35,
-regulation_duty65, idle, powerdown, wake, wake_charged, wake_pd_pulse,
+regulation_duty65, regulation_load, idle, powerdown, wake, wake_charged, wake_pd_pulse,
 wake_clock_pause, load_step, clkgen_timing)
 
 TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
@@ -366,7 +366,7 @@ def main(argv):
         raise MeasureError("usage: measure.py BENCH [TABLE]")
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), bench + ".dat")
-    if bench in ("regulation", "regulation_duty35", "regulation_duty65"):
+    if bench in ("regulation", "regulation_duty35", "regulation_duty65", "regulation_load"):
         figures = regulation(read_table(path, COMMON + ["i(vload)"]))
     elif bench == "idle":
         figures = idle(read_table(path, COMMON))
