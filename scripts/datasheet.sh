@@ -55,6 +55,11 @@ for vdd in 0.6 0.7 0.8; do
   done
 done | sweep efficiency
 
+# ---- light loads, slow_cold 0.6 V ----------------------------------------------
+for load in 1u 2u 3.5u; do
+  echo "light.$load regulation_load slow_cold vdd=0.6 iload=$load"
+done | sweep light
+
 # ---- largest regulated load, slow_cold 0.6 V ----------------------------------
 # Steps of 1 uA from 5 uA, three at a time, until a step does not regulate
 # (or gives no figure); at most three batches.
@@ -106,11 +111,11 @@ done | sweep powerdown
   echo
   echo "| sweep | runs | wall time (s) |"
   echo "|---|---|---|"
-  for name in efficiency limit curves powerdown; do
+  for name in efficiency light limit curves powerdown; do
     echo "| $name | $(wc -l < "$out/$name.runs") | $(cat "$out/$name.wall") |"
   done
   number=2
-  for name in efficiency limit curves powerdown; do
+  for name in efficiency light limit curves powerdown; do
     echo
     echo "## $number. Sweep $name"
     number=$(( number + 1 ))

@@ -194,8 +194,7 @@ def plot_efficiency(runs, path):
         points = sorted((run.asked["iload"] * 1e6, run.figure("eta_pct"))
                         for run in runs if run.asked["vdd"] == vdd)
         axes.plot(*zip(*points), marker="o", label=f"vin {vdd:g} V")
-    axes.axhline(40, color="tab:red", linestyle="--", linewidth=0.8,
-                 label="specification at 5 uA, 0.6 V")
+    axes.plot([5], [40], "^", color="tab:red", label="specification, 5 uA from 0.6 V")
     axes.set_xlabel("load current (uA)")
     axes.set_ylabel("efficiency (%)")
     axes.set_title("Efficiency against load, typical, 25 C (schematic)", fontsize=10)
@@ -203,25 +202,36 @@ def plot_efficiency(runs, path):
     save(figure, path)
 
 
-def plot_limit(runs, path):
+def plot_load(light, steps, path):
+    """Mean output and ripple against load; the limit comes from the steps alone."""
+    loads = np.array([run.asked["iload"] * 1e6 for run in steps])
+    regulated = np.array([run.figure("regulates") == 1 for run in steps])
+    largest, failing = largest_regulated(loads, regulated)
+    runs = sorted(light + steps, key=lambda run: run.asked["iload"])
     loads = np.array([run.asked["iload"] * 1e6 for run in runs])
     means = np.array([run.figure("vout_mean_v") for run in runs])
+    ripples = np.array([run.figure("ripple_mv") for run in runs])
     regulated = np.array([run.figure("regulates") == 1 for run in runs])
-    largest, failing = largest_regulated(loads, regulated)
-    figure, axes = new_figure()
-    order = np.argsort(loads)
-    axes.plot(loads[order], means[order], color="tab:blue", linewidth=0.8)
-    axes.plot(loads[regulated], means[regulated], "o", color="tab:blue", label="regulates")
-    axes.plot(loads[~regulated], means[~regulated], "o", markerfacecolor="white",
-              color="tab:blue", label="does not regulate")
-    axes.axhspan(1.125, 1.275, color="tab:green", alpha=0.12, label="1.2 V +-75 mV")
-    axes.set_xlabel("load current (uA)")
-    axes.set_ylabel("mean output (V)")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    for axes, values in ((upper, means), (lower, ripples)):
+        axes.plot(loads, values, color="tab:blue", linewidth=0.8)
+        labels = ("regulates", "does not regulate") if axes is upper else (None, None)
+        axes.plot(loads[regulated], values[regulated], "o", color="tab:blue", label=labels[0])
+        axes.plot(loads[~regulated], values[~regulated], "o", markerfacecolor="white",
+                  color="tab:blue", label=labels[1])
+        axes.grid(alpha=0.3)
+    upper.axhspan(1.125, 1.275, color="tab:green", alpha=0.12, label="1.2 V +-75 mV")
+    upper.set_ylabel("mean output (V)")
+    upper.legend(fontsize=7, loc="lower left")
+    lower.axhline(60, color="tab:red", linestyle="--", linewidth=0.8, label="60 mV")
+    lower.set_ylabel("ripple (mV)")
+    lower.set_xlabel("load current (uA)")
+    lower.legend(fontsize=7, loc="upper right")
     title = f"Output against load, slow_cold, 0.6 V: regulates to {largest:g} uA"
     if failing is None:
         title += " (every step)"
-    axes.set_title(title + " (schematic)", fontsize=10)
-    axes.legend(fontsize=8, loc="lower left")
+    upper.set_title(title + " (schematic)", fontsize=10)
     save(figure, path)
     return largest, failing
 
@@ -245,7 +255,7 @@ def plot_wake(run, path):
     save(figure, path)
 
 
-def plot_ripple(runs, path, periods=6):
+def plot_ripple(runs, path, periods=10):
     figure, panels = plt.subplots(len(runs), 1, figsize=FIGURE_SIZE, sharex=True)
     for axes, (label, run) in zip(np.atleast_1d(panels), runs):
         time, vout = run.table["time"], run.table["v(vout)"]
@@ -280,7 +290,7 @@ def plot_powerdown(runs, path):
     save(figure, path)
 
 
-def figure_tables(commit, efficiency, limit, largest, failing, wake, ripples, powerdown):
+def figure_tables(commit, efficiency, slow_cold, largest, failing, wake, ripples, powerdown):
     """Markdown tables of the figures behind the plots."""
     lines = [f"These figures come from `make datasheet` at commit {commit} (schematic, no mismatch).",
              "The efficiency at typical and 25 C is given in the following table, in percent.", ""]
@@ -294,13 +304,13 @@ def figure_tables(commit, efficiency, limit, largest, failing, wake, ripples, po
             found = [run for run in efficiency if run.asked["vdd"] == vdd and run.asked["iload"] == load]
             cells.append(f"{found[0].figure('eta_pct'):.1f}" if found else "not run")
         lines.append(f"| {load * 1e6:g} | " + " | ".join(cells) + " |")
-    lines += ["", "The load steps at slow_cold and 0.6 V are given in the following table. "
+    lines += ["", "The loads run at slow_cold and 0.6 V are given in the following table. "
               f"The output regulates up to {largest:g} uA"
               + (f" and not at {failing:g} uA." if failing is not None else
                  ", the largest step run, so the limit lies above it."), "",
               "| load (uA) | mean output (V) | ripple (mV pk-pk) | efficiency (%) | regulates |",
               "|---|---|---|---|---|"]
-    for run in sorted(limit, key=lambda run: run.asked["iload"]):
+    for run in sorted(slow_cold, key=lambda run: run.asked["iload"]):
         lines.append(f"| {run.asked['iload'] * 1e6:g} | {run.figure('vout_mean_v'):.4f} | "
                      f"{run.figure('ripple_mv'):.1f} | {run.figure('eta_pct'):.1f} | "
                      f"{'yes' if run.figure('regulates') == 1 else 'no'} |")
@@ -339,6 +349,7 @@ def main(argv):
         raise MeasureError("usage: datasheet_plots.py SWEEP_DIR DOC_DIR [--into DOC]")
     sweep_dir, doc_dir = arguments
     efficiency = sweep_runs(sweep_dir, "efficiency")
+    light = sweep_runs(sweep_dir, "light")
     limit = sweep_runs(sweep_dir, "limit")
     curves = {run.tag: run for run in sweep_runs(sweep_dir, "curves")}
     powerdown = sweep_runs(sweep_dir, "powerdown")
@@ -347,9 +358,10 @@ def main(argv):
             raise MeasureError(f"no run {tag} in the curves sweep")
 
     plot_efficiency(efficiency, os.path.join(doc_dir, "datasheet_efficiency.png"))
-    largest, failing = plot_limit(limit, os.path.join(doc_dir, "datasheet_load_limit.png"))
+    largest, failing = plot_load(light, limit, os.path.join(doc_dir, "datasheet_load_limit.png"))
     plot_wake(curves["wake.tt"], os.path.join(doc_dir, "datasheet_wake.png"))
-    typical = [run for run in efficiency if run.asked["vdd"] == 0.6 and run.asked["iload"] == 5e-6]
+    typical = [run for run in efficiency
+               if np.isclose(run.asked["vdd"], 0.6) and np.isclose(run.asked["iload"], 5e-6, rtol=1e-9, atol=0)]
     if len(typical) != 1:
         raise MeasureError("no 5 uA, 0.6 V run in the efficiency sweep")
     ripples = [("tt, 0.6 V", typical[0]), ("fast_hot, 0.8 V", curves["ripple.fast_hot"])]
@@ -364,7 +376,7 @@ def main(argv):
             raise MeasureError(f"no {commit_path}")
         with open(commit_path) as handle:
             commit = handle.read().strip()
-        lines = figure_tables(commit, efficiency, limit, largest, failing, curves["wake.tt"], ripples,
+        lines = figure_tables(commit, efficiency, light + limit, largest, failing, curves["wake.tt"], ripples,
                               powerdown)
         try:
             datasheet_table.splice(into, "performance figures", "datasheet_plots.py", lines)
