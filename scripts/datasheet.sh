@@ -103,7 +103,8 @@ done | sweep powerdown
   echo "Written by \`make datasheet\` (scripts/datasheet.sh) on $(date -u '+%Y-%m-%d %H:%M') UTC at commit"
   echo "$commit. Every run is one \`signoff sim\` of bench/datasheet.toml with no mismatch sample, on the"
   echo "schematic netlists. Each section gives the command, the output as printed, the exit status and"
-  echo "the run's wall time. The sweeps ran three runs at a time, one ngspice thread each."
+  echo "the run's wall time. The sweeps ran three runs at a time, one ngspice thread each. Rows named"
+  echo "at another input or temperature are printed against their limits all the same."
   echo
   echo "## 1. Sweep wall times"
   echo

@@ -59,6 +59,7 @@ last tolerates it but is too weak at slow_cold. Their failures are kept here bec
 | Decisions missed after the idle counters were added | Their clear inputs loaded RUN and slowed it past window K | The clear is buffered from RUN |
 | No decision after a timed-out edge when window K was short | The OPEN latch, loaded by three gates, was left half set by a 4 ns K pulse | RUN is cleared only once a decision is owed and ARM is low, ARM opens only with RUN low, and window E spans 14 stages |
 | Start-up stalled near 0.87 V at slow_cold | RUN was cleared within window P after a timeout, so the phase flip-flop saw a pulse of a few gate delays | RUN is cleared only after OPEN is set in window K |
+| Ripple 73.0 mV at slow_cold, 0.6 V and 5 uA over a steady 20 us window (bench regulation_load, from a precharged output), against 60 mV, where the regulation row's window read 50.9 mV | At ss 0 C a time-out toggle lands up to 173 ns after its edge and the next decision opens only after it, so a 70 ns decision answers just after the following edge, which times out and toggles again. 35 of the 51 toggles in the window followed a hi result, and the output climbed for up to 2 us past its threshold | Open: the time-out path must be shortened (pending clkgen_timeout_delay); the datasheet states the figure |
 
 
 ### 2.1 Clock generator rewrite (not adopted)
