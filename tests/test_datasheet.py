@@ -196,6 +196,15 @@ def test_band_status_and_mismatch_typical(tmp_path):
     assert "| unmet |" in line_of(out.stdout, "vout")
 
 
+def test_where_settings_with_scale_suffixes():
+    corner, settings, sample = datasheet_table.parse_where("tt iload=3.5u temp=50.0 vdd=0.8")
+    assert corner == "tt" and sample is None
+    assert settings == pytest.approx({"iload": 3.5e-6, "temp": 50.0, "vdd": 0.8})
+    assert datasheet_table.parse_where("fast_hot sample 3") == ("fast_hot", {}, 3)
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.parse_where("tt iload=2uA")
+
+
 def test_row_without_figure_is_said(tmp_path):
     out = run_table(write(tmp_path, HEADER + "ripple,tt,38.5,mV,schematic\n"))
     assert "| no figure |" in line_of(out.stdout, "model_wake")

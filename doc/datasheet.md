@@ -326,8 +326,10 @@ in this datasheet comes from a model.
 
 ## 11. Unmet and unbuilt items
 
-Every row that misses its limit is marked unmet in section 7 and stands in `signoff/pending` with its
-reason. They are listed again in the following table with their worst figure from the run of section 7.
+Every row that misses its limit is marked unmet in section 7. The rows that stand in `signoff/pending`
+with their reason, and the steady ripple of section 7, are listed again in the following table with
+their worst figure. The restart after a power-down pulse is not listed, because it settles on the
+present bench (section 7).
 
 | item | worst figure | limit |
 |---|---|---|
@@ -346,9 +348,8 @@ reason. They are listed again in the following table with their worst figure fro
 | switch junction forward voltage | 645 mV at fast_hot | at most 300 mV |
 | pump current back from vout while holding | 3906 nA at fast_hot | at most 300 nA |
 
-Besides these rows, the following parts are not built:
-forward body bias on the NMOS switches, the planned
-power-down exit sequence, the drawn pump in the whole-macro simulations, the real-number model with its
+Besides these rows, the following parts are not built: forward body bias on the NMOS switches, the
+planned power-down exit sequence, the drawn pump in the whole-macro simulations, the real-number model with its
 burst-load run and planted fault, and whole-macro runs within the planned 1.5 minutes.
 
 ## 12. Regenerating this datasheet
