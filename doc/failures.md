@@ -108,6 +108,7 @@ keeps the first-cut clock generator.
 | comp_timing lo measurements negative | Decision 5 fell on the fb step and came out hi | fb step moved, measurements windowed |
 | clkgen_timing counted a toggle in the wrong segment | At 0.6 V a toggle lands more than the 100 ns guard after its edge | Toggles are counted over the edge window shifted by the shortest edge-to-toggle delay |
 | Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
+| The datasheet plots found no 5 uA, 0.6 V run although it had run | The load read from the command (5u) was compared exactly with 5e-6 | Loads and inputs are matched with a tolerance |
 | The restart after a 5 us power-down pulse was judged unsettled at slow_cold | The output was back at 1.22 V 28 us after the pulse, but the 50 us record ended before its 10 us mean had settled | The bench runs to 65 us |
 
 ## 5. Pump layout
