@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS    := signoff/sunlift.toml signoff/sunlift_pump.toml
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist layout sim test unit signoff crossings clean
+.PHONY: deps netlist layout sim test unit signoff crossings model-lint burst clean
 
 netlist: $(NETLISTS)
 
@@ -89,6 +89,22 @@ sim: deps netlist
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
+
+# ---- real-number model ---------------------------------------------------------
+# Verilator exits non-zero on any warning under -Wall, so a lint finding fails.
+MODEL_SOURCES := model/sunlift.sv model/sunlift_tb.sv
+VERILATOR_LINT := verilator --lint-only --timing -Wall --no-sched-zero-delay
+BURSTDIR       := build/sim/burst/spec/burst/tt_vdd_0.6
+
+model-lint:
+	$(VERILATOR_LINT) model/sunlift.sv --top-module sunlift
+	$(VERILATOR_LINT) $(MODEL_SOURCES) --top-module sunlift_tb
+
+# the burst bench at typical 0.6 V, then the transistors against the model
+# over the burst's first 50 us, and doc/burst_model.png
+burst: deps netlist
+	signoff sim $(CONFIG) burst --corner tt --at vdd=0.6 --samples 0 --out build/sim/burst
+	$(PYTHON) model/burst.py --compare $(BURSTDIR)
 
 # every configuration in signoff/; a failed one fails make after all have run
 signoff: netlist layout
