@@ -31,6 +31,7 @@ BURST_PERIODS = 6
 BURST_SETTLE_PERIODS = 1
 BURST_START_V = 1.2
 BURST_TRACE_DT = 1e-6
+IDLE_AFTER_LOAD = 2e-3
 COMPARE_TIME = 50e-6
 PLOT = os.path.join(ROOT, "doc", "burst_model.png")
 
@@ -54,11 +55,15 @@ def burst_figures(table, vin, decoupling=fit.DECOUPLING):
     stored = decoupling / 2 * (at("v(vout)", stop) ** 2 - at("v(vout)", start) ** 2)
     if charge <= 0:
         raise fit.FitError("no input charge over the burst periods")
+    # no load: from 2 ms after the last burst to the end of its period
+    idle_start, idle_stop = stop - BURST_PERIOD + BURST_ON + IDLE_AFTER_LOAD, stop
+    idle_charge = at("q(vin)", idle_stop) - at("q(vin)", idle_start)
     return {
         "vout_min_v": low,
         "vout_max_v": high,
         "iin_mean_ua": charge / (stop - start) * 1e6,
         "eta_pct": 100 * (load + stored) / (vin * charge),
+        "iin_idle_na": idle_charge / (idle_stop - idle_start) * 1e9,
         "periods": int(round((stop - start) / BURST_PERIOD)),
     }
 

@@ -265,7 +265,19 @@ def test_burst_figures_known_answer():
     assert figures["iin_mean_ua"] == pytest.approx(3.0, rel=1e-3)
     # 0.6 uW out of 0.6 V x 3 uA, with the stored energy unchanged over whole saw periods
     assert figures["eta_pct"] == pytest.approx(100 * 0.6 / 1.8, rel=1e-2)
+    assert figures["iin_idle_na"] == pytest.approx(3000, rel=1e-3)
     assert figures["periods"] == burst.BURST_PERIODS - burst.BURST_SETTLE_PERIODS
+
+
+def test_burst_idle_current_is_read_after_the_load():
+    trace = burst_trace()
+    # 1 uA more while the load is on, 0.5 uA while unloaded
+    on = (trace["time"] % burst.BURST_PERIOD) < burst.BURST_ON
+    current = np.where(on, 1e-6, 0.5e-6)
+    trace["q(vin)"] = np.concatenate(([0.0], np.cumsum(current[1:] * np.diff(trace["time"]))))
+    figures = burst.burst_figures(trace, VIN)
+    assert figures["iin_idle_na"] == pytest.approx(500, rel=1e-2)
+    assert figures["iin_mean_ua"] == pytest.approx(0.1 * 1.0 + 0.9 * 0.5, rel=1e-2)
 
 
 def test_burst_figures_refuse_a_short_trace():
