@@ -100,6 +100,7 @@ def write_start_deck(work):
 
 
 def compare(work):
+    work = os.path.abspath(work)
     for name in ("header.spice", "cells.spice", "sunlift_model.params", "model_burst.dat"):
         if not os.path.isfile(os.path.join(work, name)):
             raise fit.FitError(f"{work} holds no {name}: run the burst bench there first")

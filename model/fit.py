@@ -396,7 +396,7 @@ def write_parameters(path, figures):
 
 
 def compile_model(work):
-    binary = os.path.join(work, "sunlift_model.vvp")
+    binary = os.path.abspath(os.path.join(work, "sunlift_model.vvp"))
     done = subprocess.run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, capture_output=True, text=True)
     if done.returncode != 0 or not os.path.isfile(binary):
         raise FitError(f"iverilog failed: {done.stderr.strip()}")
@@ -406,6 +406,7 @@ def compile_model(work):
 def run_model(work, binary, parameters, trace, vin, stop, enable=-1.0, load=LOAD, load_period=0.0,
               load_on=0.0, vout0=0.0, trace_dt=TRACE_DT, trace_dv=TRACE_DV):
     """Runs the model in Icarus; returns the trace path and the wall time."""
+    binary, parameters, trace = (os.path.abspath(path) for path in (binary, parameters, trace))
     arguments = {
         "params": parameters, "trace": trace, "vin": vin, "vref": VREF, "period": CLOCK_PERIOD, "duty": 0.5,
         "enable": enable, "load": load, "load_period": load_period, "load_on": load_on, "stop": stop,
