@@ -58,7 +58,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/sunlift_pump
 JUNCTION   := ^X(D[A-Z0-9]+) .*(parasitic__diode_|sunlift_pw2dn_norz)
 
-layout: $(LAYOUT).gds $(LAYOUT).lvs.spice doc/sunlift_pump_layout.png
+layout: $(LAYOUT).gds $(LAYOUT).lvs.spice $(LAYOUT).merged.spice doc/sunlift_pump_layout.png
 
 $(LAYOUT).gds: layout/sunlift_pump.tcl
 	@mkdir -p build/layout
@@ -75,6 +75,13 @@ $(LAYOUT).lvs.spice: build/xschem/sunlift_pump.spice $(LAYOUT).gds
 	@grep -oE '^X(D[A-Z0-9]+) ' $(LAYOUT).junctions.spice | sed -E 's/^X//; s/ $$//' | sort > $@.drawn
 	@diff $@.wanted $@.drawn || { echo "schematic junction diodes (<) differ from the drawn ones (>)"; exit 1; }
 	@rm $@.wanted $@.drawn
+
+# The macro benches simulate the pump's extraction with each switch's fingers
+# merged into one device (as the schematic has it): finger by finger, a
+# whole-macro run took about three times as long.
+$(LAYOUT).merged.spice: $(LAYOUT).gds $(LAYOUT).lvs.spice scripts/merge_fingers.py
+	signoff extract signoff/sunlift_pump.toml sunlift_pump
+	$(PYTHON) scripts/merge_fingers.py build/extracted/sunlift_pump.spice $@
 
 # a small picture of the layout, committed; made by this rule
 doc/sunlift_pump_layout.png: $(LAYOUT).gds scripts/layout_png.py
