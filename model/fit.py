@@ -153,7 +153,8 @@ def ngspice(work, deck, table):
     with open(log, "w") as handle:
         try:
             done = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS)
+                                  stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS,
+                                  env={**os.environ, "ROOT": ROOT})
         except subprocess.TimeoutExpired:
             raise FitError(f"{deck}: no end in {NGSPICE_SECONDS} s")
     seconds = time.time() - started
