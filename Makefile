@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS    := signoff/sunlift.toml signoff/sunlift_pump.toml
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist layout sim test unit signoff crossings datasheet model-lint burst clean
+.PHONY: deps netlist layout extraction sim test unit signoff crossings datasheet model-lint burst clean
 
 netlist: $(NETLISTS)
 
@@ -58,7 +58,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/sunlift_pump
 JUNCTION   := ^X(D[A-Z0-9]+) .*(parasitic__diode_|sunlift_pw2dn_norz)
 
-layout: $(LAYOUT).gds $(LAYOUT).lvs.spice $(LAYOUT).merged.spice doc/sunlift_pump_layout.png
+layout: $(LAYOUT).gds $(LAYOUT).lvs.spice doc/sunlift_pump_layout.png
 
 $(LAYOUT).gds: layout/sunlift_pump.tcl
 	@mkdir -p build/layout
@@ -76,9 +76,11 @@ $(LAYOUT).lvs.spice: build/xschem/sunlift_pump.spice $(LAYOUT).gds
 	@diff $@.wanted $@.drawn || { echo "schematic junction diodes (<) differ from the drawn ones (>)"; exit 1; }
 	@rm $@.wanted $@.drawn
 
-# The macro benches simulate the pump's extraction with each switch's fingers
-# merged into one device (as the schematic has it): finger by finger, a
-# whole-macro run took about three times as long.
+# The pump's extraction with each switch's fingers merged into one device, as
+# the schematic has it, for whole-macro runs on the drawn pump: finger by
+# finger such a run took about twice as long. Needs an LVS match.
+extraction: $(LAYOUT).merged.spice
+
 $(LAYOUT).merged.spice: $(LAYOUT).gds $(LAYOUT).lvs.spice scripts/merge_fingers.py
 	signoff extract signoff/sunlift_pump.toml sunlift_pump
 	$(PYTHON) scripts/merge_fingers.py build/extracted/sunlift_pump.spice $@

@@ -39,8 +39,3 @@ bload    vl       0  i = {iload * tanh(v(vl)/0.05) * (time >= t_load ? 1 : 0)}
 vmark    mark     0  pwl(0 0 {t_mark} 0 {t_mark+1n} 1)
 
 xdut     vin 0 vout clk vref pd  sunlift
-
-* the pump's drawn well junctions, which its extraction lacks
-.include $ROOT/build/layout/sunlift_pump.junctions.spice
-xjunctions 0 xdut.xpump.pw1 xdut.xpump.v1 xdut.xpump.nw1a xdut.xpump.nw1b xdut.xpump.nw2a
-+ xdut.xpump.nw2b xdut.xpump.dnw1 xdut.xpump.dnw2 sunlift_pump_junctions

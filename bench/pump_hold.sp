@@ -20,11 +20,6 @@ vam  vp vout 0
 cdec vout 0 200p
 xdut vin vout 0 pa pb 0 sunlift_pump
 
-* drawn well junctions, which the extraction lacks
-.include $ROOT/build/layout/sunlift_pump.junctions.spice
-xjunctions 0 xdut.pw1 xdut.v1 xdut.nw1a xdut.nw1b xdut.nw2a xdut.nw2b
-+ xdut.dnw1 xdut.dnw2 sunlift_pump_junctions
-
 .save i(vam) i(vvin) v(vout) v(pa) v(pb)
 .tran 1n 16u
 .control

@@ -50,11 +50,6 @@ cdec vout 0 200p
 vam  vp vout 0
 xdut vin vp 0 pa pb 0 sunlift_pump
 
-* drawn well junctions, which the extraction lacks
-.include $ROOT/build/layout/sunlift_pump.junctions.spice
-xjunctions 0 xdut.pw1 xdut.v1 xdut.nw1a xdut.nw1b xdut.nw2a xdut.nw2b
-+ xdut.dnw1 xdut.dnw2 sunlift_pump_junctions
-
 .save i(vam) i(vvin) i(bpa) i(bpb) v(vin) v(vout) v(pa) v(pb)
 .save v(xdut.v1) v(xdut.t1a) v(xdut.t1b) v(xdut.t2a) v(xdut.t2b)
 .save v(xdut.nw1a) v(xdut.nw1b) v(xdut.nw2a) v(xdut.nw2b) v(xdut.dnw1) v(xdut.dnw2)

@@ -13,11 +13,11 @@ xcomp   vin vout vss fb vref cmp cmpb hi lo         sunlift_comp
 xclamp  vout vss pd                                 sunlift_clamp
 
 * estimated wire loads
-* The pump is simulated from its extraction, which holds its own plate and
-* MIM bottom-plate capacitance; pa and pb keep only the route from clkgen to
-* the pump, about 300 um of wide metal.
-cw_pa    pa    vss  50f
-cw_pb    pb    vss  50f
+* Plate nets carry, besides about 300 um of wide metal, the M3 bottom plates
+* of two 12 pF MIMs over substrate (about 12,000 um2 at 0.035 fF/um2); the kit's
+* MIM model has no bottom-plate parasitic, so it is estimated here.
+cw_pa    pa    vss  470f
+cw_pb    pb    vss  470f
 cw_vout  vout  vss  120f
 cw_fb    fb    vss  8f
 cw_vref  vref  vss  15f

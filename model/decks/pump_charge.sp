@@ -28,11 +28,6 @@ vset vset_n 0 pwl(0 0 4u 0 4.01u 0.3 8u 0.3 8.01u 0.6 12u 0.6 12.01u 0.9 16u 0.9
 vam  vset_n vp 0
 xdut vin vp 0 pa pb pd sunlift_pump
 
-* drawn well junctions, which the pump's extraction lacks
-.include $ROOT/build/layout/sunlift_pump.junctions.spice
-xjunctions 0 xdut.pw1 xdut.v1 xdut.nw1a xdut.nw1b xdut.nw2a xdut.nw2b
-+ xdut.dnw1 xdut.dnw2 sunlift_pump_junctions
-
 .save v(vp) i(vam) i(vvin) i(bpa) i(bpb) v(pa_s) v(pb_s)
 .tran 1n 42u
 .control
