@@ -83,6 +83,29 @@ keeps the first-cut clock generator.
 | No decision opened at 0.8 V at tt and fast_hot | The 7-tap edge window was too short for its gate to swing at 0.8 V | Open |
 | The whole-macro wake run aborted at 45.6 us at tt (time step too small at a power-down sequencer node) | A minimum-size sequencer node with no defined level after the exit | Sequencer rebuilt in the second round; not re-run under signoff |
 
+### 2.2 Power-down exit sequence in the first-cut clock generator (not adopted)
+
+The sequence of the plan was then added to the first-cut clock generator and pump (`pd_exit` at
+every corner and both ends of vin, `clkgen_timing`, whole-macro regulation, power-down and wake runs;
+schematic). `pdg` keeps the four top-plate grounds on while both plates ramp low through their own
+NMOS, and the phases are taken up only after the grounds open. It mends the exit of review D2 (every
+top plate within 45 mV of ground, all six wake runs start, slow_cold 0.8 V in 21.3 us), but the
+macro's ripple at slow_cold 0.6 V rose from 51.0 to 64.3 mV against 60 mV, and the power-down current
+at fast_hot 0.8 V 70 C to 149.1 nA, so the macro keeps the first-cut clock generator and pump until the
+ripple is mended.
+
+| failure | cause | fix |
+|---|---|---|
+| A replica NMOS discharging a MIM ended the exit at 1.4 times the plate ramp at slow_cold but at 0.7 times at fast_hot 0.8 V, where the grounds opened with the plates still 160 to 200 mV high; at slow_cold the exit took 1.8 us and the wake 55.5 us | The 0.42 um replica carries 1.36 times less current per um than the ramp NMOS's 6 um fingers at ss 0 C 0.6 V and about the same at ff 70 C (narrow-width effect near threshold), and the ramp's tail differs by corner | The exit is counted on clk edges: five latches cleared by pd end it on the fourth or fifth edge (0.75 to 1.25 us), after the slowest ramp |
+| The first edge counter, toggle flip-flops clocked by window P, counted only rising clk edges at fast_hot 0.8 V (an exit of 2 us) | Window P on a falling clk edge is a runt of about 1 ns there: its six-stage chain is as fast as the 5 ns clk edge | Latches clocked by clk itself, through their own buffer, which stops once the count is full |
+| The low plate rose 0.13 V and fell back as the other plate lifted at the end of the exit (slow_cold 0.6 V) | Its driver NMOS, behind the L 1 pre-driver PMOS, came on about 100 ns after the other plate's driver PMOS, so the plate floated and followed its top plate up | The NMOS halves follow the end of the count with the grounds still on, and READY, which lets the PMOS halves lift a plate, is latched only once a driver NMOS gate is high |
+| Ripple 68 to 80 mV at slow_cold 0.6 V (51 mV before), efficiency down to 42 %, power-down current 174 nA at fast_hot 0.8 V 70 C, or one toggle error at slow_cold, in three ways of splitting each plate driver at its input (a NOR3 or NOR2 for the NMOS half and an AOI for the PMOS half, on vin or on the gated supply) | The two halves' chains differed in delay, so the driver PMOS turned off late (crowbar) or the plate edges moved against the decisions; the AOI's PMOS on pd, off in power-down, leaked 19 nA a driver from vin | One x2 drives both pre-drivers, a NOR with pdgi for the NMOS gate and a NAND with DRIVE for the PMOS gate, so the halves switch together while running |
+| Ripple 87 mV at slow_cold 0.6 V with the split pre-drivers | Decisions were held back until READY by a third input on the gate that opens them after each edge, which slowed every decision at ss 0 C, so more of them timed out as runs | The hold-back moved to the idle-rate enable, off the edge-to-decision path: 64.3 mV, still over 60 mV (open, `signoff/pending` pd_exit_sequence) |
+| The exit bench never saw an entry from regulation | With pd low at the operating point the count can start empty, so the macro ran an exit from t = 0 and was still grounded when pd rose | Benches that start regulating set the count full (`bench/pump_precharge.spice`) |
+| `clkgen_timing` counted four missing toggles and 139 ns of skew | Its segments began as pd fell, inside the new exit, and the first lift moves one plate alone | The segments begin 2 us after pd falls |
+| The restarts after a 5 us power-down pulse and from a 1.0 V output were judged unsettled at slow_cold 0.6 V | The grounded stage-2 top plates turn the stage-2 PMOS on, which discharge the output into the grounds in power-down and during the exit (1.2 V to 0.06 V in the 5 us pulse), so each restart is a full wake-up | Kept, because power-down clamps the output anyway; the two benches run to 80 and 65 us |
+| At entry from regulation the stage-2 PMOS n-well sits 0.41 V below vout and the stage-2 tub 0.43 V below it for about 1 us at slow_cold 0.6 V (open) | Grounding t2b kicks the n-well down through its kick MIM, while the PMOS, its gate grounded, holds t2a at vout, so the well return gated by t2a stays off; the 1 um tub selector follows v1's fall slowly | Open |
+
 ## 3. Comparator
 
 | failure | cause | fix |
@@ -122,3 +145,20 @@ keeps the first-cut clock generator.
 | The junction diodes cannot pass LVS | Magic extracts no well junction, and signoff reads the series-resistance-free pw2dn copy as an ideal element | LVS against the schematic less its junction diodes (the Makefile checks that the removed names are the drawn ones); the drawn junctions are written as a subcircuit that the pump bench ties on |
 | Extracted output current 9.7 uA against 13.4 uA on the schematic (gate-plate variant, slow_cold) | Gate-plate tracks beside their complements, long tracks | Quiet rails between paired tracks, gate tracks nearest the devices: 12.0 uA |
 | With the drawn junction areas in the pump schematic, the whole-macro wake runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes (3 to 5 minutes with the estimates) | Not analysed; the power-down exit drives both plates low at once and every top plate below ground (review D2), where the simulator is slowest | The schematic keeps the estimates until the exit sequence is in the macro (pending) |
+| Whole-macro runs on the extracted pump took about twice as long as on the schematic (a regulation run at tt 0.6 V: 8.5 against 4.7 minutes) | Magic extracts every finger as its own MOS: 249 switch fingers where the schematic has 28 devices | `scripts/merge_fingers.py` merges parallel fingers into one device with the summed width, areas and perimeters (`make extraction`): 4.5 minutes |
+| With the extracted pump and its drawn junctions the wake run at slow_cold 0.6 V stopped with "timestep too small" (at 11.1 us on the node pd; with the power-down exit sequence at 6.6 us on the ramp foot, and at 16.7 us with Gear integration, finger by finger or with rshunt) | Not found; on this clock generator the run stops at the power-down exit of review D2 (both plates driven low, top plates at -0.56 V); with the exit sequence it stops just after the first lift | Open: the macro benches keep the pump schematic (`signoff/pending` pump_layout_in_macro); regulation at tt 0.6 V and wake at tt 0.6 and 0.8 V ran on the extraction |
+
+## 6. Model
+
+The real-number model (`model/sunlift.sv`) and its fit (`model/fit.py`) met these failures while they
+were built; each fit was checked against the transistors' wake-up at its corner.
+
+| failure | cause | fix |
+|---|---|---|
+| The pump's charge per toggle read up to 0.2 pC low with 2.5 us vout levels | v1 settles over about 2 us after each vout step | 4 us levels, with the last 2 us averaged |
+| A straight line through the pump's charge per toggle ran out to an open output of 3.3 V | At 0.6 V the switches' resistance, not the flying capacitors, limits the charge | Second-order fit in headroom (0.64 % rms at tt) |
+| The clamp fitted as a conductance left a 35 % residual | The clamp NMOS is saturated, drawing a near-constant 38 to 48 uA from 1.15 to 0.1 V | Constant current plus conductance (1.3 % residual) |
+| The comparator deck said lo for its first 12 us | The divider started from 0 V and its 20 MOhm string settled slowly | The divider starts at 1.22 V with `.ic` on fb and its top node, as `div_ratio.sp` does |
+| The clkgen deck stopped at slow_cold ("timestep too small" on pd at 2.18 us) | Power-down exit while the pump's output ramped up from 0 V (review D2) | vout held at 1.2 V as in `clkgen_timing.sp`; the pump's power-down current comes from a power-down segment of the pump deck |
+| The model never woke at slow_cold | The toggle was timed from the clk edge; at ss 0 C it comes after the next edge, so the result-to-toggle delay came out negative | Toggles are timed from their own decision; `fit.py` refuses any delay outside a half period |
+| The model's wake is 15 % short at slow_cold and 27 % at fast_hot (1.8 % at tt) | The model ramps 5 to 15 % faster at every corner, and the transistors' output wanders after the ramp (fast_hot overshoots to 1.24 V then sits at 1.18 to 1.21 V; slow_cold settles at 1.233 V against the model's 1.203 V), which moves their 2 % settling point | Open (`signoff/pending` model_corners); the specification compares them at typical |
