@@ -13,8 +13,8 @@ use forward body bias. Each n-well is kicked toward its gate while the switch co
 to its source when the switch is off. A power-down pin parks the pump, opens the divider and clamps the output.
 
 Every figure in this datasheet comes from ngspice simulation of the schematic netlists on the kit's
-models, with estimated wire loads and estimated junction areas, unless it is marked as extracted. No
-silicon has been measured. The pump core is drawn and its extracted output current is given in
+models, with estimated wire loads and estimated junction areas, unless it is marked as extracted or as
+coming from the real-number model (sections 8.1 and 10.4). No silicon has been measured. The pump core is drawn and its extracted output current is given in
 section 9, but the whole macro has been simulated only with the pump's schematic.
 
 ## 2. Features
@@ -203,7 +203,7 @@ slow_cold the steady ripple exceeds 60 mV at 1, 3.5, 5 and 6 uA, and is 45.5 mV 
 The restart after a 5 us power-down pulse (row restart_pd_pulse) reads 0 in the run above, because that
 run's record ended 50 us in, before the output's 10 us mean had settled. The bench now runs to 65 us, and
 on it the output settles 31.8 us after the pulse at slow_cold and 0.6 V (one `signoff sim` run of the
-row, recorded in the README). The row model_wake has no figure because the model is not yet built.
+row, recorded in the README).
 
 ## 8. Typical performance
 
@@ -268,10 +268,15 @@ The power-down input current at 0.8 V with the clock running is given in the fol
 
 ### 8.1 Burst load
 
-A real-number SystemVerilog model of the macro, fitted to block simulations, is being added under
-`model/`, with a `make burst` target that runs a duty-cycled burst load over milliseconds and draws
-`doc/burst_model.png`. Its figure and the model's wake-up against the transistors' (row model_wake)
-will be given here once the model is in the project.
+The sensor node's burst load was run on the real-number model (section 10.4), fitted at tt and
+0.6 V: 5 uA for 1 ms in every 10 ms, no load between, for 60 ms from an output at 1.2 V (`make burst`).
+Over the last five periods the model's output stays between 1.188 and 1.219 V, its mean input current
+is 2.99 uA and its energy efficiency over whole periods is 33.5 %. All four figures come from the model.
+Over the burst's first 50 us, run on the transistors and on the model in the same `make burst` run, the
+transistors took 4878 s and the model 1.6 s per simulated ms (most of the model's time there is the
+simulator's start-up); over the whole 60 ms the model took 0.76 s per simulated ms.
+
+![Burst load on the model at typical and 0.6 V](burst_model.png)
 
 ## 9. Pump layout
 
@@ -314,15 +319,30 @@ The exit is not yet the planned sequence. Today, when pd falls, the clock genera
 phases together. Both bottom plates are driven low at once, and every top plate is driven below ground
 before the first toggle (design review, finding D2). The planned exit, with
 the phases parked, the plates grounded, a slow ramp of the bottom plates and only then the first lift,
-was built in a clock generator variant that was not adopted (`doc/failures.md`, section 2.1). With the
+was built twice and not adopted (`doc/failures.md`, sections 2.1 and 2.2). The second build kept every
+top plate within 45 mV of ground and started at every corner, but raised the ripple at slow_cold and
+0.6 V to 64.3 mV. With the
 present exit the macro wakes at every corner at 0.6 V and at tt and fast_hot at 0.8 V, but the wake run
 at slow_cold and 0.8 V did not finish in 15 minutes of simulation, so start-up there is not shown.
 A power-down pulse of 5 us while regulating is followed by a restart at slow_cold and 0.6 V.
 
 ### 10.4 The real-number model
 
-The model and its burst-load run are being added under `model/` (`make burst`). Until then no figure
-in this datasheet comes from a model.
+`model/sunlift.sv` is a real-number SystemVerilog model of the macro for system simulation. On each
+clk edge it opens a decision (hi when vout/2 plus the comparator's offset is above vref and vout is
+above the hi floor, after the decision time), applies the idle rate, toggles on lo or on a time-out,
+and moves each toggle's charge into the output and from the input as fitted functions of vin and vout.
+Between events it integrates the load, the leakage and each block's static current on 200 pF. It reads
+every parameter from a file given with `+params=FILE`, runs in Icarus (`iverilog -g2012`) and lints
+clean under Verilator (`make model-lint`).
+
+`model/fit.py` simulates the blocks at a corner (pump charge per toggle against vout, comparator
+timing and offset, clock generator delays and currents, divider and clamp), fits the parameters and
+compares the model's wake-up with the transistors'. At tt and 0.6 V the model wakes in 27.19 us
+against 27.68 us on the transistors (1.8 %, row model_wake). It wakes 15.3 % early at slow_cold and
+27.0 % early at fast_hot, where the transistors' output wanders after the ramp, so it is not a
+substitute for the transistors at those corners. Its enabled no-load input current is 1153 nA against
+950.5 nA on the transistors.
 
 ## 11. Unmet and unbuilt items
 
@@ -335,9 +355,8 @@ present bench (section 7).
 |---|---|---|
 | efficiency at 0.6 V and 5 uA | 26.1 % at fast_hot (52.2 % tt, 47.9 % slow_cold) | at least 40 % |
 | efficiency at typical, stretch | 52.2 % | at least 55 % |
-| ripple over a steady window at slow_cold, 0.6 V, 5 uA (section 8, not a row yet) | 73.0 mV | at most 60 mV |
 | start-up at every corner and both input ends | slow_cold at 0.8 V did not finish | settles |
-| model wake-up against transistors | model not built | within 15 % |
+| ripple over a steady window (row ripple_steady) | 73.0 mV at slow_cold 0.6 V | at most 60 mV |
 | clock generator double toggles | 1 at slow_cold | 0 |
 | pa to pb skew | 85.0 ns at slow_cold | at most 10 ns |
 | time-out toggle delay | 171.8 ns at slow_cold | at most 100 ns |
@@ -348,9 +367,10 @@ present bench (section 7).
 | switch junction forward voltage | 645 mV at fast_hot | at most 300 mV |
 | pump current back from vout while holding | 3906 nA at fast_hot | at most 300 nA |
 
-Besides these rows, the following parts are not built: forward body bias on the NMOS switches, the
-planned power-down exit sequence, the drawn pump in the whole-macro simulations, the real-number model with its
-burst-load run and planted fault, and whole-macro runs within the planned 1.5 minutes.
+Besides these rows, the following parts are not built or not adopted: forward body bias on the NMOS
+switches, the planned power-down exit sequence, the drawn pump in the whole-macro simulations, and
+whole-macro runs within the planned 1.5 minutes. The model's wake-up agrees with the transistors' within
+15 % only at typical.
 
 ## 12. Regenerating this datasheet
 
