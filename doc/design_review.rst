@@ -107,9 +107,9 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
    * - D2
      - Power-down exit drives both plates low at once and every top plate below ground; the simulator stalled at slow_cold 0.8 V.
      - High
-     - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, not adopted.
-     - ``wake`` and ``startup`` at every corner and both vin ends
-     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes.
+     - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, then in the present clkgen and pump (pdg from a clk-edge count, four top-plate grounds); neither adopted.
+     - ``wake`` and ``startup`` at every corner and both vin ends; ``pd_exit`` (second build)
+     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes. The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2).
    * - D3
      - No SR latch; a slow_cold mismatch sample said lo on every decision (vout 1.324 V).
      - High
@@ -181,7 +181,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Parking high with grounded plates and a slow exit ramp (built in the variants, not adopted).
      - ``powerdown`` at fast_hot; ``wake``
-     - Met for the current (135.5 nA); the exit sequence is open (D2).
+     - Met for the current (135.5 nA; 149.1 nA with the second exit build); the exit sequence is open (D2).
    * - E5
      - The static and timing budgets could not both hold with the first cut's gate count.
      - High

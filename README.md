@@ -8,13 +8,16 @@ half the output with a 0.6 V reference on each clock edge and skips pump pulses 
 high. The pump's PMOS switches use forward body bias: each n-well is kicked toward its gate while the
 switch conducts and returned to its source when it is off. The pump core is drawn in Magic and signed
 off on its own (DRC, LVS, extracted output current); the whole macro is simulated with the pump's
-schematic, with its first estimates of the junction areas (section 4).
+schematic, with its first estimates of the junction areas (section 4). A real-number SystemVerilog
+model, fitted by Python to block simulations, stands for the macro in system simulation and runs the
+sensor node's burst load over milliseconds (section 5). The datasheet is `doc/datasheet.md`.
 
-What is not met or not built is listed in `signoff/pending`, which `make test` prints. Two redesigns
+What is not met or not built is listed in `signoff/pending`, which `make test` prints. Three redesigns
 toward the static-current and power-down findings of the review (a pump with forward body bias on every
-switch and gate plates for its held PMOS, and a smaller clock generator with a sequenced power-down
-exit) were built and simulated but not adopted, because neither works in the macro at every corner yet;
-`doc/failures.md` (sections 1.1 and 2.1) keeps what they showed.
+switch and gate plates for its held PMOS, a smaller clock generator with a sequenced power-down exit,
+and that exit sequence built into the present clock generator and pump) were built and simulated but not
+adopted, because none yet keeps every row that the macro meets; `doc/failures.md` (sections 1.1, 2.1 and
+2.2) keeps what they showed.
 
 ## 1. Block diagram
 
@@ -120,9 +123,14 @@ match (28 devices, 6 ports), a capacitance extraction (4.8 pF of wiring) and the
 against 20.22 / 10.11 / 31.31 uA on the schematic with the drawn junctions. The cell is
 372 x 139 um (51,812 um2). Its layout is shown in `doc/sunlift_pump_layout.png`.
 
-Two planted faults are caught: a stage-1 flying capacitor typed smaller than its twin
-(`tests/faults/fly_cap_small.patch`, caught by `pump_current_1v15` at slow_cold) and a flying capacitor drawn
-smaller than its twin (`tests/faults/small_flying_cap.patch`, caught by LVS).
+Four planted faults, each a patch that signoff applies to a copy, are listed in the following table.
+
+| fault | slip | caught by |
+|---|---|---|
+| `fly_cap_small` | a stage-1 flying capacitor typed 72 um square against its 85.2 um twin | row `pump_current_1v15` (slow_cold) |
+| `fly_caps_half` | every flying capacitor typed at half its area | row `model_wake_time`: the model fitted to the pump wakes late |
+| `model_two_vin` | the model's pump charge per toggle taken from 2 vin in place of 3 vin | row `model_wake` |
+| `small_flying_cap` | a stage-1 flying capacitor drawn smaller than its twin | LVS of `signoff/sunlift_pump.toml` |
 
 ## 3. Commands
 
@@ -130,14 +138,18 @@ smaller than its twin (`tests/faults/small_flying_cap.patch`, caught by LVS).
     make test       # netlists, layout, unit tests, signoff run on both configurations, signoff/pending
     make layout     # the pump core in Magic (build/layout) and doc/sunlift_pump_layout.png
     make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+    make burst      # the model's burst load at typical 0.6 V, and the model against the transistors
+    make datasheet  # the datasheet's sweeps and plots (about 40 minutes on three cores)
+    make model-lint # Verilator lint of the model
+    make extraction # the pump's extraction with its fingers merged, for runs on the drawn pump
 
 `.ci/run` installs what these use and runs `make test`. `make sim` and `make test` install the Python
 packages they import when they are missing.
 
 ## 4. Tools
 
-Sunlift needs ngspice (45), xschem, Magic, KLayout (its Python module, through `$PYTHON_EXE`), Python 3
-with NumPy, Matplotlib and pytest, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+Sunlift needs ngspice (45), xschem, Magic, KLayout (its Python module, through `$PYTHON_EXE`), Icarus
+Verilog and Verilator for the model, Python 3 with NumPy, Matplotlib and pytest, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command installed on the machine. The last line of `signoff run` is the verdict: only SIGNOFF
 PASS is signed off. The xschem leaf schematics of the pump, clock generator and comparator are typed out
 by `xschem/gen_pump.py`, `xschem/gen_clkgen.py` and `xschem/gen_comp.py`; edit those scripts, not the
@@ -151,9 +163,38 @@ diodes (the Makefile checks that they are the drawn ones by name), and the pump'
 the drawn junctions to the cell. The pump schematic keeps its first estimates of those junctions (for
 instance 1250 um2 of p-well a stage against 1005 um2 drawn): with the drawn figures the whole-macro wake
 runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes, where they take 3 to 5 with the
-estimates, so the drawn figures wait for the power-down exit sequence (pending `pump_layout_in_macro`).
+estimates. The pump's extraction with its fingers merged (`make extraction`) and the drawn junctions
+tied to it ran in the macro at tt (regulation at 0.6 V, wake at 0.6 and 0.8 V), but the wake run at
+slow_cold 0.6 V stopped with "timestep too small", on this clock generator and on the one with the
+exit sequence, so the macro stays on the schematic (pending `pump_layout_in_macro`).
 
-## 5. Run times
+## 5. Model
+
+`model/sunlift.sv` is a real-number SystemVerilog model of the macro, and `model/fit.py` fits it to
+block simulations (`model/decks/`) at the corner it is given: the pump's charge per toggle in and out
+against vout (least squares, second order in the headroom), the comparator's timing and offset, the
+clock generator's delays and currents, and the divider's and clamp's currents. It is the bench `model`
+of `signoff/sunlift.toml`. It then runs the model's wake-up in Icarus and the transistors' wake-up
+(`bench/wake.sp`) through the same netlists, and measures both with the same function of
+`scripts/measure.py`. The figures below are schematic against model, from the `signoff sim` runs of the
+bench at each corner at 0.6 V on this design.
+
+| corner | model wake-up | transistor wake-up | difference |
+|---|---|---|---|
+| tt | 27.19 us | 27.68 us | 1.8 % (row `model_wake`, at most 15 %) |
+| slow_cold | 40.59 us | 47.91 us | 15.3 % |
+| fast_hot | 22.54 us | 30.89 us | 27.0 % |
+
+`make burst` runs the model, fitted at tt and 0.6 V, for 60 ms with the sensor node's duty cycle
+(5 uA for 1 ms in every 10 ms, no load between). Over the last five periods the model's output stays
+between 1.188 and 1.219 V, its mean input current is 2.99 uA and its efficiency over whole periods is
+33.5 %; these are model figures (rows `burst_vout_low` and `burst_vout_high`). In the same run the
+transistors and the model simulated the burst's first 50 us: 4878 s and 1.6 s per simulated ms, a
+ratio of about 3000, most of the model's time there being the simulator's start-up. Over the whole
+60 ms the model took 0.76 s per simulated ms, about 6400 times faster than the transistors. The burst
+is plotted in `doc/burst_model.png`.
+
+## 6. Run times
 
 Each run of the signoff run above, one ngspice thread each, eight at a time: regulation 87 to 292 s
 (31 runs, each ending 40 us after the output first reaches 1.15 V), the duty-limit regulation runs
@@ -162,10 +203,12 @@ the restart runs 150 to 170 s, the load step 64 to 117 s, power-down 10 to 13 s;
 The plan allowed 1.5 min for a whole-macro run: the first-cut clock generator's 363 transistors set
 the time (pending `run_time`).
 
-## 6. Documents
+## 7. Documents
 
 - `doc/design_review.rst`: each review finding with its failing case, severity, fix, covering run and result.
 - `doc/failures.md`: design failures met, with cause and fix, including the variants not adopted.
+- `doc/datasheet.md`: the datasheet, with its plots `doc/datasheet_*.png` and `doc/burst_model.png` and
+  the record of its sweeps, `doc/datasheet_runs.md` (`make datasheet`, `make burst`).
 - `doc/crossings.md`: the block benches at the crossings of the ranges (`make crossings`).
 - `doc/startup_tt.png`: start-up at typical, 0.6 V, 5 uA (schematic, from `make sim` in a fresh clone of this design).
 - `doc/sunlift_pump_layout.png`: the drawn pump core (generated by `make layout`).
