@@ -12,25 +12,10 @@ extracted netlist. Rows with no figure in VALUES_CSV say so.
 
 import csv
 import sys
-import tomllib
-from pathlib import Path
+
+from datasheet_table import rows_of
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-
-
-def rows_of(config_path, seen=None):
-    """Every [[spec]] of a configuration and the files it includes, in order."""
-    seen = seen if seen is not None else set()
-    path = Path(config_path)
-    if path in seen:
-        return []
-    seen.add(path)
-    data = tomllib.loads(path.read_text())
-    rows = []
-    if "include" in data:
-        rows += rows_of(data["include"], seen)
-    rows += data.get("spec", [])
-    return rows
 
 
 def worst(spec, values):
