@@ -55,10 +55,17 @@ with simultaneous edges, because dead time makes the cross-coupled PMOS conduct 
 The table below gives every row of `signoff/sunlift.toml`, locked and project rows alike: its limit, the
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
-from the `signoff run signoff/sunlift.toml` of 2026-12-25 on this design (27 min on 8 cores shared with
-other work; verdict SIGNOFF FAIL before the pending list was brought up to these figures). Every figure
-is from the schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The restart after a power-down pulse was judged unsettled in that run because its record ended 50 us in, before the 10 us mean had settled; its bench now runs to 65 us, and its figure here (settled, 31.8 us) is from `signoff sim signoff/sunlift.toml wake_pd_pulse --corner slow_cold --at vdd=0.6` on the lengthened bench. Rows that are missed stand in `signoff/pending` with their reason; `startup` and `model_wake`
-gave no figure (a run timed out; the model is not built).
+from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of this design on
+2026-12-25 (the spec check took 44 min on 8 cores shared with other simulations; verdict SIGNOFF OPEN,
+every miss on the pending list). Transistor figures are from the schematic: transistor netlists from
+xschem, estimated wire loads and estimated junction areas. The rows `model_wake_time`, `burst_vout_low`
+and `burst_vout_high` are figures of the real-number model, and `model_wake` compares the model with the
+schematic; the table's source column names the netlists the model was fitted to. Rows that are missed
+stand in `signoff/pending` with their reason; `startup` gave no figure (the slow_cold 0.8 V wake run
+timed out). The four `clkgen_driver` rows were added after that run; their figures, from
+`signoff sim signoff/sunlift.toml clkgen_drivers` at each corner, are 249.8 uA (PMOS) and 265.9 uA
+(NMOS) on-current at slow_cold against 300 uA, and 3340 nA (PMOS) and 2.4 nA (NMOS) off-current at
+fast_hot against 750 and 30 nA.
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +81,8 @@ gave no figure (a run timed out; the model is not built).
 | ipd_stretch (stretch) | <= 20 | nA | 4.169 | 2.814 | 14.55 | +5.45 | schematic |
 | wake | <= 50 | us | 27.68 | 47.91 | 30.89 | +2.09 | schematic |
 | startup | >= 1 | 1 = started |  |  |  | no figure |  |
-| model_wake | <= 15 | % |  |  |  | no figure |  |
+| model_wake | <= 15 | % | 1.768 |  |  | +13.2 | schematic |
+| ripple_steady | <= 60 | mV pk-pk | 39.6 | 72.98 | 60.63 | -13 | schematic |
 | function_duty35 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
 | function_duty65 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
 | div_ratio | 0.495 to 0.505 | V/V | 0.4988 | 0.4983 | 0.4992 | +0.00325 | schematic |
@@ -88,6 +96,10 @@ gave no figure (a run timed out; the model is not built).
 | clkgen_timeout_delay | <= 100 | ns | 24.28 | 171.8 | 11.09 | -71.8 | schematic |
 | clkgen_hold_current | <= 300 | nA | 691 | 598.5 |  | -391 | schematic |
 | clkgen_hold_current_hot | <= 1500 | nA |  |  | 1.05e+04 | -9e+03 | schematic |
+| clkgen_driver_ion | >= 300 | uA |  |  |  | no figure |  |
+| clkgen_driver_ion_n | >= 300 | uA |  |  |  | no figure |  |
+| clkgen_driver_ioff_n | <= 30 | nA |  |  |  | no figure |  |
+| clkgen_driver_ioff_p | <= 750 | nA |  |  |  | no figure |  |
 | comp_decision_time | <= 150 | ns | 23.81 | 68.64 | 12.9 | +81.4 | schematic |
 | comp_decision_time_mismatch | <= 150 | ns | 24.21 | 71.63 | 13.2 | +78.4 | schematic |
 | comp_reset_time | <= 15 | ns | 2.784 | 7.572 | 1.95 | +7.43 | schematic |
@@ -115,6 +127,9 @@ gave no figure (a run timed out; the model is not built).
 | restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
 | load_step_low | >= 1.125 | V |  | 1.184 | 1.174 | +0.049 | schematic |
 | load_step_high | <= 1.275 | V |  | 1.257 | 1.23 | +0.0176 | schematic |
+| model_wake_time | <= 50 | us | 27.19 | 40.59 | 22.54 | +9.41 | schematic |
+| burst_vout_low | >= 1.125 | V | 1.188 |  |  | +0.0629 | schematic |
+| burst_vout_high | <= 1.275 | V | 1.219 |  |  | +0.056 | schematic |
 
 The pump core's own configuration, `signoff/sunlift_pump.toml` (kind analog, the lock's three
 corners), ends in SIGNOFF PASS: zero errors in the kit's KLayout deck and Magic's full rules, an LVS
