@@ -159,6 +159,10 @@ def where_text(entries):
     return "; ".join(parts)
 
 
+# command benches whose figures come from the real-number model
+MODEL_BENCHES = ("model", "burst")
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -175,6 +179,8 @@ def table(specs, figures, pending):
             status = "met" if all(meets(spec, value) for value in values) else "unmet"
             low, high, typ = min(values), max(values), typical(entries)
             sources = ", ".join(sorted({entry[4] for entry in entries}))
+            if bench in MODEL_BENCHES:
+                sources = f"model, fitted to the {sources}"
             where = where_text(entries)
         else:
             status, low, high, typ, sources, where = "no figure", None, None, None, "", ""

@@ -182,6 +182,16 @@ def test_min_typ_max_in_either_order(tmp_path, rows):
     assert "vin 0.6 and 0.8 V" in cells[3]
 
 
+def test_model_rows_say_they_come_from_the_model(tmp_path):
+    values = HEADER + "model_wake,tt vdd=0.6,1.8,%,schematic\nripple,tt,40,mV,schematic\n"
+    out = run_table(write(tmp_path, values, pending=""))
+    assert out.returncode == 0, out.stderr
+    model = [cell.strip() for cell in line_of(out.stdout, "model_wake").split("|")]
+    ripple = [cell.strip() for cell in line_of(out.stdout, "ripple").split("|")]
+    assert model[10] == "model, fitted to the schematic"
+    assert ripple[10] == "schematic"
+
+
 def test_band_status_and_mismatch_typical(tmp_path):
     values = HEADER + "".join(f"vout,tt sample {n},{v},V,schematic\n" for n, v in ((1, 1.20), (2, 1.22)))
     values += "vout,slow_cold sample 1,1.26,V,schematic\n"

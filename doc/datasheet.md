@@ -142,7 +142,7 @@ The electrical characteristics from the signoff run of signoff/sunlift.toml that
 | ipd_stretch | stretch: power-down input current at 25 C with the clock running | tt, slow_cold, fast_hot; vin 0.8 V; temperature 25 C | 2.814 | 4.169 | 14.55 | at most 20 | nA | met, stretch | schematic | powerdown |
 | wake | enable to the output's 10 us running mean staying within 2 % of its final value, 0.6 V, 5 uA | tt, slow_cold, fast_hot; vin 0.6 V | 27.68 | 27.68 | 47.91 | at most 50 | us | met | schematic | wake |
 | startup | from a discharged output the comparator, supplied from that output, comes up and the output settles |  |  |  |  | at least 1 | 1 = started | no figure, pending |  | wake |
-| model_wake | the real-number model's wake-up time against the transistors' | tt; vin 0.6 V | 1.768 | 1.768 | 1.768 | at most 15 | % | met | schematic | model |
+| model_wake | the real-number model's wake-up time against the transistors' | tt; vin 0.6 V | 1.768 | 1.768 | 1.768 | at most 15 | % | met | model, fitted to the schematic | model |
 | ripple_steady | output ripple at 5 uA over a steady 20 us window, from an output precharged to 1.2 V | tt, slow_cold, fast_hot; vin 0.6 and 0.8 V | 30.2 | 31.83 | 72.98 | at most 60 | mV pk-pk | unmet, pending | schematic | regulation_load |
 | function_duty35 | regulation at 5 uA with a 35 % clk duty | slow_cold | 1 |  | 1 | at least 1 | 1 = regulating | met | schematic | regulation_duty35 |
 | function_duty65 | regulation at 5 uA with a 65 % clk duty | slow_cold | 1 |  | 1 | at least 1 | 1 = regulating | met | schematic | regulation_duty65 |
@@ -188,9 +188,9 @@ The electrical characteristics from the signoff run of signoff/sunlift.toml that
 | restart_clock_pause | after a 20 us clock pause at 5 uA the output settles again | slow_cold; vin 0.6 V | 1 |  | 1 | at least 1 | 1 = settled | met | schematic | wake_clock_pause |
 | load_step_low | lowest output after a 0 to 5 uA load step out of the idle rate | slow_cold, fast_hot; vin 0.6 V | 1.174 |  | 1.184 | at least 1.125 | V | met | schematic | load_step |
 | load_step_high | highest output after a 0 to 5 uA load step out of the idle rate | slow_cold, fast_hot; vin 0.6 V | 1.23 |  | 1.257 | at most 1.275 | V | met | schematic | load_step |
-| model_wake_time | the model's wake-up, fitted at each corner: the specification's wake-up limit, so a circuit fault shows in the model | tt, slow_cold, fast_hot; vin 0.6 V | 22.54 | 27.19 | 40.59 | at most 50 | us | met | schematic | model |
-| burst_vout_low | lowest output of the model over a 5 uA, 1 ms in 10 ms burst load (model) | tt; vin 0.6 V | 1.188 | 1.188 | 1.188 | at least 1.125 | V | met | schematic | burst |
-| burst_vout_high | highest output of the model over a 5 uA, 1 ms in 10 ms burst load (model) | tt; vin 0.6 V | 1.219 | 1.219 | 1.219 | at most 1.275 | V | met | schematic | burst |
+| model_wake_time | the model's wake-up, fitted at each corner: the specification's wake-up limit, so a circuit fault shows in the model | tt, slow_cold, fast_hot; vin 0.6 V | 22.54 | 27.19 | 40.59 | at most 50 | us | met | model, fitted to the schematic | model |
+| burst_vout_low | lowest output of the model over a 5 uA, 1 ms in 10 ms burst load (model) | tt; vin 0.6 V | 1.188 | 1.188 | 1.188 | at least 1.125 | V | met | model, fitted to the schematic | burst |
+| burst_vout_high | highest output of the model over a 5 uA, 1 ms in 10 ms burst load (model) | tt; vin 0.6 V | 1.219 | 1.219 | 1.219 | at most 1.275 | V | met | model, fitted to the schematic | burst |
 <!-- electrical table end -->
 
 The wake-up time, from pd falling to the moment after which the output's 10 us running mean stays
