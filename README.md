@@ -211,12 +211,15 @@ is plotted in `doc/burst_model.png`.
 
 ## 6. Run times
 
-Each run of the signoff run above, one ngspice thread each, eight at a time: regulation 87 to 292 s
-(31 runs, each ending 40 us after the output first reaches 1.15 V), the duty-limit regulation runs
-about 300 s, idle 237 s, wake 150 to 320 s and one wake run (slow_cold 0.8 V) past its 15-minute limit,
-the restart runs 150 to 170 s, the load step 64 to 117 s, power-down 10 to 13 s; block benches 3 to 75 s.
-The plan allowed 1.5 min for a whole-macro run: the first-cut clock generator's 363 transistors set
-the time (pending `run_time`).
+`.ci/run` in a fresh clone of this design took 3093 s on 8 cores that other simulations shared (the
+spec check 2643 s, the fault runs 413 s, the pump's own sign-off under a minute), over the 30-minute aim
+(pending `run_time`). In the earlier whole run of the same circuit, one ngspice thread a run and eight
+at a time, the regulation runs took 87 to 292 s each (each ending 40 us after the output first reaches
+1.15 V), the duty-limit regulation runs about 300 s, idle 237 s, wake 150 to 320 s with one wake run
+(slow_cold 0.8 V) past its 15-minute limit, the restart runs 150 to 170 s, the load step 64 to 117 s,
+power-down 10 to 13 s, and the block benches 3 to 75 s. The model bench runs a transistor wake-up at
+each corner besides its block decks (219 to 361 s a corner), and the burst bench about 2 minutes. The
+plan allowed 1.5 min for a whole-macro run: the first-cut clock generator's 363 transistors set the time.
 
 ## 7. Documents
 

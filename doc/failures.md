@@ -106,6 +106,32 @@ ripple is mended.
 | The restarts after a 5 us power-down pulse and from a 1.0 V output were judged unsettled at slow_cold 0.6 V | The grounded stage-2 top plates turn the stage-2 PMOS on, which discharge the output into the grounds in power-down and during the exit (1.2 V to 0.06 V in the 5 us pulse), so each restart is a full wake-up | Kept, because power-down clamps the output anyway; the two benches run to 80 and 65 us |
 | At entry from regulation the stage-2 PMOS n-well sits 0.41 V below vout and the stage-2 tub 0.43 V below it for about 1 us at slow_cold 0.6 V (open) | Grounding t2b kicks the n-well down through its kick MIM, while the PMOS, its gate grounded, holds t2a at vout, so the well return gated by t2a stays off; the 1 um tub selector follows v1's fall slowly | Open |
 
+### 2.3 Edge-to-decision path at ss 0 C (not yet adopted)
+
+The variants below were built on the first-cut clock generator and run on `clkgen_timing` at slow_cold
+0.6 V (a copy of the bench that also saved the internal nodes). At ss 0 C each gate on the path takes
+about 10 ns: window K began 56 to 62 ns after the clock edge, and OPEN, the clear of RUN, its buffer,
+ARM and the cmp buffer took another 100 ns. The last change (ARM opened on the RUN latch's own
+complement, and the NMOS of kb, ks, runc, run and cmpn 1.68 um wide) opens decisions about 40 ns sooner
+and brought the steady ripple at slow_cold 0.6 V from 73.0 to 27.5 mV (regulation_load; the row ripple
+there 31.0 mV, efficiency 49.8 %, wake 45.4 us), with 0 double toggles and a skew of 50.9 ns at slow_cold.
+It was run on single `signoff sim` benches only (clkgen_timing at three corners; regulation_load at
+slow_cold 0.6 V and fast_hot 0.8 V; regulation at slow_cold and tt 0.6 V; powerdown at fast_hot; idle at
+tt 0.6 V; wake at slow_cold 0.6 V), not through a whole sign-off run with its mismatch samples, and it
+raised the enabled no-load current to 1190 nA and the steady ripple at fast_hot 0.8 V to 59.4 mV, so the
+landed clock generator does not have it yet.
+
+| failure | cause | fix |
+|---|---|---|
+| The time-out toggle came later (197.9 ns against 171.7 ns) and the skew grew to 107.5 ns with the driver-input NOR NMOS at 3 um and the second pre-driver NMOS at 20 um, on top of the wider path NMOS | The NOR's two-high PMOS stack at L 0.5 then pulled a larger gate, and its slow edge left the second pre-driver conducting through both halves | Both kept at 1 and 12 um |
+| 18 toggle errors and a time-out delay of 453 ns when RUN was cleared from window K directly rather than from OPEN | The clear no longer waited for a decision to be owed (the failure of section 2 with a short K) | RUN is still cleared from OPEN |
+| With the pre-driver NMOS halved to 8 um (skew 43.9 ns at slow_cold) the macro's operating point was not found at slow_cold 0.6 V; the transient start dropped the output's initial condition (0.19 V instead of 1.2 V), so regulation_load read 214 mV with no regulation | A failed operating point falls back to a transient one that ignores `.ic` (a known ngspice trap); which netlists converge is not predictable | The pre-driver NMOS stays at 16 um, whose netlist converges |
+| Window E setting OPEN, with RUN's clear and ARM held off until window P ends, opened decisions 10 ns sooner still after a low or high result but 20 ns later after a timed-out edge (161 to 165 ns) | The clear of RUN then waited on a three-high and ARM on a five-high NMOS stack | Not adopted |
+| ARM opened on runr with no wider NMOS gave 1 toggle error and 1 double toggle at slow_cold | Not analysed further | The NMOS from the edge to cmp are 1.68 um wide; 0 and 0 |
+| The wider NMOS raised the clock generator's current while holding from 598.5 to 642.8 nA at slow_cold 0.6 V (limit 300 nA) | kb, ks and cmpn switch on every edge, and the wider gates load their inputs | Open (row clkgen_hold_current); with wide NMOS on RUN's latch and clear only, 620.1 nA, but that netlist's macro operating point was not found either |
+| Enabled no-load input current 1190 nA at tt 0.6 V against 950.6 nA on the previous netlist (limit 1300 nA, bench idle) | The idle run's single toggles came at an output of 1.215 to 1.23 V, the first 17.6 us in, against 1.207 to 1.214 V before, so the pump ran more often. A 30 us copy of the same deck with more nodes saved toggled at 0.63 us and not again, so the toggle times depend on the run; not analysed further | Open |
+| Steady ripple 59.4 mV at fast_hot 0.8 V against 55.8 mV on the previous netlist (limit 60 mV) | Not analysed | Open |
+
 ## 3. Comparator
 
 | failure | cause | fix |
