@@ -102,8 +102,8 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Static current at fast_hot 0.6 V: clkgen 9.1 uA while holding, the pump 3.9 uA back from vout; efficiency 26.2 %.
      - High
      - Planned: held PMOS gates from auxiliary capacitors, drivers' wells reverse-biased, lvt only on the decision path. Built in a pump variant (230 nA held) and a clkgen rewrite (1.7 to 5 uA), neither adopted (doc/failures.md, 1.1 and 2.1).
-     - ``clkgen_hold_current``, ``clkgen_hold_current_hot``, ``pump_hold_current``, ``efficiency``
-     - Open: clkgen holds 691 nA (tt) and 10.5 uA (fast_hot), the pump returns 3.9 uA at fast_hot; efficiency 26.1 % at fast_hot 0.6 V.
+     - ``clkgen_hold_current``, ``clkgen_hold_current_hot``, ``clkgen_driver_ioff_p``, ``pump_hold_current``, ``efficiency``
+     - Open: clkgen holds 691 nA (tt) and 10.5 uA (fast_hot), of which the off driver PMOS leak 3.34 uA (``clkgen_drivers`` at fast_hot 0.8 V, a ``signoff sim`` run); the pump returns 3.9 uA at fast_hot; efficiency 26.1 % at fast_hot 0.6 V.
    * - D2
      - Power-down exit drives both plates low at once and every top plate below ground; the simulator stalled at slow_cold 0.8 V.
      - High

@@ -17,7 +17,9 @@ toward the static-current and power-down findings of the review (a pump with for
 switch and gate plates for its held PMOS, a smaller clock generator with a sequenced power-down exit,
 and that exit sequence built into the present clock generator and pump) were built and simulated but not
 adopted, because none yet keeps every row that the macro meets; `doc/failures.md` (sections 1.1, 2.1 and
-2.2) keeps what they showed.
+2.2) keeps what they showed. A faster edge-to-decision path in the clock generator, which cut the steady
+ripple at slow_cold from 73.0 to 27.5 mV on single runs, has not yet been through a whole sign-off run
+(section 2.3 there).
 
 ## 1. Block diagram
 
