@@ -127,7 +127,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Medium
      - Regulation runs stop 40 us after the band is reached; block rows at every corner added.
      - the CI run
-     - Open: ``.ci/run`` in a fresh clone took 3093 s (spec 2643 s, faults 413 s) with the model, burst and steady-ripple benches; see B4.
+     - Open: ``.ci/run`` in a fresh clone took 2274 s (spec 1816 s, faults 425 s) with the model, burst, steady-ripple and driver benches; see B4.
    * - D6
      - The NMOS switches had no body bias.
      - Medium

@@ -58,16 +58,13 @@ The table below gives every row of `signoff/sunlift.toml`, locked and project ro
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
 from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of this design on
-2026-12-25 (the spec check took 44 min on 8 cores shared with other simulations; verdict SIGNOFF OPEN,
-every miss on the pending list). Transistor figures are from the schematic: transistor netlists from
+2026-12-25 (the spec check took 30 min on 8 cores; verdict SIGNOFF OPEN, every miss on the pending
+list). Transistor figures are from the schematic: transistor netlists from
 xschem, estimated wire loads and estimated junction areas. The rows `model_wake_time`, `burst_vout_low`
 and `burst_vout_high` are figures of the real-number model, and `model_wake` compares the model with the
 schematic; the table's source column names the netlists the model was fitted to. Rows that are missed
 stand in `signoff/pending` with their reason; `startup` gave no figure (the slow_cold 0.8 V wake run
-timed out). The four `clkgen_driver` rows were added after that run; their figures, from
-`signoff sim signoff/sunlift.toml clkgen_drivers` at each corner, are 249.8 uA (PMOS) and 265.9 uA
-(NMOS) on-current at slow_cold against 300 uA, and 3340 nA (PMOS) and 2.4 nA (NMOS) off-current at
-fast_hot against 750 and 30 nA.
+timed out).
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -98,10 +95,10 @@ fast_hot against 750 and 30 nA.
 | clkgen_timeout_delay | <= 100 | ns | 24.28 | 171.8 | 11.09 | -71.8 | schematic |
 | clkgen_hold_current | <= 300 | nA | 691 | 598.5 |  | -391 | schematic |
 | clkgen_hold_current_hot | <= 1500 | nA |  |  | 1.05e+04 | -9e+03 | schematic |
-| clkgen_driver_ion | >= 300 | uA |  |  |  | no figure |  |
-| clkgen_driver_ion_n | >= 300 | uA |  |  |  | no figure |  |
-| clkgen_driver_ioff_n | <= 30 | nA |  |  |  | no figure |  |
-| clkgen_driver_ioff_p | <= 750 | nA |  |  |  | no figure |  |
+| clkgen_driver_ion | >= 300 | uA |  | 249.8 |  | -50.2 | schematic |
+| clkgen_driver_ion_n | >= 300 | uA |  | 265.9 |  | -34.1 | schematic |
+| clkgen_driver_ioff_n | <= 30 | nA |  |  | 2.401 | +27.6 | schematic |
+| clkgen_driver_ioff_p | <= 750 | nA |  |  | 3340 | -2.59e+03 | schematic |
 | comp_decision_time | <= 150 | ns | 23.81 | 68.64 | 12.9 | +81.4 | schematic |
 | comp_decision_time_mismatch | <= 150 | ns | 24.21 | 71.63 | 13.2 | +78.4 | schematic |
 | comp_reset_time | <= 15 | ns | 2.784 | 7.572 | 1.95 | +7.43 | schematic |
@@ -213,9 +210,9 @@ is plotted in `doc/burst_model.png`.
 
 ## 6. Run times
 
-`.ci/run` in a fresh clone of this design took 3093 s on 8 cores that other simulations shared (the
-spec check 2643 s, the fault runs 413 s, the pump's own sign-off under a minute), over the 30-minute aim
-(pending `run_time`). In the earlier whole run of the same circuit, one ngspice thread a run and eight
+`.ci/run` in a fresh clone of this design took 2274 s on 8 cores (the spec check 1816 s, the fault
+runs 425 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`); an
+earlier run of the same circuit with other simulations sharing the cores took 3093 s. In the earlier whole run of the same circuit, one ngspice thread a run and eight
 at a time, the regulation runs took 87 to 292 s each (each ending 40 us after the output first reaches
 1.15 V), the duty-limit regulation runs about 300 s, idle 237 s, wake 150 to 320 s with one wake run
 (slow_cold 0.8 V) past its 15-minute limit, the restart runs 150 to 170 s, the load step 64 to 117 s,

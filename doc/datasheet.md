@@ -157,10 +157,10 @@ The electrical characteristics from the signoff run of signoff/sunlift.toml that
 | clkgen_timeout_delay | clk edge to phase mid-swing when no result came: the toggle at the edge | tt, slow_cold, fast_hot | 11.09 | 24.28 | 171.8 | at most 100 | ns | unmet, pending | schematic | clkgen_timing |
 | clkgen_hold_current | clkgen input current with a decision on every edge and the phases held | tt, slow_cold; vin 0.6 V | 598.5 | 691 | 691 | at most 300 | nA | unmet, pending | schematic | clkgen_timing |
 | clkgen_hold_current_hot | clkgen input current with a decision on every edge and the phases held, ff 70 C | fast_hot; vin 0.6 V | 1.05e+04 |  | 1.05e+04 | at most 1500 | nA | unmet, pending | schematic | clkgen_timing |
-| clkgen_driver_ion | plate driver PMOS on-current at |Vds| = vin: 30 pF of plate within T/8 of a 500 ns period |  |  |  |  | at least 300 | uA | no figure, pending |  | clkgen_drivers |
-| clkgen_driver_ion_n | plate driver NMOS on-current at Vds = vin: 30 pF of plate within T/8 of a 500 ns period |  |  |  |  | at least 300 | uA | no figure, pending |  | clkgen_drivers |
-| clkgen_driver_ioff_n | off plate driver NMOS with vin across it: half the power-down budget of both drivers |  |  |  |  | at most 30 | nA | no figure |  | clkgen_drivers |
-| clkgen_driver_ioff_p | off plate driver PMOS with vin across it, phases held: half the clkgen hold budget |  |  |  |  | at most 750 | nA | no figure, pending |  | clkgen_drivers |
+| clkgen_driver_ion | plate driver PMOS on-current at |Vds| = vin: 30 pF of plate within T/8 of a 500 ns period | slow_cold | 249.8 |  | 249.8 | at least 300 | uA | unmet, pending | schematic | clkgen_drivers |
+| clkgen_driver_ion_n | plate driver NMOS on-current at Vds = vin: 30 pF of plate within T/8 of a 500 ns period | slow_cold | 265.9 |  | 265.9 | at least 300 | uA | unmet, pending | schematic | clkgen_drivers |
+| clkgen_driver_ioff_n | off plate driver NMOS with vin across it: half the power-down budget of both drivers | fast_hot | 2.401 |  | 2.401 | at most 30 | nA | met | schematic | clkgen_drivers |
+| clkgen_driver_ioff_p | off plate driver PMOS with vin across it, phases held: half the clkgen hold budget | fast_hot | 3340 |  | 3340 | at most 750 | nA | unmet, pending | schematic | clkgen_drivers |
 | comp_decision_time | decision time, cmp rising to hi or lo rising, 10 mV at fb, vout 1.2 V | tt, slow_cold, fast_hot | 12.9 | 23.81 | 68.64 | at most 150 | ns | met | schematic | comp_timing |
 | comp_decision_time_mismatch | decision time over kit mismatch samples | tt, slow_cold, fast_hot; 4 mismatch samples a corner | 12.78 | 23.95 | 71.63 | at most 150 | ns | met | schematic | comp_timing |
 | comp_reset_time | cmp falling to the result line falling | tt, slow_cold, fast_hot | 1.95 | 2.784 | 7.572 | at most 15 | ns | met | schematic | comp_timing |
