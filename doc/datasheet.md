@@ -369,6 +369,8 @@ present bench (section 7).
 | pa to pb skew | 85.0 ns at slow_cold | at most 10 ns |
 | time-out toggle delay | 171.8 ns at slow_cold | at most 100 ns |
 | clock generator current while holding | 691 nA at tt, 10.5 uA at fast_hot | 300 nA, 1.5 uA hot |
+| plate driver on-current at slow_cold, 0.6 V | 249.8 uA (PMOS), 265.9 uA (NMOS) | at least 300 uA |
+| plate driver PMOS off-current at fast_hot, 0.8 V | 3340 nA | at most 750 nA |
 | pump mean current over 0 to 1.18 V | 12.0 uA at slow_cold | at least 13 uA |
 | pump step per toggle | 44.0 mV at fast_hot | at most 40 mV |
 | pump input over output charge | 3.47 at slow_cold | 3 to 3.26 |
