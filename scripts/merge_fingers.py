@@ -48,7 +48,6 @@ def merge(text):
         raise NetlistError("continuation lines are not expected in a flat extraction")
 
     groups = {}
-    order = []
     out = []
     for line in lines:
         words = line.split()
@@ -76,7 +75,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source,
                            "w": 0.0, "nf": 0, **{size: 0.0 for size in SIZES}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["w"] += params["w"] * params.get("m", 1)
