@@ -25,7 +25,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Self-timed control: a result line ends the decision; none by the next edge counts as run.
      - ``clkgen_timing`` (early, late, absent); ``regulation`` ripple at fast_hot 0.8 V
-     - Met: 0 toggle errors at every corner; ripple at fast_hot 0.8 V 54.2 mV (limit 60). Open: one double toggle and a 172 ns time-out delay at slow_cold.
+     - Met: 0 toggle errors at every corner; ripple at fast_hot 0.8 V 54.2 mV (limit 60). Open: one double toggle and a 172 ns time-out delay at slow_cold. The 54.2 mV is one toggle every sixth edge held steady through the window; the variants of doc/failures.md 2.4 read 53.5 to 67.4 mV there, a decision one edge early or late adding 6 to 9 mV at either end, so this row has no margin against change.
    * - R2
      - Kickback through the 100 kOhm reference source shifts vref by tens of mV.
      - High
@@ -109,7 +109,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, then in the present clkgen and pump (pdg from a clk-edge count, four top-plate grounds); neither adopted.
      - ``wake`` and ``startup`` at every corner and both vin ends; ``pd_exit`` (second build)
-     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes. The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2).
+     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes. The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2); with the faster decision path added, all six started in a whole sign-off run, but the ripple at fast_hot 0.8 V rose to 67.4 mV and the enabled current to 1618 nA; an exit delayed by an R C, the drivers pulling the plates low, took the top plates to -299 mV at fast_hot 0.8 V (doc/failures.md, 2.4).
    * - D3
      - No SR latch; a slow_cold mismatch sample said lo on every decision (vout 1.324 V).
      - High
@@ -188,11 +188,17 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - A gate-list rewrite (449 transistors, not adopted).
      - ``clkgen_hold_current``; ``clkgen_timing`` at slow_cold
      - Open: 691 nA held at tt; the rewrite (449 transistors) did not work at every corner.
+   * - F1
+     - After start-up the loop's threshold settles over about 30 us: at fast_hot 0.8 V the first toggles came at an output of 1.230 V, falling to 1.206 V.
+     - Medium
+     - The divider's compensation MIMs are equal while the top half's poly also loads its nodes to substrate, so the ratio just after a step is low and settles with the divider's R C (12 us). A top MIM of 22.6 um against 22 um mends it in a divider-only deck; not adopted (doc/failures.md, 2.4).
+     - ``div_ratio`` (its printed step_ratio, no row)
+     - Open: step_ratio 0.480 against a DC ratio of 0.499 at tt.
 
 2. Sources
 ----------
 
 Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
 plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
-plan. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
+plan; F1 was found while running the variants of doc/failures.md 2.4. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
 recorded in the README, with mismatch where a row has samples.

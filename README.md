@@ -17,9 +17,11 @@ toward the static-current and power-down findings of the review (a pump with for
 switch and gate plates for its held PMOS, a smaller clock generator with a sequenced power-down exit,
 and that exit sequence built into the present clock generator and pump) were built and simulated but not
 adopted, because none yet keeps every row that the macro meets; `doc/failures.md` (sections 1.1, 2.1 and
-2.2) keeps what they showed. A faster edge-to-decision path in the clock generator, which cut the steady
-ripple at slow_cold from 73.0 to 27.5 mV on single runs, has not yet been through a whole sign-off run
-(section 2.3 there).
+2.2) keeps what they showed. A faster edge-to-decision path in the clock generator (steady ripple at
+slow_cold 73.0 to 27.5 mV), that path together with the exit sequence (all six start-up runs start), a
+shorter exit delayed by an R C, and a retuned divider were each run through a whole sign-off run or
+single benches; each missed a locked row that the macro meets, most often the ripple at fast_hot
+0.8 V (53.5 to 67.4 mV against 60 mV, 54.2 mV on the macro), so none is adopted (section 2.4 there).
 
 ## 1. Block diagram
 
@@ -179,8 +181,9 @@ instance 1250 um2 of p-well a stage against 1005 um2 drawn): with the drawn figu
 runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes, where they take 3 to 5 with the
 estimates. The pump's extraction with its fingers merged (`make extraction`) and the drawn junctions
 tied to it ran in the macro at tt (regulation at 0.6 V, wake at 0.6 and 0.8 V), but the wake run at
-slow_cold 0.6 V stopped with "timestep too small", on this clock generator and on the one with the
-exit sequence, so the macro stays on the schematic (pending `pump_layout_in_macro`).
+slow_cold 0.6 V stopped with "timestep too small", on this clock generator, on the one with the exit
+sequence and on the one with the exit sequence and the faster decision path, so the macro stays on the
+schematic (pending `pump_layout_in_macro`).
 
 ## 5. Model
 

@@ -132,6 +132,28 @@ landed clock generator does not have it yet.
 | Enabled no-load input current 1190 nA at tt 0.6 V against 950.6 nA on the previous netlist (limit 1300 nA, bench idle) | The idle run's single toggles came at an output of 1.215 to 1.23 V, the first 17.6 us in, against 1.207 to 1.214 V before, so the pump ran more often. A 30 us copy of the same deck with more nodes saved toggled at 0.63 us and not again, so the toggle times depend on the run; not analysed further | Open |
 | Steady ripple 59.4 mV at fast_hot 0.8 V against 55.8 mV on the previous netlist (limit 60 mV) | Not analysed | Open |
 
+### 2.4 Power-down exit and decision path, third round (not adopted)
+
+Three netlists were run through a whole sign-off run of `signoff/sunlift.toml` on the schematic, each
+in a fresh clone (the first by `.ci/run`, whose fault check was then stopped; the others with
+`--only spec`): the exit sequence of section 2.2 together with the faster decision
+path of section 2.3, the faster decision path alone, and the landed circuit with a retuned divider. A
+fourth, a shorter exit in which pdg is pd with its fall delayed by an R C on vin and the plate drivers
+themselves pull both plates low under the top-plate grounds (an AOI in front of each driver, the
+landed pre-drivers kept), ran on single `signoff sim` benches (pd_exit at three corners and both ends
+of vin, regulation at fast_hot, wake at slow_cold 0.6 V). None is adopted: each misses a locked row
+that the landed circuit meets.
+
+| failure | cause | fix |
+|---|---|---|
+| Exit sequence with the faster decision path: all six wake runs start (startup met at every corner, slow_cold 0.6 V wake 46.3 us), every top plate within 44 mV of ground at the exit, ripple 29.4 mV at slow_cold 0.6 V; but ripple 64.9 and 67.4 mV at fast_hot 0.6 and 0.8 V (49.3 and 54.2 mV on the landed netlist), enabled no-load current 1618 nA against 1300 nA (four toggle cycles in the idle window against one), power-down 149.1 nA against 150 nA | The ripple and idle figures move with the phase of the output's limit cycle (below); the pre-driver split of the exit sequence also changes the plate edges | Not adopted |
+| Same netlist: regulation_load, wake_clock_pause and load_step at slow_cold 0.6 V started from an output of 0.17 V instead of their 1.2 V initial condition (ripple_steady read 264.6 mV) | No operating point was found, and ngspice's transient fallback drops `.ic` (`traps.md`) | Not mended |
+| Faster decision path alone: ripple 62.0 mV at fast_hot 0.8 V against 60 mV; the tt 0.6 V wake run stopped at 5.06 us with "timestep too small" on v1, at the power-down exit of review D2; enabled no-load current 1190 nA | The exit of D2 (both plates driven low, top plates below ground) is where the simulator stalls; ripple as below | Not adopted |
+| R C exit: with four 30 um grounds the top plates dipped to -72 to -138 mV at 0.6 V and -216 to -299 mV at 0.8 V (slow_cold to fast_hot) at the exit, against -100 mV; with 120 um grounds -35 mV at tt 0.6 V, -65 mV at slow_cold 0.8 V, -279 mV at fast_hot 0.8 V | The driver NMOS pull the plates low in about 15 ns at ff 70 C 0.8 V, so the grounds carry several hundred uA: the plan's slow ramp (about 1 us) is what keeps the top plates at ground | Not mended; 120 um grounds did not fit the device row of the layout (LVS: nw1a merged with vin) |
+| R C exit: ripple 61.5 to 63.4 mV at fast_hot 0.8 V and 56.6 to 69.3 mV at fast_hot 0.6 V; wake at slow_cold 0.6 V 46.1 us and started | As below | Not adopted |
+| Ripple at fast_hot 0.8 V swings between 53.5 and 67.4 mV from one netlist to the next | Each toggle lifts the output about 50 mV (a peak 100 ns after the toggle), and the output then falls about 35 mV/us (the 5 uA load and about 2 uA back into the held pump), so the loop settles into one toggle every sixth clock edge; a decision one edge early or late adds 6 to 9 mV at either end of the window, and where the window catches that is set by small timing changes anywhere in the loop | Open: the step at 0.8 V must come down, or the held pump's back-current (review D1), before the fast_hot ripple has a margin that survives a change |
+| In the R C exit runs at fast_hot 0.8 V the loop first toggled at an output of 1.230 V, and that level fell to 1.206 V over 30 us | The divider's compensation MIMs are equal, but the xhigh poly's own capacitance to substrate (half a segment's at each end, in the kit's model) slows the top half: just after a step the ratio is low (`div_ratio` prints step_ratio 0.480 against 0.499 at DC at tt in the recorded CI run; 0.486 1 us after a step in a divider-only deck) and settles with the divider's R C, about 12 us | A top MIM of 22.6 um against 22 um brings the ratio 1 us after a step within 0.6 % of DC at every corner (divider-only deck) and removed the drift. Run through a whole sign-off run on the landed circuit, it moved the ripple to 44.3 / 55.9 / 58.0 / 53.5 mV (tt, slow_cold, fast_hot at 0.6 V; fast_hot 0.8 V) from 30.5 / 50.9 / 49.3 / 54.2 mV, wake to 47.1 us at slow_cold and 25.8 us at fast_hot, and the idle run then held a single toggle burst in its 100 us, so iq_enabled could not be measured. Not adopted: the idle bench needs a longer record first, and the ripple margins came out smaller |
+
 ## 3. Comparator
 
 | failure | cause | fix |
@@ -173,6 +195,7 @@ landed clock generator does not have it yet.
 | With the drawn junction areas in the pump schematic, the whole-macro wake runs at slow_cold 0.6 V and tt 0.8 V had not finished after 14 minutes (3 to 5 minutes with the estimates) | Not analysed; the power-down exit drives both plates low at once and every top plate below ground (review D2), where the simulator is slowest | The schematic keeps the estimates until the exit sequence is in the macro (pending) |
 | Whole-macro runs on the extracted pump took about twice as long as on the schematic (a regulation run at tt 0.6 V: 8.5 against 4.7 minutes) | Magic extracts every finger as its own MOS: 249 switch fingers where the schematic has 28 devices | `scripts/merge_fingers.py` merges parallel fingers into one device with the summed width, areas and perimeters (`make extraction`): 4.5 minutes |
 | With the extracted pump and its drawn junctions the wake run at slow_cold 0.6 V stopped with "timestep too small" (at 11.1 us on the node pd; with the power-down exit sequence at 6.6 us on the ramp foot, and at 16.7 us with Gear integration, finger by finger or with rshunt) | Not found; on this clock generator the run stops at the power-down exit of review D2 (both plates driven low, top plates at -0.56 V); with the exit sequence it stops just after the first lift | Open: the macro benches keep the pump schematic (`signoff/pending` pump_layout_in_macro); regulation at tt 0.6 V and wake at tt 0.6 and 0.8 V ran on the extraction |
+| With the combined netlist of section 2.4 (exit sequence and faster decision path) and the extracted pump, the wake run at slow_cold 0.6 V stopped with "timestep too small" at 16.4 us (on vin's source) and, with other nodes saved, at 19.4 us on the exit ramp's foot; with Gear integration and with trtol = 1 at 17.4 us, again on the ramp foot | At each stop a time-out toggle had lifted pb about 40 ns before pa fell, and pa, with 0.26 pF of extracted plate capacitance to ground against the schematic's 0.47 pF estimate, was pushed 0.1 V above vin | Open: the phases' overlap at a time-out toggle at ss 0 C (clkgen_phase_skew) is the place to mend; the macro benches keep the pump schematic |
 
 ## 6. Model
 
