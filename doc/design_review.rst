@@ -193,7 +193,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Medium
      - The divider's compensation MIMs are equal while the top half's poly also loads its nodes to substrate, so the ratio just after a step is low and settles with the divider's R C (12 us). A top MIM of 22.6 um against 22 um mends it in a divider-only deck; not adopted (doc/failures.md, 2.4).
      - ``div_ratio`` (its printed step_ratio, no row)
-     - Open: step_ratio 0.480 against a DC ratio of 0.499 at tt.
+     - Open: step_ratio 0.480 against a DC ratio of 0.499 at tt. The retuned divider met every locked row in a whole sign-off run (iq_enabled from a 160 us idle run, 1056 nA) but is not adopted (doc/failures.md, 2.4).
 
 2. Sources
 ----------

@@ -152,7 +152,7 @@ that the landed circuit meets.
 | R C exit: with four 30 um grounds the top plates dipped to -72 to -138 mV at 0.6 V and -216 to -299 mV at 0.8 V (slow_cold to fast_hot) at the exit, against -100 mV; with 120 um grounds -35 mV at tt 0.6 V, -65 mV at slow_cold 0.8 V, -279 mV at fast_hot 0.8 V | The driver NMOS pull the plates low in about 15 ns at ff 70 C 0.8 V, so the grounds carry several hundred uA: the plan's slow ramp (about 1 us) is what keeps the top plates at ground | Not mended; 120 um grounds did not fit the device row of the layout (LVS: nw1a merged with vin) |
 | R C exit: ripple 61.5 to 63.4 mV at fast_hot 0.8 V and 56.6 to 69.3 mV at fast_hot 0.6 V; wake at slow_cold 0.6 V 46.1 us and started | As below | Not adopted |
 | Ripple at fast_hot 0.8 V swings between 53.5 and 67.4 mV from one netlist to the next | Each toggle lifts the output about 50 mV (a peak 100 ns after the toggle), and the output then falls about 35 mV/us (the 5 uA load and about 2 uA back into the held pump), so the loop settles into one toggle every sixth clock edge; a decision one edge early or late adds 6 to 9 mV at either end of the window, and where the window catches that is set by small timing changes anywhere in the loop | Open: the step at 0.8 V must come down, or the held pump's back-current (review D1), before the fast_hot ripple has a margin that survives a change |
-| In the R C exit runs at fast_hot 0.8 V the loop first toggled at an output of 1.230 V, and that level fell to 1.206 V over 30 us | The divider's compensation MIMs are equal, but the xhigh poly's own capacitance to substrate (half a segment's at each end, in the kit's model) slows the top half: just after a step the ratio is low (`div_ratio` prints step_ratio 0.480 against 0.499 at DC at tt in the recorded CI run; 0.486 1 us after a step in a divider-only deck) and settles with the divider's R C, about 12 us | A top MIM of 22.6 um against 22 um brings the ratio 1 us after a step within 0.6 % of DC at every corner (divider-only deck) and removed the drift. Run through a whole sign-off run on the landed circuit, it moved the ripple to 44.3 / 55.9 / 58.0 / 53.5 mV (tt, slow_cold, fast_hot at 0.6 V; fast_hot 0.8 V) from 30.5 / 50.9 / 49.3 / 54.2 mV, wake to 47.1 us at slow_cold and 25.8 us at fast_hot, and the idle run then held a single toggle burst in its 100 us, so iq_enabled could not be measured. Not adopted: the idle bench needs a longer record first, and the ripple margins came out smaller |
+| In the R C exit runs at fast_hot 0.8 V the loop first toggled at an output of 1.230 V, and that level fell to 1.206 V over 30 us | The divider's compensation MIMs are equal, but the xhigh poly's own capacitance to substrate (half a segment's at each end, in the kit's model) slows the top half: just after a step the ratio is low (`div_ratio` prints step_ratio 0.480 against 0.499 at DC at tt in the recorded CI run; 0.486 1 us after a step in a divider-only deck) and settles with the divider's R C, about 12 us | A top MIM of 22.6 um against 22 um brings the ratio 1 us after a step within 0.6 % of DC at every corner (divider-only deck) and removed the drift. Run through a whole sign-off run on the landed circuit, it moved the ripple to 44.3 / 55.9 / 58.0 / 53.5 mV (tt, slow_cold, fast_hot at 0.6 V; fast_hot 0.8 V) from 30.5 / 50.9 / 49.3 / 54.2 mV, wake to 47.1 us at slow_cold and 25.8 us at fast_hot, and the idle run then held a single toggle burst in its 100 us, so iq_enabled could not be measured; with a 160 us record (a `signoff sim` run of idle at tt 0.6 V) it read 1056 nA over three toggle cycles (950.5 nA landed). Not adopted: every locked row is met, but the ripple margins came out smaller, the idle bench and the datasheet's runs would have to be redone, and the gain shows in no row |
 
 ## 3. Comparator
 
