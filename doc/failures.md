@@ -106,7 +106,7 @@ ripple is mended.
 | The restarts after a 5 us power-down pulse and from a 1.0 V output were judged unsettled at slow_cold 0.6 V | The grounded stage-2 top plates turn the stage-2 PMOS on, which discharge the output into the grounds in power-down and during the exit (1.2 V to 0.06 V in the 5 us pulse), so each restart is a full wake-up | Kept, because power-down clamps the output anyway; the two benches run to 80 and 65 us |
 | At entry from regulation the stage-2 PMOS n-well sits 0.41 V below vout and the stage-2 tub 0.43 V below it for about 1 us at slow_cold 0.6 V (open) | Grounding t2b kicks the n-well down through its kick MIM, while the PMOS, its gate grounded, holds t2a at vout, so the well return gated by t2a stays off; the 1 um tub selector follows v1's fall slowly | Open |
 
-### 2.3 Edge-to-decision path at ss 0 C (not yet adopted)
+### 2.3 Edge-to-decision path at ss 0 C (not adopted)
 
 The variants below were built on the first-cut clock generator and run on `clkgen_timing` at slow_cold
 0.6 V (a copy of the bench that also saved the internal nodes). At ss 0 C each gate on the path takes
@@ -117,9 +117,8 @@ and brought the steady ripple at slow_cold 0.6 V from 73.0 to 27.5 mV (regulatio
 there 31.0 mV, efficiency 49.8 %, wake 45.4 us), with 0 double toggles and a skew of 50.9 ns at slow_cold.
 It was run on single `signoff sim` benches only (clkgen_timing at three corners; regulation_load at
 slow_cold 0.6 V and fast_hot 0.8 V; regulation at slow_cold and tt 0.6 V; powerdown at fast_hot; idle at
-tt 0.6 V; wake at slow_cold 0.6 V), not through a whole sign-off run with its mismatch samples, and it
-raised the enabled no-load current to 1190 nA and the steady ripple at fast_hot 0.8 V to 59.4 mV, so the
-landed clock generator does not have it yet.
+tt 0.6 V; wake at slow_cold 0.6 V), and it raised the enabled no-load current to 1190 nA and the steady
+ripple at fast_hot 0.8 V to 59.4 mV. Its whole sign-off run, and why it is not adopted, are in section 2.4.
 
 | failure | cause | fix |
 |---|---|---|
