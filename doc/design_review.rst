@@ -195,10 +195,41 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - ``div_ratio`` (its printed step_ratio, no row)
      - Open: step_ratio 0.480 against a DC ratio of 0.499 at tt. The retuned divider met every locked row in a whole sign-off run (iq_enabled from a 160 us idle run, 1056 nA) but is not adopted (doc/failures.md, 2.4).
 
+   * - G1
+     - The window-chain control cannot meet leakage and timing together: clkgen holds 10.5 uA at fast_hot 0.6 V, window K opens about 60 ns after the edge at ss 0 C, a time-out toggle lands 172 ns after its edge, steady ripple 73 mV at slow_cold.
+     - High
+     - The control of architecture revision 3 (pg, a decision per edge, no time-out) built with a new clock generator and comparator (doc/failures.md 7.1, 7.2); not adopted: its first attempt holds 389 / 316 / 2663 nA (tt / slow_cold / fast_hot, 0.6 V), takes 239 ns from edge to toggle below pg and 314 ns after lo at slow_cold, and has 386 transistors. The rows clkgen_start_delay (edge to toggle below pg, taking the limit of clkgen_timeout_delay), clkgen_result_delay and clkgen_toggle_delay replace clkgen_timeout_delay in that design.
+     - ``clkgen_timing`` at every corner; ``regulation_load`` (ripple_steady)
+     - Open on the landed circuit (figures of section 2 of the README). The new clock generator's figures are single ``signoff sim`` runs of its benches, schematic (doc/failures.md 7.2).
+   * - G2
+     - The plate drivers set the skew and the hot driver leakage: pa-pb skew 85 ns at slow_cold (pb one gate deeper than pa), the off driver PMOS leaks 3.34 uA at fast_hot 0.8 V with its well at vin.
+     - High
+     - pa and pb from one latch through equal chains, driver wells on max(vin, vout) when off (doc/failures.md 7.2): off PMOS 624 nA at fast_hot 0.8 V (limit 750), but skew 25.8 ns at slow_cold and 0.86 pC a toggle from vout into the switched wells; not adopted.
+     - ``clkgen_timing`` skew, ``clkgen_drivers`` at every corner
+     - Open on the landed circuit.
+   * - G3
+     - Gate plates on the plate phases cannot tolerate skew; the held cross-coupled PMOS take 3.9 uA from vout at fast_hot 0.6 V.
+     - High
+     - Transfer PMOS gated from gate plates on their own break-before-make phases ga/gb (doc/failures.md 7.3): through the new clock generator's drivers the held pump takes 172 nA at fast_hot 0.6 V after toggling, but 3.5 to 27 uA when the phases hold right after a long power-down (both gate plates of a stage low, neither restore on); not adopted.
+     - ``pump_hold`` through the clock generator at every corner
+     - Open on the landed circuit (3906 nA at fast_hot).
+   * - G4
+     - The power-down exit collapses both phases (both driver NORs read the collapsed gated supply), the phase register has no reset, only t1a and t1b have grounds; the junction row mixed modes.
+     - High
+     - Exit sequence counted on clk edges with pdg for the pump's grounds on every top plate and v1 (doc/failures.md 7.2, 7.3); in the whole macro at slow_cold 0.6 V every top plate stayed at or above -33 mV and every pump junction within 32 mV over the exit; the exit takes 7.6 to 9.0 us; not adopted. The landed benches now read the exit's junctions and top plates in the macro (rows exit_junction, exit_top_plate on ``wake``).
+     - ``wake`` at every corner and both ends of the input (exit_junction, exit_top_plate)
+     - Open on the landed circuit (top plates to -0.75 V, review D2).
+   * - G5
+     - Benches that flatter: pump benches on ideal complements, one junction maximum over every mode, steady-state benches whose dropped .ic goes unnoticed, no top-plate or v1 wiring in the top.
+     - Medium
+     - Every whole-macro bench now fails when vout at its first point is not the deck's .ic level within 50 mV (scripts/measure.py); the top carries the drawn pump's top-plate and v1 wiring (the extraction less Magic's overlap under each plate's own MIM), which moved the landed circuit's wake at slow_cold 0.6 V and ripple at fast_hot 0.8 V (README section 2); the regulation bench prints the input and output currents over the holds. The pump benches through the clock generator's drivers and the junction rows a mode were built for the new control (doc/failures.md 7) and are not in the landed benches.
+     - ``regulation``, ``idle``, ``wake`` and the other whole-macro benches
+     - Partly mended: start check and wiring landed; pump benches through the drivers open.
+
 2. Sources
 ----------
 
 Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
 plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
-plan; F1 was found while running the variants of doc/failures.md 2.4. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
+plan; F1 was found while running the variants of doc/failures.md 2.4, and G1 to G5 come from the review of the circuit over corners. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
 recorded in the README, with mismatch where a row has samples.

@@ -210,3 +210,98 @@ were built; each fit was checked against the transistors' wake-up at its corner.
 | The clkgen deck stopped at slow_cold ("timestep too small" on pd at 2.18 us) | Power-down exit while the pump's output ramped up from 0 V (review D2) | vout held at 1.2 V as in `clkgen_timing.sp`; the pump's power-down current comes from a power-down segment of the pump deck |
 | The model never woke at slow_cold | The toggle was timed from the clk edge; at ss 0 C it comes after the next edge, so the result-to-toggle delay came out negative | Toggles are timed from their own decision; `fit.py` refuses any delay outside a half period |
 | The model's wake is 15 % short at slow_cold and 27 % at fast_hot (1.8 % at tt) | The model ramps 5 to 15 % faster at every corner, and the transistors' output wanders after the ramp (fast_hot overshoots to 1.24 V then sits at 1.18 to 1.21 V; slow_cold settles at 1.233 V against the model's 1.203 V), which moves their 2 % settling point | Open (`signoff/pending` model_corners); the specification compares them at typical |
+
+## 7. The power-good control of architecture revision 3 (built, not adopted)
+
+The control of architecture revision 3 (review G1 to G5) was built as a whole: a comparator with a
+power-good output `pg`, a clock generator rebuilt around a decision per clock edge with gate phases
+`ga`/`gb`, a power-down exit counted on clk edges and a `pdg` output for the pump's grounds, a pump whose
+transfer PMOS are gated from gate plates on `ga`/`gb` with grounds on every top plate and v1, its
+layout redrawn (signoff/sunlift_pump.toml SIGNOFF PASS on it), the top on the new ports with the
+extracted top-plate and v1 wiring, the pump benches driven through the clock generator's own drivers,
+and the model following the new control. Its whole-macro runs (schematic, single `signoff sim` runs) met
+fewer locked rows than the landed circuit, so the macro keeps the landed circuit; the work is kept in the
+repository's history (the merge commit "Power-good control of architecture revision 3, not adopted",
+whose second parent holds every file). What it showed:
+
+| run (schematic) | new control | landed circuit |
+|---|---|---|
+| regulation, tt 0.6 V | regulates; 1.210 V, ripple 30.3 mV, efficiency 41.9 % | 52.2 % |
+| regulation, fast_hot 0.6 V | regulates; 1.210 V, ripple 36.9 mV, efficiency 31.0 % | 26.1 % |
+| idle, tt 0.6 V (iq_enabled, limit 1300 nA) | 3072 nA | 950.5 nA |
+| wake, slow_cold 0.6 V (limit 50 us) | not settled in 70 us: the output stalls at 1.10 to 1.12 V with a toggle on every edge | 47.9 us |
+| wake, slow_cold 0.6 V, exit figures | every top plate and v1 at or above -33 mV, junctions at most 32 mV forward over the exit | top plates to -0.75 V (review D2) |
+| pump_hold through the clock generator, fast_hot 0.6 V | 172 nA (limit 300) after toggling; 27 uA when the phases hold at once after a long power-down | 3906 nA |
+| clkgen power-down current, fast_hot 0.8 V (its bench, vout held) | 768 nA, against 60 nA planned; the locked ipd is 150 nA | 135.5 nA for the whole macro |
+
+### 7.1 Comparator with pg
+
+| failure | cause | fix |
+|---|---|---|
+| hvt detector against a vin-domain lvt keeper tripped at 0.955 to 1.09 V over corners and the ends of vin | The keeper's current goes with (vin - Vt)^2: 90 to 135 mV of trip | Reference of two standard-Vt NMOS diodes on vout: rising trip 1.043 to 1.046 V over corners |
+| Reference at L 20 flattened the current ratio above 1.05 V at ff 70 C | The hvt device leaves weak inversion while the stack current grows exponentially | Stack and sinks at L 10, two in series, W 1 |
+| W 0.42 hvt stacks tripped below 0.9 V at ff 70 C and at 1.07 V at ss 0 C | Narrow-width threshold moves differently over corners | hvt W 1.1 |
+| pg rose at 0.63 to 0.8 V on an 80 mV/us ramp | Femtoamp taps follow vout through their readers' gate capacitance | A vin-side not(vout) grounds the taps; a vout-gated PMOS holds pg's complement |
+| pg chattered at ff 70 C near its threshold | A nanoamp, low-gain node read by an inverter | Schmitt triggers on both taps |
+| Relaxation oscillation of pg at ff 70 C | The hysteresis switch at the bottom of a 12-device leg charged the leg's inner nodes when it opened | Switches at the top of the leg and of the hi-floor sink |
+| pg took 30 us to rise at ss 0 C 0.6 V | Standard-Vt PMOS in the vin shifter (about 10 nA) | lvt L 1 loads and driver, lvt NMOS driver |
+| hi gated only by the static tap first rose at 1.25 V on a 26 mV/us ramp (66 misses) | The nanoamp detector lags fast ramps | The first cut's hvt floor path kept beside it: the floor is the lower of the two |
+| A hi decision took 94 to 97 fC at ff 70 C | A 0.15 um tap device drove about 100 uA into the gh diode | That device at L 1 |
+| Open: pg rises about 200 mV late on a 26 mV/us ramp at ss 0 C; the hysteresis reads 27 to 36 mV static but 40 to 74 mV on 0.5 mV/us ramps; the charge over a decision period with pg's static current is 93.6 fC at fast_hot against 80 fC | The detector runs at 0.5 to 3 nA | Not mended |
+
+Figures (its benches at every corner with mismatch): pg rising 1.027 to 1.050 V, falling 0.979 to 0.997 V,
+at least 11 mV above the highest hi floor of its die; no miss from vout 0.9 V; decision 64.2 ns at
+slow_cold; pg's static current 21 nA from vout at tt and 53 nA at fast_hot.
+
+### 7.2 Clock generator around pg, first attempt
+
+Its benches (schematic, every corner): 386 transistors against the 120 to 150 planned; at tt and
+fast_hot every timing row met; at slow_cold start delay 239 ns (limit 100), toggle delay 314 ns (150),
+skew 25.8 ns (10) and 5 toggle errors; held current 389 / 316 / 2663 nA (tt / slow_cold / fast_hot at
+0.6 V); power-down current 71 nA at tt and 768 nA at fast_hot 0.8 V; drivers' on- and off-currents met;
+the exit from pd falling to the first lift 7.6 to 9.0 us.
+
+| failure | cause | fix |
+|---|---|---|
+| The idle rate engaged after a few toggles (tt) | The counter was cleared by `run`, a pulse a few gates wide that the L 1 clear gates filtered out | A run flag (an L 1 latch) holds the clear until the next decision opens |
+| The run flag cleared as soon as it was set | It was reset by `cmp`, and `lo` arrives while `cmp` is high | Reset only while a decision is open and unanswered |
+| Below pg only the first edge toggled (tt) | The edge pulse lasted only the copy latch's delay | Four L 1 inverters delay the copy latch's data |
+| The exit never ended at ss 0 C | L 1 counter pull-ups were only 1.8x their standard-Vt keepers | Pull-ups 0.84/1, keepers at L 8 |
+| Plate rise 150 ns at ss; the vmax rail sagged to 0.8 V | The well shifter's slow output left both well switches on | Shifter PMOS L 4, NMOS 4 um, vmax-domain buffers, selector 20/0.5 and 4 pF on vmax |
+| A plate stuck at 0.28 V through the exit (ff 0.8 V) | Its driver well sat at vin while not ready: about 9 uA against the ramp resistor | Well switched from the side request and ready |
+| Plates floored at about 70 mV after the ramp (ff 0.8 V) | Off-driver leakage through the 78 kOhm ramp | A clamp NMOS from count 12; pdg at count 14, ready at 15 |
+| Held current 5 uA at ff 70 C 0.6 V | Pre-driver PMOS up to 40 um lvt L 0.35 off in a hold | Pre-driver PMOS in the max(vin, vout) well: 2.66 uA; the rest is decision logic (open) |
+| Gates never made at ss with a toggle every edge | Break waited for the 4 pF gate load through a reverse-biased PMOS; make through a 4-high NAND | Gate-driver wells switched too, the plate latch opens on both drivers' command (open at ss) |
+| Every other edge lost at ss with the copy-latch gates in the vmax well | The copy latch closed too late | Reverted |
+| Open, found in the integration runs: each toggle draws 0.86 pC from vout into the driver wells (15 % of the pump's output charge at tt); clkgen's input charge a toggle beyond the plates' own is about 3.4 pC at tt; at ss 0 C the break comes about 100 ns after the edge, the plates cross about 185 ns after it and the make about 235 ns, so the transfer PMOS conduct about 120 ns of each 250 ns half period | Well switching between vin and vout on every toggle; 300/200 um drivers; a sequence of about 300 ns at ss 0 C | Not mended in the first attempt |
+
+### 7.3 Pump with gate plates and grounds, first attempt
+
+Behavioural phases with the clock generator's edges and skew (schematic): pump_current_1v15 22.5 / 10.24 /
+36.7 uA, mean 22.2 / 10.58 / 37.7 uA (limit 13 at slow_cold), step 44.8 mV at fast_hot (40), charge
+ratio 3.50 at slow_cold (3.26), held current 50.8 nA at fast_hot 0.6 V (limit 300; 3906 nA landed),
+junctions start 476 to 522 mV, run 157 to 325 mV, power-down 91 to 302 mV, exit 196 to 348 mV, top
+plates at exit -18 to -72 mV. Through the clock generator's drivers at slow_cold: 8.3 uA at 1.15 V and
+10.2 uA mean.
+
+| failure | cause | fix |
+|---|---|---|
+| 9.9 uA from vin in power-down | The n-well return to the tub (vin) and the n-well follower both on with the plates grounded | A series device opened by pd |
+| 98 nA in power-down at fast_hot 0.8 V | An lvt series device at Vgs 0 and a 16 um L 1 stage-1 tub selector | Standard-Vt series device, selector 4/1, pw1 grounded in power-down |
+| Stage-2 gate plate at -0.56 V and v1 at -0.16 V at the first gate edge after the exit | Gate plates left at v1 = 0 | A floor device keeps the gate plate up once pd is low (still -0.19 V at slow_cold, open) |
+| Plate 0.37 to 0.42 V above its n-well at the make (tt) | The PMOS's own gate-to-well capacitance kicks the well with its gate plate | Kick 50 -> 9 fF, 0.5 pF well capacitor to the output, follower gated by the twin plate: 0.27 V at tt, 0.33 V at fast_hot (open) |
+| Stage-1 plates 0.7 to 0.78 V above their n-wells at the exit | n-well returned to v1, still at 0 V | Return to the stage tub |
+| Flat about 10 uA from vout 0 to 1.15 V at slow_cold (I-V at held vout) | At vout 0 the stage-1 plates sag to 0.37 to 0.43 V, below vin; the gate plate's on level is the stage input, so the transfer PMOS gets only 0.39 V of gate drive where a cross-coupled gate (the sagging twin plate) gets 0.6 V | Open. Tried: stage-2 PMOS cross-coupled (+1.5 uA at vout 0); p-wells on the stage input (mean 12.8 uA, exit junctions 640 mV: pw1 snaps to vin with the plates at 0, review G4); p-wells on diode clamps to each plate with a weak pull-up (mean 11.9 uA); flying MIMs 110 um square (+47 %, but the step at fast_hot grows with them); NMOS 720 and 960 um (less) |
+| After a long power-down, or from the operating point at t = 0, both gate plates of a stage sit low (0.3 V at tt 0.6 V for stage 1) and both PMOS of a stage conduct: a hold right after the exit takes 3.5 uA (tt) to 27 uA (fast_hot 0.6 V) from vout | Each gate-plate restore is gated by the twin gate plate, so with both low neither turns on; the floors sit at vin less a threshold | Open. Tried: the restore gated by its own flying plate (exit junctions 560 to 670 mV), restoring to the twin flying plate (600 to 640 mV), a floor at v1 less a threshold (no help without toggles) |
+
+### 7.4 Pump layout for the gate-plate pump
+
+signoff/sunlift_pump.toml ended in SIGNOFF PASS on it (505.5 x 174.6 um, 66 devices and 8 ports in LVS,
+extracted pump_current_1v15 23.10 / 10.03 / 37.75 uA at tt / slow_cold / fast_hot).
+
+| failure | cause | fix |
+|---|---|---|
+| 100 DRC errors (LU.2.1) with 20 um NMOS fingers | n-diffusion in a tub more than 15 um from a p-tap | A second tap strip above the drain bars of rows taller than 14 um |
+| 72 metal2 spacing errors at the 2 um kick MIM | Its two stubs were 0.5 um apart | Kick bottom plate at least 3 um wide |
+| Extracted 9.85 uA at slow_cold against 10.10 uA on the schematic | Stage-2 gate-plate and top-plate wiring to quiet nets | Stage-2 gate-plate devices nearest the crossovers, restore in its own small tub, tracks ordered by cost: 10.03 uA |
+| Extracted current inflated by about 0.47 uA at slow_cold | Magic counts the metal4-to-metal3 overlap under each MIM (677 fF a flying MIM) besides the MIM device; the first layout's figures carried the same | Open: 9.56 uA without it; about 92 um flying MIMs would be needed |
