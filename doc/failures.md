@@ -294,6 +294,22 @@ plates at exit -18 to -72 mV. Through the clock generator's drivers at slow_cold
 | Flat about 10 uA from vout 0 to 1.15 V at slow_cold (I-V at held vout) | At vout 0 the stage-1 plates sag to 0.37 to 0.43 V, below vin; the gate plate's on level is the stage input, so the transfer PMOS gets only 0.39 V of gate drive where a cross-coupled gate (the sagging twin plate) gets 0.6 V | Open. Tried: stage-2 PMOS cross-coupled (+1.5 uA at vout 0); p-wells on the stage input (mean 12.8 uA, exit junctions 640 mV: pw1 snaps to vin with the plates at 0, review G4); p-wells on diode clamps to each plate with a weak pull-up (mean 11.9 uA); flying MIMs 110 um square (+47 %, but the step at fast_hot grows with them); NMOS 720 and 960 um (less) |
 | After a long power-down, or from the operating point at t = 0, both gate plates of a stage sit low (0.3 V at tt 0.6 V for stage 1) and both PMOS of a stage conduct: a hold right after the exit takes 3.5 uA (tt) to 27 uA (fast_hot 0.6 V) from vout | Each gate-plate restore is gated by the twin gate plate, so with both low neither turns on; the floors sit at vin less a threshold | Open. Tried: the restore gated by its own flying plate (exit junctions 560 to 670 mV), restoring to the twin flying plate (600 to 640 mV), a floor at v1 less a threshold (no help without toggles) |
 
+Second attempt (schematic, single `signoff sim` runs): the stage-1 gate plates made a latch (the restore
+to vin kept, a lift to a new rail vh1 = max(v1, vout) gated by the twin gate plate), the stage-2 gate
+plates given a second restore to v1 gated by stage 1's twin gate plate, and a bench that holds at once
+after a long power-down (pump_hold_cold). Held current after toggling 7.4 / 2.2 / 227 nA (tt / slow_cold /
+fast_hot, 0.6 V); held at once after power-down 86 / 69 / 704 nA (limit 300); strength through the
+drivers at slow_cold unchanged (10.20 uA mean, 8.29 uA at 1.15 V); exit junction 368 mV at fast_hot
+0.8 V (the stage-2 ground's p-well); the enabled idle current of the whole macro 3323 nA at tt 0.6 V
+against 3058 nA with the first-cut pump in the same macro, so the idle figure is set by the new clock
+generator and the loop, not by the pump.
+
+| failure | cause | fix |
+|---|---|---|
+| Output charge a toggle 13 % lower (2.13 against 2.49 pC at slow_cold) with the stage-1 lifts on the stage-2 tub | Charge the gate plates pushed into the tub raised it and the stage-2 n-wells | The lifts on their own rail vh1 with a 1/1 selector pair |
+| Held at once after a long power-down at fast_hot: 704 nA | With vout held at 1.2 V through the power-down, no node of the pump sits above vout before a toggle, so nothing can charge the off stage-2 gate plate above it | Open (in the macro vout is clamped to 0 in power-down and the pump toggles below pg before any hold) |
+| A gate plate 505 mV above its lift's n-well at start-up (fast_hot 0.8 V) | The n-well selector is off while both gate plates are high | Open |
+
 ### 7.4 Pump layout for the gate-plate pump
 
 signoff/sunlift_pump.toml ended in SIGNOFF PASS on it (505.5 x 174.6 um, 66 devices and 8 ports in LVS,
