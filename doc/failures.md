@@ -179,6 +179,7 @@ that the landed circuit meets.
 | clkgen_timing counted a toggle in the wrong segment | At 0.6 V a toggle lands more than the 100 ns guard after its edge | Toggles are counted over the edge window shifted by the shortest edge-to-toggle delay |
 | Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
 | The datasheet plots found no 5 uA, 0.6 V run although it had run | The load read from the command (5u) was compared exactly with 5e-6 | Loads and inputs are matched with a tolerance |
+| With the drawn pump's top-plate and v1 wiring in the top (0.22 to 0.23 pF a top plate, 0.42 pF on v1), the wake run at tt 0.6 V stopped at 5.08 us with "timestep too small" on v1, and iq_enabled read 1661 nA against 950.5 nA (.ci/run in a fresh clone); with the extraction's whole 0.85 pF a top plate taken to ground, wake at slow_cold 0.6 V was 54.5 us and ripple at fast_hot 0.8 V 64.3 mV (single runs) | 0.62 pF of each top plate's 0.85 pF is Magic's metal4-to-metal3 overlap under the plate's own MIM, which the kit's MIM model already counts; the stop is at the power-down exit of review D2, where both plates fall at once; the idle figure was not analysed | The wiring less that overlap is the estimate; it is not in the landed top (pending top_wiring) |
 | The restart after a 5 us power-down pulse was judged unsettled at slow_cold | The output was back at 1.22 V 28 us after the pulse, but the 50 us record ended before its 10 us mean had settled | The bench runs to 65 us |
 
 ## 5. Pump layout
