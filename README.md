@@ -12,16 +12,15 @@ schematic, with its first estimates of the junction areas (section 4). A real-nu
 model, fitted by Python to block simulations, stands for the macro in system simulation and runs the
 sensor node's burst load over milliseconds (section 5). The datasheet is `doc/datasheet.md`.
 
-What is not met or not built is listed in `signoff/pending`, which `make test` prints. Three redesigns
-toward the static-current and power-down findings of the review (a pump with forward body bias on every
-switch and gate plates for its held PMOS, a smaller clock generator with a sequenced power-down exit,
-and that exit sequence built into the present clock generator and pump) were built and simulated but not
-adopted, because none yet keeps every row that the macro meets; `doc/failures.md` (sections 1.1, 2.1 and
-2.2) keeps what they showed. A faster edge-to-decision path in the clock generator (steady ripple at
-slow_cold 73.0 to 27.5 mV), that path together with the exit sequence (all six start-up runs start), a
-shorter exit delayed by an R C, and a retuned divider were each run through a whole sign-off run or
-single benches; each missed a locked row that the macro meets, most often the ripple at fast_hot
-0.8 V (53.5 to 67.4 mV against 60 mV, 54.2 mV on the macro), so none is adopted (section 2.4 there).
+Of the specification's locked rows, the macro (schematic) meets regulation at 5 uA at every corner and
+both ends of the input, the mean output over corners and mismatch, the ripple, the enabled and
+power-down currents, the wake-up time and the model's agreement at typical; it misses the efficiency
+from 0.6 V at fast_hot (26.1 % against 40 %) and the start-up from power-down at slow_cold 0.8 V (the
+run does not finish: at the power-down exit both plates fall at once and every top plate goes below
+ground). Every row not met, and every part of the plan not yet built, is listed with its best figure in
+`signoff/pending`, which `make test` prints. The control of architecture revision 3 (a power-good, gate
+phases for the pump's held PMOS, a counted power-down exit) was built and run but is not in the macro;
+`doc/failures.md` section 7 keeps what it showed, and earlier variants are in its other sections.
 
 ## 1. Block diagram
 
