@@ -223,7 +223,7 @@ extracted top-plate and v1 wiring, the pump benches driven through the clock gen
 and the model following the new control. Its whole-macro runs (schematic, single `signoff sim` runs) met
 fewer locked rows than the landed circuit, so the macro keeps the landed circuit; the work is kept in the
 repository's history (the merge commit "Power-good control of architecture revision 3, not adopted",
-whose second parent holds every file). What it showed:
+whose other parents hold every file of the first and the second attempts). What it showed:
 
 | run (schematic) | new control | landed circuit |
 |---|---|---|
@@ -275,6 +275,27 @@ the exit from pd falling to the first lift 7.6 to 9.0 us.
 | Gates never made at ss with a toggle every edge | Break waited for the 4 pF gate load through a reverse-biased PMOS; make through a 4-high NAND | Gate-driver wells switched too, the plate latch opens on both drivers' command (open at ss) |
 | Every other edge lost at ss with the copy-latch gates in the vmax well | The copy latch closed too late | Reverted |
 | Open, found in the integration runs: each toggle draws 0.86 pC from vout into the driver wells (15 % of the pump's output charge at tt); clkgen's input charge a toggle beyond the plates' own is about 3.4 pC at tt; at ss 0 C the break comes about 100 ns after the edge, the plates cross about 185 ns after it and the make about 235 ns, so the transfer PMOS conduct about 120 ns of each 250 ns half period | Well switching between vin and vout on every toggle; 300/200 um drivers; a sequence of about 300 ns at ss 0 C | Not mended in the first attempt |
+
+Second attempt (432 transistors; schematic, single `signoff sim` runs): the phases follow clk directly
+below pg, break and make rebuilt around a 3-input NAND that reads its own plate near 70 % of vin and the
+twin plate below 25 %, driver NMOS 140 um, an exit counted to 7 edges with a stepped ramp, the power-down
+bench with vout clamped to 0 V. At slow_cold: start delay 191 to 209 ns (limit 100), toggle delay 297
+to 315 ns (150), skew 30 to 34 ns (10), the transfer window 21 to 34 % of the half period (asked 60 %),
+4 toggle errors, 0.84 pC a toggle from vout, the pump through these drivers 8.27 to 9.93 uA at 1.15 V
+(10.07 to 11.14 uA mean); held current 336 nA at slow_cold, 454 nA at tt, 3.2 to 3.8 uA at fast_hot
+0.6 V; power-down 1544 nA at fast_hot 0.8 V with vout at 0 V; exit 3.55 us (fast_hot) to 4.54 us
+(slow_cold) from pd falling to the first lift.
+
+| failure | cause | fix |
+|---|---|---|
+| Smaller well switches: plate rise 160 ns at ss 0 C, the gate phases never made | The shifter NMOS no longer beat its L 4 cross-coupled PMOS, so the driver wells stayed at vout | Sizes put back; the 0.84 pC a toggle from vout is mostly these switches' gate charge and the well capacitance (open: needs another well scheme) |
+| pdg fell at count 7 and rose again before ready | The ripple counter passes through other codes on its way from 7 to 8 | pdg at count 6, ready at count 7 |
+| The idle rate never began | The exit's counter clear fired again at every later count of 7 holds | The clear gated by the exit ramp |
+| The first lift crawled after ready | rdy at L 1 drove about 0.4 pF in 500 ns at ss 0 C | Wider, shorter rdy gates |
+| Held current 6.8 uA at fast_hot 0.6 V | Pre-driver pull-ups moved to a vin body for speed | L 0.5 with wider W: 3.2 to 3.8 uA (open) |
+| Make 3 to 7 ns before the plate's 90 % point at tt and fast_hot | The gate-phase NAND read the plate at a low threshold | Skewed sense near 70 %: fast_hot margin +7.6 ns, but the slow_cold window fell from 41 % to 21 % (open) |
+| At the exit at fast_hot 0.8 V with vout at 0 V pdg falls before the plates are below 50 mV | With vout at 0 the driver wells sit at vin and the off 300 um driver PMOS leak about 6 uA into the ramp resistors | Open |
+| Power-down 1.5 uA at fast_hot 0.8 V with vout at 0 V | Stacked pull-ups of the low pre-driver nodes have vin across them; their body on vout gives nothing once vout is clamped | Open (the first attempt's 768 nA was taken with vout at 1.2 V) |
 
 ### 7.3 Pump with gate plates and grounds, first attempt
 
