@@ -28,6 +28,17 @@ STARTED_MIN_V = 1.0
 DECOUPLING = 200e-12
 IDLE_SETTLE = 10e-6
 IDLE_BURST_GAP = 2e-6
+START_TOLERANCE = 0.05
+HOLD_MIN = 2 * CLOCK_PERIOD
+HOLD_GUARD = 300e-9
+
+# vout at t = 0 that each whole-macro deck sets with .ic; a failed operating
+# point drops .ic silently, so a run that starts elsewhere is not measured
+START_VOUT = {
+    "regulation": 0.0, "regulation_duty35": 0.0, "regulation_duty65": 0.0,
+    "regulation_load": 1.2, "idle": 1.19, "powerdown": 0.0, "wake": 0.0,
+    "wake_charged": 1.0, "wake_pd_pulse": 1.2, "wake_clock_pause": 1.2, "load_step": 1.2,
+}
 
 
 class MeasureError(Exception):
@@ -183,6 +194,64 @@ COMMON = ["time", "v(vout)", "v(vin)", "i(vvin)", "v(clksrc)", "i(vclk)", "v(vre
           "v(xdut.pa)"]
 
 
+def check_start(table, level, tolerance=START_TOLERANCE):
+    """vout at the first point must be the deck's .ic level within tolerance."""
+    first = float(table["v(vout)"][0])
+    if abs(first - level) > tolerance:
+        raise MeasureError(f"vout starts at {first:.4g} V, not {level:g} V +- {tolerance:g} V: "
+                           "the operating point failed and .ic was dropped")
+    return first
+
+
+def hold_windows(pa_edges, clk_edges, start, stop):
+    """Windows of whole clock periods inside the holds between toggles.
+
+    A hold is a gap of at least HOLD_MIN between phase toggles; its window runs
+    from the first clock edge HOLD_GUARD after the toggle to the last clock edge
+    of the same sense before the next toggle, so it holds whole clock periods.
+    """
+    inside = pa_edges[(pa_edges >= start) & (pa_edges <= stop)]
+    windows = []
+    for left, right in zip(inside[:-1], inside[1:]):
+        if right - left < HOLD_MIN:
+            continue
+        edges = clk_edges[(clk_edges >= left + HOLD_GUARD) & (clk_edges < right)]
+        if edges.size < 3:
+            continue
+        first = edges[0]
+        last = edges[-1] if (edges.size - 1) % 2 == 0 else edges[-2]
+        if last - first >= CLOCK_PERIOD:
+            windows.append((float(first), float(last)))
+    return windows
+
+
+def held_currents(table, start, stop, vin):
+    """Input current and the output's own drain while the phases are held.
+
+    i_hold_vin_ua: mean current from the input supply over the holds (the
+    clock generator held, decisions, and what the held pump returns to vin).
+    i_hold_vout_na: current drawn from vout over the holds beyond the load,
+    -C dv/dt - i_load (the comparator, divider, clamp and the held pump's
+    back-current), from vout's slope over each hold.
+    """
+    time = table["time"]
+    pa_edges = plate_transitions(time, table["v(xdut.pa)"], vin)
+    clk_edges = crossings(time, table["v(clksrc)"], vin / 2)
+    windows = hold_windows(pa_edges, clk_edges, start, stop)
+    if not windows:
+        # a loop that never holds a whole period gives no held figure; said so
+        return {"hold_windows": 0}
+    span = sum(right - left for left, right in windows)
+    charge_in = sum(integral(time, table["i(vvin)"], left, right) for left, right in windows)
+    drain = 0.0
+    for left, right in windows:
+        dv = np.interp(right, time, table["v(vout)"]) - np.interp(left, time, table["v(vout)"])
+        load = integral(time, table["i(vload)"], left, right)
+        drain += -DECOUPLING * dv - load
+    return {"hold_windows": len(windows), "hold_us": span * 1e6,
+            "i_hold_vin_ua": -charge_in / span * 1e6, "i_hold_vout_na": drain / span * 1e9}
+
+
 def regulation(table):
     time, vout = table["time"], table["v(vout)"]
     vin = float(np.median(table["v(vin)"]))
@@ -207,6 +276,7 @@ def regulation(table):
         "toggles": phase_toggles,
         "edges": clock_edges,
         "iin_ua": supplied / (stop - start) / vin * 1e6,
+        **held_currents(table, start, stop, vin),
     }
 
 
@@ -367,19 +437,29 @@ def main(argv):
     bench = argv[1]
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), bench + ".dat")
     if bench in ("regulation", "regulation_duty35", "regulation_duty65", "regulation_load"):
-        figures = regulation(read_table(path, COMMON + ["i(vload)"]))
+        table = read_table(path, COMMON + ["i(vload)"])
+        check_start(table, START_VOUT[bench])
+        figures = regulation(table)
     elif bench == "idle":
-        figures = idle(read_table(path, COMMON))
+        table = read_table(path, COMMON)
+        check_start(table, START_VOUT[bench])
+        figures = idle(table)
     elif bench == "powerdown":
-        figures = powerdown(read_table(path, COMMON))
+        table = read_table(path, COMMON)
+        check_start(table, START_VOUT[bench])
+        figures = powerdown(table)
     elif bench == "wake":
         table = read_table(path, COMMON + ["v(pd)"])
+        check_start(table, START_VOUT[bench])
         figures = wake(table, enable_time(table))
     elif bench in ("wake_charged", "wake_pd_pulse", "wake_clock_pause"):
         table = read_table(path, COMMON + ["v(mark)"])
+        check_start(table, START_VOUT[bench])
         figures = wake(table, event_time(table))
     elif bench == "load_step":
-        figures = load_step(read_table(path, COMMON + ["v(mark)"]))
+        table = read_table(path, COMMON + ["v(mark)"])
+        check_start(table, START_VOUT[bench])
+        figures = load_step(table)
     elif bench == "clkgen_timing":
         figures = clkgen_timing(read_table(path, ["time", "v(vin)", "i(vvin)", "v(clksrc)", "v(pa)",
                                                   "v(pb)"]))

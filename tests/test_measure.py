@@ -194,6 +194,63 @@ def test_powerdown_current():
     assert measure.powerdown(table)["iin_na"] == pytest.approx(75, rel=1e-3)
 
 
+def sparse_phase(time):
+    # one toggle every eighth edge: holds of three and a half periods between
+    edge = np.floor(time / 250e-9)
+    return np.where(np.floor(edge / 8) % 2 == 0, 0.0, VIN)
+
+
+def drooping(level, slope):
+    # a sawtooth: vout falls at slope (V/s) through each hold, back up at each toggle
+    def vout(time):
+        since = (time % 2e-6)
+        return np.where(time < 20e-6, level * time / 20e-6, level - slope * since)
+    return vout
+
+
+def test_held_currents_known_answer():
+    # 5 uA of load and 200 nA more drain 200 pF at 26 mV/us; 3 uA from the input
+    slope = 5.2e-6 / 200e-12
+    table = record(60e-6, drooping(1.2, slope), iin=-3e-6, pa=sparse_phase)
+    figures = measure.regulation(table)
+    assert figures["hold_windows"] >= 8
+    assert figures["i_hold_vout_na"] == pytest.approx(200, abs=5)
+    assert figures["i_hold_vin_ua"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_held_currents_a_rising_output_is_a_negative_drain():
+    # vout rising through the holds at 2 uA net: the drain beyond the load is -7 uA
+    table = record(60e-6, drooping(1.2, -2e-6 / 200e-12), pa=sparse_phase)
+    assert measure.regulation(table)["i_hold_vout_na"] == pytest.approx(-7000, abs=20)
+
+
+def test_held_currents_without_a_hold_says_so():
+    figures = measure.regulation(record(60e-6, ramp_then(1.2), pa=skipping_phase))
+    assert figures["hold_windows"] == 0 and "i_hold_vout_na" not in figures
+
+
+def test_hold_windows_hold_whole_periods():
+    clk = np.arange(0, 10e-6, 250e-9)
+    windows = measure.hold_windows(np.array([1.0e-6, 4.0e-6, 4.2e-6]), clk, 0, 10e-6)
+    assert len(windows) == 1
+    left, right = windows[0]
+    assert left == pytest.approx(1.5e-6) and (right - left) % 500e-9 == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bench,level", [("regulation_load", 1.2), ("idle", 1.19), ("wake_charged", 1.0)])
+def test_start_check_refuses_a_dropped_ic(tmp_path, bench, level):
+    table = record(60e-6, lambda time: 0.17 + 0 * time, pa=skipping_phase)
+    table["v(mark)"] = np.where(table["time"] > 10e-6, 1.0, 0.0)
+    path = tmp_path / f"{bench}.dat"
+    write(table, path)
+    with pytest.raises(measure.MeasureError, match="operating point"):
+        measure.main(["measure.py", bench, str(path)])
+    assert measure.check_start(record(1e-6, lambda time: level + 0.04 + 0 * time), level) \
+        == pytest.approx(level + 0.04)
+    with pytest.raises(measure.MeasureError):
+        measure.check_start(record(1e-6, lambda time: level - 0.06 + 0 * time), level)
+
+
 # ---------------------------------------------------------------------------
 # table input and the command line
 # ---------------------------------------------------------------------------
