@@ -55,15 +55,16 @@ PUMP_AVERAGE = 2e-6
 PUMP_HOLD = (35e-6, 38e-6)
 PUMP_PD = (40e-6, 42e-6)
 CLKGEN_PD = (1e-6, 2e-6)
-CLKGEN_RUN = (3e-6, 5e-6)
-CLKGEN_HOLD = (5.5e-6, 8.5e-6)
-CLKGEN_HOLD_START = 5e-6
-CLKGEN_IDLE = (10e-6, 14e-6)
-CLKGEN_ABSENT = (15.4e-6, 17e-6)
+CLKGEN_START = (5e-6, 7e-6)
+CLKGEN_RUN = (8e-6, 10e-6)
+CLKGEN_HOLD = (10.5e-6, 13.5e-6)
+CLKGEN_HOLD_START = 10e-6
+CLKGEN_IDLE = (15e-6, 19e-6)
+CLKGEN_ABSENT = (19.4e-6, 21e-6)
 STAND_IN_RESULT = 0.1 / 3.33e6
 COMP_WINDOW = (1.3e-6, 2.3e-6)
 COMP_DECISIONS = 4
-COMP_COUNT = 3
+COMP_COUNT = 4
 COMP_QUIET = (0.1e-6, 0.5e-6)
 COMP_OFFSET_STEP = 0.5e-3
 COMP_FLOOR_STEP = 6.25e-3
@@ -264,9 +265,8 @@ def clkgen_figures(table, vdd, q_phase_regulated):
         raise FitError("clkgen deck: fewer than three idle-rate decisions")
     idle_divide = int(round(float(np.median(idle_gaps)) / HALF_PERIOD))
 
-    # delays: edge to cmp, result to toggle, time-out toggle, power-down exit; a
-    # toggle on lo is timed from its own decision's cmp, because at ss 0 C it
-    # comes after the next edge
+    # delays: edge to cmp, result to toggle, edge to toggle below pg, power-down
+    # exit; a toggle on lo is timed from its own decision's cmp
     def delays(starts, later, window):
         found = []
         for start in starts[(starts >= window[0]) & (starts < window[1])]:
@@ -278,16 +278,25 @@ def clkgen_figures(table, vdd, q_phase_regulated):
         return float(np.mean(found))
     t_open = delays(clk, opened, CLKGEN_RUN)
     t_result_toggle = delays(opened, pa, CLKGEN_RUN) - STAND_IN_RESULT
-    t_timeout = delays(clk, pa, CLKGEN_ABSENT)
-    exit_open = opened[opened > pd_edges[0]]
-    if exit_open.size == 0:
-        raise FitError("clkgen deck: no decision after power-down")
-    t_exit = max(0.0, float(exit_open[0] - pd_edges[0]) - t_open)
-    for name, value in (("edge to cmp", t_open), ("result to toggle", t_result_toggle), ("time-out", t_timeout)):
+    t_start = delays(clk, pa, CLKGEN_START)
+    if count(pa, CLKGEN_ABSENT):
+        raise FitError("clkgen deck: a decision with no result toggled the phases")
+    # the exit ramps both plates low, then lifts one: the first plate rising
+    # after pd falls ends the exit, on the last clock edge before it
+    lifts = [edge for name in ("v(pa)", "v(pb)")
+             for edge in measure.plate_transitions(time, table[name], vdd)
+             if edge > pd_edges[0] and np.interp(edge + 5e-9, time, table[name]) > vdd / 2]
+    if not lifts:
+        raise FitError("clkgen deck: no plate lifted after power-down")
+    edges_before = clk[(clk < min(lifts)) & (clk > pd_edges[0])]
+    if edges_before.size == 0:
+        raise FitError("clkgen deck: no clock edge between pd falling and the first lift")
+    t_exit = max(0.0, float(edges_before[-1] - pd_edges[0]))
+    for name, value in (("edge to cmp", t_open), ("result to toggle", t_result_toggle), ("edge to toggle below pg", t_start)):
         if not 0 < value < HALF_PERIOD:
             raise FitError(f"clkgen deck: {name} {value * 1e9:.1f} ns outside a half period")
     print(f"clkgen delays: edge to cmp {t_open * 1e9:.1f} ns, result to toggle {t_result_toggle * 1e9:.1f} ns"
-          f" (stand-in result {STAND_IN_RESULT * 1e9:.1f} ns after cmp), time-out {t_timeout * 1e9:.1f} ns,"
+          f" (stand-in result {STAND_IN_RESULT * 1e9:.1f} ns after cmp), below pg {t_start * 1e9:.1f} ns,"
           f" power-down exit {t_exit * 1e9:.1f} ns; idle rate after {idle_holds} holds, every"
           f" {idle_divide} edges")
     return {
@@ -299,7 +308,7 @@ def clkgen_figures(table, vdd, q_phase_regulated):
         "clk_pd": -measure.mean(time, table["i(vvin)"], *CLKGEN_PD),
         "clk_t_open": t_open,
         "clk_t_toggle": t_result_toggle,
-        "clk_t_timeout": t_timeout,
+        "clk_t_start": t_start,
         "clk_t_exit": t_exit,
     }
 
@@ -328,12 +337,21 @@ def comp_figures(table, vdd):
         return before[-1]
     offset = float(np.interp(first_trip("v(hio)", "offset"), time, table["v(fbo)"])) - VREF - COMP_OFFSET_STEP / 2
     floor = float(np.interp(first_trip("v(hif)", "supply floor"), time, table["v(voutf)"])) - COMP_FLOOR_STEP / 2
+    pg_rise = rising(time, table["v(pgf)"], vdd / 2)
+    pg_fall = measure.crossings(time, table["v(pgp)"], vdd / 2)
+    if pg_rise.size != 1 or pg_fall.size != 1:
+        raise FitError(f"comp deck: pg rose {pg_rise.size} times on the up ramp and crossed "
+                       f"{pg_fall.size} times on the down ramp, once each expected")
+    v_pg = float(np.interp(pg_rise[0], time, table["v(voutf)"]))
+    pg_hyst = v_pg - float(np.interp(pg_fall[0], time, table["v(voutp)"]))
     q_vout = -measure.integral(time, table["i(vvot)"], *COMP_WINDOW) / COMP_DECISIONS
     q_vin = -measure.integral(time, table["i(vvin)"], *COMP_WINDOW) / COMP_DECISIONS / COMP_COUNT
     figures = {
         "comp_t_decide": float(np.mean(decide)),
         "comp_offset": offset,
         "comp_hi_floor": floor,
+        "comp_v_pg": v_pg,
+        "comp_pg_hyst": pg_hyst,
         "comp_q_vout": q_vout,
         "comp_q_vin": q_vin,
         "comp_i_off": -measure.mean(time, table["i(vvin)"], *COMP_QUIET) / COMP_COUNT,
@@ -373,9 +391,10 @@ def clamp_figures(table):
 MODEL_PARAMETERS = (
     "stages", "c_decouple", "step", "idle_holds", "idle_divide",
     "pump_q0", "pump_c1", "pump_c2", "pump_loss_q0", "pump_loss_c", "pump_back_out", "pump_back_in", "pump_pd",
-    "clk_static", "clk_q_decision", "clk_q_toggle", "clk_pd", "clk_t_open", "clk_t_toggle", "clk_t_timeout",
+    "clk_static", "clk_q_decision", "clk_q_toggle", "clk_pd", "clk_t_open", "clk_t_toggle", "clk_t_start",
     "clk_t_exit",
-    "comp_t_decide", "comp_offset", "comp_hi_floor", "comp_q_vout", "comp_q_vin", "comp_i_off",
+    "comp_t_decide", "comp_offset", "comp_hi_floor", "comp_v_pg", "comp_pg_hyst", "comp_q_vout", "comp_q_vin",
+    "comp_i_off",
     "div_ratio", "div_g", "div_g_pd", "clamp_g_off", "clamp_i_on", "clamp_g_on",
 )
 
@@ -451,9 +470,10 @@ def figures_from_tables(vdd, pump_path, clkgen_path, comp_path, div_path, clamp_
     pump, q_phase = pump_figures(measure.read_table(pump_path, [
         "time", "v(vp)", "i(vam)", "i(vvin)", "i(bpa)", "i(bpb)", "v(pa_s)", "v(pb_s)"]), vdd)
     clkgen = clkgen_figures(measure.read_table(clkgen_path, [
-        "time", "i(vvin)", "v(clksrc)", "v(pa)", "v(cmp)", "v(pd)"]), vdd, q_phase)
+        "time", "i(vvin)", "v(clksrc)", "v(pa)", "v(pb)", "v(cmp)", "v(pd)"]), vdd, q_phase)
     comp = comp_figures(measure.read_table(comp_path, [
-        "time", "i(vvin)", "i(vvot)", "v(voutf)", "v(cmp)", "v(hit)", "v(hio)", "v(hif)", "v(fbo)"]), vdd)
+        "time", "i(vvin)", "i(vvot)", "v(voutf)", "v(voutp)", "v(cmp)", "v(hit)", "v(hio)", "v(hif)", "v(fbo)",
+        "v(pgf)", "v(pgp)"]), vdd)
     divider = div_figures(measure.read_table(div_path, ["time", "v(vout)", "v(fb)", "i(vout)"]))
     clamp = clamp_figures(measure.read_table(clamp_path, ["time", "v(vout)", "i(vam)"]))
     return {**pump, **clkgen, **comp, **divider, **clamp}

@@ -38,13 +38,15 @@ module sunlift (
   real clk_q_toggle;      // C, from vin a toggle beyond the plate charge
   real clk_pd;            // A, from vin in power-down
   real clk_t_open;        // s, edge to cmp rising
-  real clk_t_toggle;      // s, result to phase toggle
-  real clk_t_timeout;     // s, edge to phase toggle when no result came
+  real clk_t_toggle;      // s, lo to phase toggle (through the gate-phase break)
+  real clk_t_start;       // s, edge to phase toggle below pg
   real clk_t_exit;        // s, pd falling to the first edge acted on
 
   real comp_t_decide;     // s, cmp rising to the result
   real comp_offset;       // V at fb, positive: fb must be higher for hi
   real comp_hi_floor;     // V, least vout at which hi can rise
+  real comp_v_pg;         // V, vout at which pg rises
+  real comp_pg_hyst;      // V, pg falls this much lower
   real comp_q_vout;       // C, from vout a decision
   real comp_q_vin;        // C, from vin a decision
   real comp_i_off;        // A, from vin with no supply on vout
@@ -58,7 +60,7 @@ module sunlift (
   real clamp_g_on;        // S, ... and its rise with vout
 
   // ---- parameter file --------------------------------------------------------
-  localparam int PARAMETER_COUNT = 33;
+  localparam int PARAMETER_COUNT = 35;
 
   // the parameter's number, or -1 for an unknown name
   task automatic set_parameter(input string name, input real value, output int index);
@@ -81,7 +83,7 @@ module sunlift (
     else if (name == "clk_pd")         begin clk_pd         = value; index = 16; end
     else if (name == "clk_t_open")     begin clk_t_open     = value; index = 17; end
     else if (name == "clk_t_toggle")   begin clk_t_toggle   = value; index = 18; end
-    else if (name == "clk_t_timeout")  begin clk_t_timeout  = value; index = 19; end
+    else if (name == "clk_t_start")    begin clk_t_start    = value; index = 19; end
     else if (name == "clk_t_exit")     begin clk_t_exit     = value; index = 20; end
     else if (name == "comp_t_decide")  begin comp_t_decide  = value; index = 21; end
     else if (name == "comp_offset")    begin comp_offset    = value; index = 22; end
@@ -95,6 +97,8 @@ module sunlift (
     else if (name == "clamp_g_off")    begin clamp_g_off    = value; index = 30; end
     else if (name == "clamp_i_on")     begin clamp_i_on     = value; index = 31; end
     else if (name == "clamp_g_on")     begin clamp_g_on     = value; index = 32; end
+    else if (name == "comp_v_pg")      begin comp_v_pg      = value; index = 33; end
+    else if (name == "comp_pg_hyst")   begin comp_pg_hyst   = value; index = 34; end
     else index = -1;
   endtask
 
@@ -125,12 +129,15 @@ module sunlift (
       $fatal(1, "sunlift: %0d parameters in %s, %0d wanted", count, path, PARAMETER_COUNT);
     if (c_decouple <= 0.0 || step <= 0.0 || idle_divide < 1.0 || stages < 1.0)
       $fatal(1, "sunlift: decoupling, step, idle divide or stages out of range");
+    if (comp_pg_hyst < 0.0 || comp_v_pg <= comp_pg_hyst)
+      $fatal(1, "sunlift: pg threshold or hysteresis out of range");
     ready = 1'b1;
   end
 
   // ---- state -------------------------------------------------------------------
   real awake_at;          // s, when edges are acted on again after pd falls
   bit  holding;           // phases held by the last decision
+  bit  pg;                // power-good: vout above the comparator's working supply
   bit  pending;           // a decision open
   int  serial;            // the open decision's number
   int  holds;             // holds in a row
@@ -179,8 +186,15 @@ module sunlift (
     end
   endtask
 
-  task automatic time_out();
-    #(clk_t_timeout / NANOSECOND);
+  // ---- pg: vout above the comparator's working supply, with hysteresis -----------
+  function automatic bit power_good();
+    if (vout > comp_v_pg) pg = 1'b1;
+    else if (vout < comp_v_pg - comp_pg_hyst) pg = 1'b0;
+    return pg;
+  endfunction
+
+  task automatic start_toggle();
+    #(clk_t_start / NANOSECOND);
     if (!pd) toggle_phases();
   endtask
 
@@ -192,25 +206,32 @@ module sunlift (
     return (idle_edges % int'(idle_divide)) != 0;
   endfunction
 
+  // Below pg every edge toggles the phases and opens no decision. Above it a
+  // decision still open at the next edge is closed there as a hold.
   always @(clk) begin : edge_decision
     if (ready && !pd && now_s() >= awake_at) begin
-      if (pending) begin
-        // no result by this edge: the phases toggle here, as on lo
+      if (!power_good()) begin
         pending = 1'b0;
         holds = 0;
         idle_edges = 0;
         fork
-          time_out();
+          start_toggle();
         join_none
-      end
-      if (!skips_edge()) begin
-        pending = 1'b1;
-        serial = serial + 1;
-        decisions = decisions + 1;
-        charge_in = charge_in + clk_q_decision;
-        fork
-          decide(serial);
-        join_none
+      end else begin
+        if (pending) begin
+          pending = 1'b0;
+          holds = holds + 1;
+          holding = 1'b1;
+        end
+        if (!skips_edge()) begin
+          pending = 1'b1;
+          serial = serial + 1;
+          decisions = decisions + 1;
+          charge_in = charge_in + clk_q_decision;
+          fork
+            decide(serial);
+          join_none
+        end
       end
     end
   end
@@ -238,6 +259,7 @@ module sunlift (
     charge_in = 0.0;
     awake_at = 0.0;
     holding = 1'b0;
+    pg = 1'b0;
     pending = 1'b0;
     serial = 0;
     holds = 0;

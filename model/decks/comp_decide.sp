@@ -10,6 +10,8 @@
 *       10 us (0.5 mV a decision); the first hi marks the trip point
 *   xf  supply floor: vref 0.6 V, fb = vref + 20 mV, vout ramped from 0.9 to
 *       1.2 V over 12 us (6.25 mV a decision); the first hi marks the floor
+*   xp  power-good: vout ramped down from 1.25 to 0.85 V over 12 us; pg
+*       falls at the lower threshold (xf's pg rises at the upper one)
 *   0-0.5 us  vout of xt at 0 and cmp low: its input current with no supply
 .include corner.spice
 
@@ -18,6 +20,7 @@ vvin  vin   0 {vdd}
 vvot  voutt 0 pwl(0 0 0.5u 0 0.6u 1.2)
 vvoo  vouto 0 1.2
 vvof  voutf 0 pwl(0 0.9 12.05u 1.2)
+vvop  voutp 0 pwl(0 1.25 0.5u 1.25 12.5u 0.85)
 
 * timing: divider on a copy of vout, reference through its source impedance
 vdiv  vtop  0 1.22
@@ -41,9 +44,16 @@ rcb   cbs cmpb 1k
 cwc   cmp  0 12f
 cwcb  cmpb 0 12f
 
-xt vin voutt 0 fb  vref  cmp cmpb hit lot sunlift_comp
-xo vin vouto 0 fbo vrefo cmp cmpb hio loo sunlift_comp
-xf vin voutf 0 fbf vrefo cmp cmpb hif lof sunlift_comp
+xt vin voutt 0 fb  vref  cmp cmpb hit lot pgt sunlift_comp
+cgt pgt 0 10f
+xo vin vouto 0 fbo vrefo cmp cmpb hio loo pgo sunlift_comp
+cgo pgo 0 10f
+xf vin voutf 0 fbf vrefo cmp cmpb hif lof pgf sunlift_comp
+xp vin voutp 0 fbf vrefo cmp cmpb hip lop pgp sunlift_comp
+chp hip 0 13f
+clp lop 0 13f
+cgf pgf 0 10f
+cgp pgp 0 10f
 cht hit 0 13f
 clt lot 0 13f
 cho hio 0 13f
@@ -53,10 +63,10 @@ clf lof 0 13f
 
 .tran 0.5n 13u
 .control
-save v(vin) i(vvin) i(vvot) v(voutf) v(cmp) v(hit) v(lot) v(hio) v(loo) v(hif) v(lof) v(fbo)
+save v(vin) i(vvin) i(vvot) v(voutf) v(voutp) v(cmp) v(hit) v(lot) v(hio) v(loo) v(hif) v(lof) v(fbo) v(pgf) v(pgp)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata comp_decide.dat v(vin) i(vvin) i(vvot) v(voutf) v(cmp) v(hit) v(lot) v(hio) v(loo) v(hif) v(lof) v(fbo)
+wrdata comp_decide.dat v(vin) i(vvin) i(vvot) v(voutf) v(voutp) v(cmp) v(hit) v(lot) v(hio) v(loo) v(hif) v(lof) v(fbo) v(pgf) v(pgp)
 .endc
 .end
