@@ -28,10 +28,12 @@ NMOS_W, NMOS_L, NMOS_NF = 480, 0.35, 24  # lvt L 0.35 (reverse short-channel eff
 PMOS_W, PMOS_L, PMOS_NF = 144, 0.35, 24  # L 0.35 is the lvt minimum; full vin of gate drive
 FLY_SIDE = 89.0         # 15.9 pF (14.0 pF at MIM low): least for 10 uA at 1.15 V, ss 0 C,
                         # with 40 ns plate edges, 10 ns skew and a 40 ns dead time (85.2: 9.7 uA)
-GATE_SIDE = 30.0        # 1.8 pF gate plate: carries the PMOS gate (about 0.5 pF) to 0.75 vin
+GATE_SIDE = 30.0        # 1.8 pF gate plate: swings the PMOS gate by 0.93 vin; two a gate
+                        # phase with their kicks, about 3.7 pF (the interface allows 5 pF)
 KICK_SIDE = 2.0         # 8 fF n-well kick from the gate plate: the PMOS's own gate-to-well
                         # capacitance (about 0.4 pF while off) already kicks the well
-WELL_SIDE = 16.0        # 0.5 pF from the n-well to the stage output: halves the gate's kick
+WELL_SIDE = 16.0        # 0.5 pF from the n-well to the stage output, against the gate's kick
+                        # (tt, running: 0.37 V forward with none, 0.31 V with it)
 RESTORE = (0.42, 1.0, 1)   # gate-plate restore: slow enough not to drain the plate in a dead time
 RETURN = (4, 0.35, 1)   # n-well return to the switch's source while it is off (W 1: the
                         # n-well 0.38 V below vout as pd grounds a lifted plate)
@@ -43,8 +45,9 @@ TUB = {"1": (4, 1.0),    # tub max selectors, L 1: stage 1's off one holds vin a
        "2": (16, 1.0)}   # power-down (2.3 nA/um at ff 70 C; W 16 took 37 nA, W 2 left the
                          # tub 0.33 V below vin at entry); stage 2's
                          # follows v1 in the first lifts after power-down
-GROUND = (4, 0.35, 1)   # top-plate and v1 grounds, lvt: about 1.5 kOhm at ss 0 C 0.6 V (the
-                        # interface asks 8 kOhm or less); W 32 loaded the plates for nothing
+GROUND = (4, 0.35, 1)   # top-plate and v1 grounds, lvt: a plate 0.5 mV (ff) to 2.9 mV (ss) up
+                        # under the exit ramp, a few hundred Ohm (the interface asks 8 kOhm
+                        # or less); W 32 loaded the plates for nothing
 CLAMP = (8, 0.35, 1)       # stage-2 gate-plate floor at exit
 BOUNDW = (4, 0.35, 1)      # bound-well devices of the stage-2 grounds
 INV = (2, 0.5, 1)       # pd inverter NMOS, standard Vt: picoamps while running
@@ -114,7 +117,7 @@ def half(block, k, side, low, high):
                    "L 0.35 for current at low Vgs, W 480 best at ss 0 C 1.15 V"))
     block.mos(f"MP{k}{up}", "pfet_01v8_lvt", plate, gate, high, nwell, PMOS_W, PMOS_L, PMOS_NF,
               note("transfers the lifted plate; gate on its own gate plate: at the stage "
-                   "input while on, 0.75 vin above it while off (E above its source)"))
+                   "input while on, 0.93 vin above it while off (E above its source)"))
     block.mos(f"SW{k}{up}", "nfet_01v8_lvt", pwell, twin, plate, pwell, *PSEL,
               note("p-well min selector: ties the p-well to this plate while the twin is up, "
                    "so the p-well is never above a plate (exit, start-up)"))

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 540 150 0 1 {name=l5 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 500 120 0 0 {name=l6 sig_type=std_logic lab=g1a}
 C {devices/lab_pin.sym} 540 90 0 1 {name=l7 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 540 120 0 1 {name=l8 sig_type=std_logic lab=nw1a}
-T {transfers the lifted plate; gate on its own gate plate: at the stage input while on, 0.75 vin above it while off (E above its source)} 590 100 0 0 0.2 0.2 {}
+T {transfers the lifted plate; gate on its own gate plate: at the stage input while on, 0.93 vin above it while off (E above its source)} 590 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 120 0 0 {name=SW1A
 W=4
 L=0.35
@@ -502,7 +502,7 @@ C {devices/lab_pin.sym} 540 1470 0 1 {name=l109 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 500 1440 0 0 {name=l110 sig_type=std_logic lab=g2a}
 C {devices/lab_pin.sym} 540 1410 0 1 {name=l111 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 540 1440 0 1 {name=l112 sig_type=std_logic lab=nw2a}
-T {transfers the lifted plate; gate on its own gate plate: at the stage input while on, 0.75 vin above it while off (E above its source)} 590 1420 0 0 0.2 0.2 {}
+T {transfers the lifted plate; gate on its own gate plate: at the stage input while on, 0.93 vin above it while off (E above its source)} 590 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1440 0 0 {name=SW2A
 W=4
 L=0.35
