@@ -220,6 +220,15 @@ let vjx = 0 - v(xdut.dnw2)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pgv1) - v(xdut.dnw2)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vplate = v(xdut.t1a)
+let vpx = v(xdut.t1b)
+let vplate = (vplate + vpx - abs(vplate - vpx))/2
+let vpx = v(xdut.t2a)
+let vplate = (vplate + vpx - abs(vplate - vpx))/2
+let vpx = v(xdut.t2b)
+let vplate = (vplate + vpx - abs(vplate - vpx))/2
+let vpx = v(xdut.v1)
+let vplate = (vplate + vpx - abs(vplate - vpx))/2
 let vox_max_v = 0
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.t1a) - v(xdut.t1b))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.t1a) - v(vin))))

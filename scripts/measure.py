@@ -31,6 +31,7 @@ IDLE_BURST_GAP = 2e-6
 START_TOLERANCE = 0.05
 HOLD_MIN = 2 * CLOCK_PERIOD
 HOLD_GUARD = 300e-9
+EXIT_WINDOW = 5e-6
 
 # vout at t = 0 that each whole-macro deck sets with .ic; a failed operating
 # point drops .ic silently, so a run that starts elsewhere is not measured
@@ -326,6 +327,18 @@ def wake(table, enable):
     }
 
 
+def exit_figures(table, enable):
+    """The pump's largest forward junction voltage and lowest top plate (or
+    v1) from the end of power-down to EXIT_WINDOW after it, from the deck's
+    vjvec and vplate columns."""
+    time = table["time"]
+    if not time[0] <= enable < enable + EXIT_WINDOW <= time[-1]:
+        raise MeasureError("the record does not hold the power-down exit window")
+    _, vj_max = extremes(time, table["vjvec"], enable, enable + EXIT_WINDOW)
+    plate_min, _ = extremes(time, table["vplate"], enable, enable + EXIT_WINDOW)
+    return {"exit_vj_mv": vj_max * 1e3, "exit_plate_min_v": plate_min}
+
+
 def event_time(table):
     """The one rising edge of the bench's event marker v(mark), 0 to 1 V."""
     time, mark = table["time"], table["v(mark)"]
@@ -449,9 +462,10 @@ def main(argv):
         check_start(table, START_VOUT[bench])
         figures = powerdown(table)
     elif bench == "wake":
-        table = read_table(path, COMMON + ["v(pd)"])
+        table = read_table(path, COMMON + ["v(pd)", "vjvec", "vplate"])
         check_start(table, START_VOUT[bench])
-        figures = wake(table, enable_time(table))
+        enable = enable_time(table)
+        figures = {**wake(table, enable), **exit_figures(table, enable)}
     elif bench in ("wake_charged", "wake_pd_pulse", "wake_clock_pause"):
         table = read_table(path, COMMON + ["v(mark)"])
         check_start(table, START_VOUT[bench])

@@ -162,6 +162,36 @@ def test_wake_of_a_step():
     assert figures["started"] == 1
 
 
+def exit_record(vj_peak, plate_low, at):
+    enable = 5e-6
+    step = lambda time: np.where(time < enable + 5e-6, 0.0, 1.2)
+    high = lambda time: np.where(time < enable, VIN, 0.0)
+    table = record(30e-6, step, pd=high)
+    time = table["time"]
+    table["vjvec"] = np.where(np.abs(time - at) < 10e-9, vj_peak, 0.1)
+    table["vplate"] = np.where(np.abs(time - at) < 10e-9, plate_low, 0.0)
+    return table, measure.enable_time(table)
+
+
+@pytest.mark.parametrize("at", [5.2e-6, 9.5e-6])
+def test_exit_figures_known_answer(at):
+    figures = measure.exit_figures(*exit_record(0.35, -0.12, at))
+    assert figures["exit_vj_mv"] == pytest.approx(350, abs=1)
+    assert figures["exit_plate_min_v"] == pytest.approx(-0.12, abs=1e-3)
+
+
+def test_exit_figures_ignore_what_comes_before_the_enable():
+    figures = measure.exit_figures(*exit_record(0.6, -0.5, 3e-6))
+    assert figures["exit_vj_mv"] == pytest.approx(100, abs=1)
+    assert figures["exit_plate_min_v"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_exit_figures_refuse_a_short_record():
+    table, enable = exit_record(0.3, 0.0, 6e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.exit_figures(table, 27e-6)
+
+
 def test_wake_refuses_a_rising_pd():
     rising = lambda time: np.where(time < 5e-6, 0.0, VIN)
     with pytest.raises(measure.MeasureError):
