@@ -334,7 +334,7 @@ def save_lines(ports, prefix):
 # bench file: the bench's nets on the block's ports, and the pump's instance path
 MACRO_PORTS = ("vin", "vout", "0", "xdut.pa", "xdut.pb", "xdut.ga", "xdut.gb", "xdut.pdg")
 BENCHES = {
-    "pump_strength.sp": (("vin", "vp", "0", "pa", "pb", "ga", "gb", "0"), "xdut"),
+    "pump_strength.sp": (("vin", "vp", "0", "pa", "pb", "ga", "gb", "pdg"), "xdut"),
     "pump_hold.sp": (("vin", "vout", "0", "pa", "pb", "ga", "gb", "0"), "xdut"),
     "pump_pd.sp": (("vin", "vout", "0", "pa", "pb", "ga", "gb", "pdp"), "xdut"),
     "wake.sp": (MACRO_PORTS, "xdut.xpump"),
