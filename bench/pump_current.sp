@@ -61,8 +61,8 @@ vam  vp vout 0
 xdut vin vp 0 pa pb ga gb 0 sunlift_pump
 * the drawn junctions' subcircuit (written with the layout) lists its nets;
 * this line must name them in its order
-xjunctions 0 xdut.pw1 xdut.v1 xdut.nw1a xdut.nw1b xdut.nw2a xdut.nw2b
-+ xdut.dnw1 xdut.dnw2 sunlift_pump_junctions
+xjunctions 0 vin xdut.pw1 xdut.pw2 xdut.nw1a xdut.nw1b xdut.nw2a xdut.nw2b
++ xdut.dnw1 xdut.dnw2 xdut.pgt2a xdut.pgt2b xdut.pgv1 sunlift_pump_junctions
 
 .save i(vam) v(vin) v(vout) v(pa) v(pb) v(xdut.v1)
 .tran 1n 11u

@@ -2,41 +2,76 @@
 # sunlift_pump.tcl  Magic script that draws the pump core
 # ---------------------------------------------------------------------------
 # Run by `make layout` in build/layout: magic -dnull -noconsole -rcfile
-# sky130A.magicrc sunlift_pump.tcl; writes sunlift_pump.mag and .gds there.
+# sky130A.magicrc sunlift_pump.tcl; writes sunlift_pump.mag and .gds there,
+# and the drawn well junctions as sunlift_pump.junctions.spice.
 #
 # Floorplan (um; the cell's centre line is x = 0, A half on the left, B its
-# mirror image on the right, drawn by the same code with x negated):
-#   y < 16      one row of devices, from the outer edge: the stage-1 tub,
-#               the plate ground, the stage-2 tub, the two PMOS n-wells,
-#               the kick MIMs; a substrate guard ring around it. The
-#               stage-1 p-well's power-down pair (MWP, MWN) sits astride
-#               the centre line, one device each side.
-#   16 .. 44    channel: one met3 track a net; every device terminal rises
-#               to its track on a met2 stub
-#   y > 47      the phase plate (met3) under the flying MIMs, whose top
-#               plates drop to their tracks on met4
-# Each stage's shared p-well is two islands, one a half, joined by its
-# track. The two cross-coupled pairs swap halves at the centre
-# (crossovers), and the B tub selectors swap gate and source: with MWP and
-# MWN the only shapes not mirrored.
+# mirror image on the right, drawn by the same code with x negated and with
+# the A half's net names, which the crossovers at the centre swap):
+#   y < GUARD   one row of devices, from the outer edge: the stage-1 tub
+#               (tub selector; p-well pw1 with the NMOS restore, p-well
+#               selector and gate-plate restore), the substrate row (top-plate
+#               ground, gate-plate floors MC), the stage-2 tub (selector;
+#               p-well pw2 as pw1; the top-plate ground's own p-well with its
+#               bound devices), the two PMOS n-wells (switch, return, bound,
+#               bound opener), the kick and well MIMs; a substrate guard ring
+#               around it. Astride the centre line, drawn once: the pd
+#               inverter (its PMOS in an n-well on vin), the stage-1 p-well's
+#               power-down NMOS, and the v1 ground in its own p-well in a
+#               stage-2 tub.
+#   channel     one met3 track a net; every device terminal rises to its
+#               track on a met2 stub; gate tracks nearest the devices, a
+#               quiet rail between the two tracks of each cross-coupled pair
+#   above       the phase plate (met3, pa / pb) under the flying MIMs and the
+#               gate-phase plate (ga / gb) under the gate-plate MIMs, whose
+#               top plates drop to their tracks on met4
+# Shapes not mirrored: the centre group, the crossovers, and the B tub
+# selectors, which swap gate and source (both on shared rails).
 
 # a fresh cell: load would read the last run's .mag and paint over it
 file delete -force sunlift_pump.mag
 load sunlift_pump -force
 snap internal
 
-# one stage's tub from x: the selector's n-well region, then the NMOS
-# p-well island on pwell; returns the x after it
-proc stage_tub {B k low high pwell x} {
-    if {$B} { set sel [D plvt SELECT $low $high dnw$k] } else { set sel [D plvt SELECT $high $low dnw$k] }
-    set nw [row $x n dnw$k [list $sel]]
-    set x [expr {[lindex $nw 1] + 4.0}]
-    set pw [row $x p $pwell [list [D nlvt NMOS t${k}b $low t${k}a]]]
-    junction DD$k ps2dn vss dnw$k [tub [list $pw] [list $nw]]
-    junction DW$k pw2dn $pwell dnw$k [well $pw]
-    return [expr {[lindex $pw 1] + 10.0}]
+# ---- sizes (xschem/gen_pump.py), um --------------------------------------------
+# MOS: finger width, fingers, length
+array set size {
+    NMOS    {20 24 0.35}
+    PMOS    {12 12 0.35}
+    PSEL    {4 1 0.35}
+    RESTORE {0.42 1 1.0}
+    CLAMP   {8 1 0.35}
+    RETURN  {4 1 0.35}
+    BOUND   {8 1 0.5}
+    OPEN    {8 1 0.35}
+    TUB1    {4 1 1.0}
+    TUB2    {8 2 1.0}
+    GROUND  {4 1 0.35}
+    BOUNDW  {4 1 0.35}
+    INV     {2 1 0.5}
+    INVP    {4 1 1.0}
 }
+# MIM sides: flying, gate plate, n-well kick, well capacitor
+array set side_of {FLY 89.0 GATE 30.0 KICK 2.0 WELL 16.0}
+# gaps between the rows of the device row
+set TUBGAP 10.0
+set WELLGAP 6.0
+# the centre group spans |x| < CENTRE; the crossovers |x| < 6
+set CENTRE 30.0
+# cell half width beyond the flying MIMs' need, for the device row
+set ROWEXTRA 12.0
+# channel: track pitch and width
+set PITCH 2.0
+set TW 0.8
 
+# channel tracks, lowest nearest the devices; each cross-coupled pair
+# (own, twin) with a quiet rail between its two tracks, own below twin
+set order {pd pdb vss pgv1 pw1 g1a dnw1 g1b pw2 g2a dnw2 g2b nw1a rs1a nw2a rs2a pgt2a
+           t1a vin t1b t2a vout t2b v1}
+set shared {vin v1 vout vss pd pdb pw1 pw2 dnw1 dnw2 pgv1}
+set pairs {t1 g1 t2 g2}
+
+# ---- painting ----------------------------------------------------------------
 # paint or erase one rectangle, um, mirrored by side
 set side 1
 proc B {x1 y1 x2 y2} {
@@ -60,49 +95,27 @@ proc V {via x1 y1 x2 y2} {
     }
 }
 
-# channel tracks, lowest nearest the devices: the nets of the centre
-# devices first (their stubs then stay below the crossovers), then each
-# cross-coupled pair (own, twin) with a quiet rail between its two tracks
-set TRACK0 16.0
-set PITCH 2.0
-set TW 0.8
-set order {pd vss pw1 vin t1a dnw1 t1b nw1a v1 t2a dnw2 t2b nw2a vout}
-set i 0
-foreach net $order {
-    if {$net ne "-"} { set track($net) [expr {$TRACK0 + $i * $PITCH}] }
-    incr i
-}
-set TOP [expr {$TRACK0 + $i * $PITCH}]
-set shared {vin v1 vout vss pd pw1 dnw1 dnw2}
-# device sizes (xschem/gen_pump.py): per-finger width, fingers, length, um
-array set size {
-    NMOS     {10 48 0.35}
-    PMOS     {12 12 0.35}
-    RETURN   {1 1 0.35}
-    SELECT   {1 1 1.0}
-    WELLUP   {4 1 1.0}
-    PDGROUND {1 1 0.5}
-}
-# MIM sides, um: flying, kicks
-array set side_of {FLY 85.2 KICK 4.0}
-# half width: the MIM row (see half) and 1.6 um of phase plate beyond it
-set HALFW [expr {10.0 + 2.0 * (2.0 + $side_of(FLY)) + 1.6}]
 # a device row entry: kind, size, gate, source, drain
 proc D {kind key g s d} {
     global size
     return [list $kind {*}$size($key) $g $s $d]
 }
-set pairs {t1 t2}
 
-# nets of the B half as the A half's names: the B twin of SP1A and SP2A
-# swaps gate and source (both on shared rails)
-proc net {name} { return $name }
+# the x span a net's track must cover, by side and net (physical x)
+proc reach {name x} {
+    global side lo hi
+    set k "$side,$name"
+    set px [expr {$side * $x}]
+    if {![info exists lo($k)] || $px < $lo($k)} { set lo($k) $px }
+    if {![info exists hi($k)] || $px > $hi($k)} { set hi($k) $px }
+}
 
 # met2 stub from (x, y) up to a net's track, via2 there
 proc stub {x y name} {
-    global track TW reach
+    global track TW
     set yt $track($name)
-    if {![info exists reach($name)] || $x < $reach($name)} { set reach($name) $x }
+    reach $name [expr {$x - 0.17}]
+    reach $name [expr {$x + 0.43}]
     R metal2 $x $y [expr {$x + 0.26}] [expr {$yt + $TW - 0.1}]
     V via2 [expr {$x - 0.17}] [expr {$yt + 0.1}] [expr {$x + 0.43}] [expr {$yt + 0.7}]
 }
@@ -112,10 +125,10 @@ proc stub {x y name} {
 # even stripes (sources) joined on met2 across the diff, odd ones (drains)
 # on met1 above the bar. Returns the right edge.
 proc mos {kind x0 w nf l g s d} {
-    array set fet {n nmos nlvt nmoslvt plvt pmoslvt}
+    array set fet {n nmos nlvt nmoslvt p pmos plvt pmoslvt}
     set p [expr {$l + 0.29}]
     set X [expr {0.29 + $nf * $p}]
-    if {$kind eq "plvt"} { set dif pdiff; set con pdiffc } else { set dif ndiff; set con ndiffc }
+    if {[string index $kind 0] eq "p"} { set dif pdiff; set con pdiffc } else { set dif ndiff; set con ndiffc }
     R $dif $x0 0 [expr {$x0 + $X}] $w
     set yb [expr {$w + 0.3}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -170,9 +183,13 @@ proc tap {kind xa xb name} {
     stub [expr {$xa + 0.1}] -0.73 $name
 }
 
-# a row of devices from x with its tap strip; devices: {kind w nf l g s d}
-# Returns {xmin xmax ymax}.
+# a row of devices from x with its tap strip; devices: {kind w nf l g s d}.
+# A row taller than TALL gets a second tap strip above its drain bars,
+# joined to the first by the tap's stub (a diffusion in a tub must lie
+# within 15 um of a tap, LU.2.1). Returns {xmin xmax ymax}.
+set TALL 14.0
 proc row {x tapkind body devices} {
+    global TALL
     set xa $x
     set x [expr {$x + 0.8}]
     set ymax 0
@@ -182,7 +199,81 @@ proc row {x tapkind body devices} {
         set ymax [expr {max($ymax, $w + 1.4)}]
     }
     tap $tapkind $xa $x $body
+    if {$ymax > $TALL} {
+        set y [expr {$ymax + 0.4}]
+        if {$tapkind eq "p"} { set t psubdiff; set c psubdiffcont } else { set t nsubdiff; set c nsubdiffcont }
+        R $t $xa $y $x [expr {$y + 0.5}]
+        R $c [expr {$xa + 0.12}] [expr {$y + 0.165}] [expr {$x - 0.12}] [expr {$y + 0.335}]
+        R locali [expr {$xa + 0.04}] [expr {$y + 0.085}] [expr {$x - 0.04}] [expr {$y + 0.415}]
+        R viali [expr {$xa + 0.12}] [expr {$y + 0.165}] [expr {$x - 0.12}] [expr {$y + 0.335}]
+        R metal1 [expr {$xa + 0.06}] [expr {$y + 0.1}] [expr {$x - 0.06}] [expr {$y + 0.4}]
+        V via1 [expr {$xa + 0.1}] [expr {$y + 0.12}] [expr {$xa + 0.36}] [expr {$y + 0.38}]
+        set ymax [expr {$y + 0.9}]
+    }
     return [list $xa $x $ymax]
+}
+
+# the well rect of a row: {xmin xmax ymax} -> {x1 y1 x2 y2}
+proc well {r} {
+    lassign $r a b y
+    return [list [expr {$a - 1.0}] -1.85 [expr {$b + 1.0}] [expr {$y + 1.0}]]
+}
+proc nwell_region {r} { R nwell {*}[well $r] }
+
+# drawn well junctions: area (um2) and perimeter (um), summed by name
+proc junction {name model anode cathode rect} {
+    global junctions
+    lassign $rect x1 y1 x2 y2
+    set a [expr {($x2 - $x1) * ($y2 - $y1)}]
+    set p [expr {2 * (($x2 - $x1) + ($y2 - $y1))}]
+    if {[info exists junctions($name)]} {
+        lassign $junctions($name) m an ca a0 p0
+        set a [expr {$a + $a0}]; set p [expr {$p + $p0}]
+    }
+    set junctions($name) [list $model $anode $cathode $a $p]
+}
+
+# a tub (deep n-well) over the p-well islands and n-well regions given as
+# {xmin xmax ymax}: nwell everywhere in it but on the islands. Drawn after
+# the devices: nwell painted over ndiff turns it to pdiff, so none is.
+proc tub {islands nregions} {
+    global ROWTOP
+    set xs {}
+    foreach r [concat $islands $nregions] { lappend xs {*}[lrange $r 0 1] }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 2.6}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 2.6}]
+    set y2 [expr {$ROWTOP + 2.6}]
+    R dnwell $x1 -3.0 $x2 $y2
+    set n1 [expr {$x1 - 0.6}]; set n2 [expr {$x2 + 0.6}]; set top [expr {$y2 + 0.6}]
+    R nwell $n1 -3.6 $n2 -1.85
+    set left $n1
+    foreach r [lsort -real -index 0 $islands] {
+        lassign $r a b y
+        R nwell $left -1.85 [expr {$a - 1.0}] $top
+        R nwell [expr {$a - 1.0}] [expr {$y + 1.0}] [expr {$b + 1.0}] $top
+        set left [expr {$b + 1.0}]
+    }
+    R nwell $left -1.85 $n2 $top
+    return [list $n1 -3.6 $n2 $top]
+}
+
+# one tub from x: the n-well region with its devices (body: the tub), then
+# each p-well island {body junction-name physical-body devices}; the tub's
+# junction to the substrate is DD$k. Returns the x after it.
+proc stage_tub {k ndevices islands x} {
+    global TUBGAP
+    set nw [row $x n dnw$k $ndevices]
+    set x [expr {[lindex $nw 1] + 4.0}]
+    set rows {}
+    foreach island $islands {
+        lassign $island body jname jbody devices
+        set pw [row $x p $body $devices]
+        lappend rows $pw
+        junction $jname pw2dn $jbody dnw$k [well $pw]
+        set x [expr {[lindex $pw 1] + 4.0}]
+    }
+    junction DD$k ps2dn vss dnw$k [tub $rows [list $nw]]
+    return [expr {$x - 4.0 + $TUBGAP}]
 }
 
 # MIM: square of side a at (x, y), top plate on met4 (bottom plate met3 drawn apart)
@@ -192,21 +283,34 @@ proc mimtop {x y a} {
     R metal4 [expr {$x + 0.19}] [expr {$y + 0.19}] [expr {$x + $a - 0.19}] [expr {$y + $a - 0.19}]
 }
 
-# kick MIM in the device row: bottom plate and top plate on stubs; both
-# contacts 1.6 um or more from the MIM (capm.11)
+# MIM in the device row: bottom plate and top plate on stubs; both
+# contacts 1.6 um or more from the MIM (capm.11); the plate at least 3 um
+# wide, so that the two stubs clear each other. Returns the right edge.
 proc kick {x a top bottom} {
-    R metal3 $x 0 [expr {$x + $a + 0.4}] [expr {$a + 2.4}]
+    set aw [expr {max($a, 3.0)}]
+    R metal3 $x 0 [expr {$x + $aw + 0.4}] [expr {$a + 2.4}]
     mimtop [expr {$x + 0.2}] 0.2 $a
     V via2 [expr {$x + 0.4}] [expr {$a + 1.8}] [expr {$x + 1.0}] [expr {$a + 2.3}]
     stub [expr {$x + 0.57}] [expr {$a + 1.8}] $bottom
     # top plate: met4 up to a met3 pad above the bottom plate
-    set xt [expr {$x + $a - 1.2}]
+    set xt [expr {$x + $aw - 1.2}]
     R metal4 $xt [expr {$a - 0.4}] [expr {$xt + 0.8}] [expr {$a + 3.7}]
     R metal3 $xt [expr {$a + 2.9}] [expr {$xt + 0.8}] [expr {$a + 4.5}]
     V via3 [expr {$xt + 0.1}] [expr {$a + 3.0}] [expr {$xt + 0.7}] [expr {$a + 3.6}]
     V via2 [expr {$xt + 0.1}] [expr {$a + 3.8}] [expr {$xt + 0.7}] [expr {$a + 4.4}]
     stub [expr {$xt + 0.27}] [expr {$a + 3.8}] $top
-    return [expr {$x + $a + 0.4}]
+    return [expr {$x + $aw + 0.4}]
+}
+
+# a MIM on a phase plate at (x, y), its top plate dropped on met4 at xd
+# (2 um wide) to its track
+proc plate_mim {x y a name xd} {
+    global track
+    mimtop $x $y $a
+    R metal4 $xd $track($name) [expr {$xd + 2.0}] [expr {$y + 0.6}]
+    V via3 [expr {$xd + 0.2}] [expr {$track($name) + 0.1}] [expr {$xd + 1.8}] [expr {$track($name) + 0.7}]
+    reach $name $xd
+    reach $name [expr {$xd + 2.0}]
 }
 
 # substrate guard ring (p-tap on vss) around the device row, one half of it:
@@ -227,129 +331,136 @@ proc guard {x1 y1 y2} {
     R metal2 [expr {$x1 - 0.1}] [expr {$y2 - 0.43}] [expr {$x1 + 0.6}] [expr {$y2 + 0.65}]
 }
 
-# a tub (deep n-well) over the p-well islands and n-well regions given as
-# {xmin xmax ymax}, in order of x: nwell everywhere in it but on the islands.
-# Drawn before nothing else covers it: nwell painted over ndiff turns it to pdiff.
-proc tub {islands nregions} {
-    set xs {}; set ys {}
-    foreach r [concat $islands $nregions] { lappend xs {*}[lrange $r 0 1]; lappend ys [lindex $r 2] }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 2.6}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 2.6}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 2.6}]
-    R dnwell $x1 -3.0 $x2 $y2
-    set n1 [expr {$x1 - 0.6}]; set n2 [expr {$x2 + 0.6}]; set top [expr {$y2 + 0.6}]
-    R nwell $n1 -3.6 $n2 -1.85
-    set left $n1
-    foreach r [lsort -real -index 0 $islands] {
-        lassign $r a b y
-        R nwell $left -1.85 [expr {$a - 1.0}] $top
-        R nwell [expr {$a - 1.0}] [expr {$y + 1.0}] [expr {$b + 1.0}] $top
-        set left [expr {$b + 1.0}]
-    }
-    R nwell $left -1.85 $n2 $top
-    return [list $n1 -3.6 $n2 $top]
-}
-proc nwell_region {r} {
-    lassign $r a b y
-    R nwell [expr {$a - 1.0}] -1.85 [expr {$b + 1.0}] [expr {$y + 1.0}]
-}
-# the well rect of a row: {xmin xmax ymax} -> {x1 y1 x2 y2}
-proc well {r} {
-    lassign $r a b y
-    return [list [expr {$a - 1.0}] -1.85 [expr {$b + 1.0}] [expr {$y + 1.0}]]
-}
+# ---- heights and widths --------------------------------------------------------
+# the device row's top: the tallest device (w + 1.4) or well MIM (a + 4.5)
+set ROWTOP [expr {max([lindex $size(NMOS) 0], [lindex $size(PMOS) 0]) + 1.4}]
+if {$ROWTOP > $TALL} { set ROWTOP [expr {$ROWTOP + 1.3}] }
+set ROWTOP [expr {max($ROWTOP, $side_of(WELL) + 4.5)}]
+set GUARD [expr {$ROWTOP + 5.0}]
+set TRACK0 [expr {$GUARD + 0.6}]
+set i 0
+foreach net $order { set track($net) [expr {$TRACK0 + $i * $PITCH}]; incr i }
+set TOP [expr {$TRACK0 + $i * $PITCH}]
+# MIM rows above the channel, from the centre outward: the gate-phase plate
+# (the two gate MIMs stacked, the upper one 3 um toward the centre so that
+# its drop passes beside the lower one), then the phase plate with the
+# stage-2 and stage-1 flying MIMs
+set Y0 [expr {$TOP + 3.0}]
+set GATE_X [expr {-8.0 - 1.6 - 3.0 - $side_of(GATE) - 1.6}]
+set PLATE_X [expr {$GATE_X - 1.6 - 2.0}]
+set HALFW [expr {-$PLATE_X + 2 * $side_of(FLY) + 5.2 + $ROWEXTRA}]
 
-# drawn well junctions: area (um2) and perimeter (um), summed by name
-proc junction {name model anode cathode rect} {
-    global junctions
-    lassign $rect x1 y1 x2 y2
-    set a [expr {($x2 - $x1) * ($y2 - $y1)}]
-    set p [expr {2 * (($x2 - $x1) + ($y2 - $y1))}]
-    if {[info exists junctions($name)]} {
-        lassign $junctions($name) m an ca a0 p0
-        set a [expr {$a + $a0}]; set p [expr {$p + $p0}]
-    }
-    set junctions($name) [list $model $anode $cathode $a $p]
-}
-
-# a MIM on the phase plate at (x, y), its top plate dropped on met4 at xd
-# to its track
-proc plate_mim {x y a name xd} {
-    global track reach
-    mimtop $x $y $a
-    R metal4 $xd $track($name) [expr {$xd + 2.0}] [expr {$y + 0.6}]
-    V via3 [expr {$xd + 0.2}] [expr {$track($name) + 0.1}] [expr {$xd + 1.8}] [expr {$track($name) + 0.7}]
-    if {$xd < $reach($name)} { set reach($name) $xd }
-}
-
+# ---- one half, with the A half's names -------------------------------------------
 proc half {} {
-    global side track TW TOP pairs shared HALFW reach side_of
-    array unset reach
+    global side track TW HALFW side_of GUARD Y0 GATE_X PLATE_X WELLGAP CENTRE
     set B [expr {$side < 0}]
     set h [expr {$B ? "b" : "a"}]
     set H [string toupper $h]
     # ---- device row, from the outer edge toward the centre ----
-    set x [expr {-$HALFW + 4.0}]
-    # stage-1 tub: n-well region with the selector, p-well island pw1
-    # (shared with the B half's island through the pw1 track)
-    set x [stage_tub $B 1 vin v1 pw1 $x]
-    # substrate: plate ground
-    set r [row $x p vss [list [D n PDGROUND pd vss t1a]]]
-    set x [expr {[lindex $r 1] + 10.0}]
-    # stage-2 tub: n-well region with the selector, p-well island on v1
-    set x [stage_tub $B 2 v1 vout v1 $x]
-    # PMOS switches, each stage in its own n-well with its return device
-    foreach {k high} {1 v1 2 vout} {
-        set np [row $x n nw${k}a [list [D plvt PMOS t${k}b $high t${k}a] \
-                                       [D plvt RETURN t${k}a $high nw${k}a]]]
+    set x0 [expr {-$HALFW + 4.0}]
+    set x $x0
+    # stage-1 tub: selector; p-well pw1 with the restore, p-well selector, gate-plate restore
+    set sel [expr {$B ? [list [D plvt TUB1 vin v1 dnw1]] : [list [D plvt TUB1 v1 vin dnw1]]}]
+    set x [stage_tub 1 $sel [list [list pw1 DW1 pw1 [list \
+        [D nlvt NMOS t1b vin t1a] [D nlvt PSEL t1b t1a pw1] [D nlvt RESTORE g1b vin g1a]]]] $x]
+    # substrate: top-plate ground, gate-plate floors
+    set r [row $x p vss [list [D nlvt GROUND pd vss t1a] [D nlvt CLAMP pdb g1a vin] \
+                              [D nlvt CLAMP pdb g2a vin]]]
+    set x [expr {[lindex $r 1] + $::TUBGAP}]
+    # stage-2 tub: selector; p-well pw2; the top-plate ground's own p-well
+    set sel [expr {$B ? [list [D plvt TUB2 v1 vout dnw2]] : [list [D plvt TUB2 vout v1 dnw2]]}]
+    set x [stage_tub 2 $sel [list \
+        [list pw2 DW2 pw2 [list [D nlvt NMOS t2b v1 t2a] [D nlvt PSEL t2b t2a pw2] \
+                                [D nlvt RESTORE g2b v1 g2a]]] \
+        [list pgt2a DGT2$H pgt2$h [list [D nlvt GROUND pd vss t2a] [D nlvt BOUNDW t2a vss pgt2a] \
+                                        [D nlvt BOUNDW vss t2a pgt2a]]]] $x]
+    # PMOS switches, each in its own n-well with its return, bound and opener
+    foreach {k high open} {1 v1 p 2 vout plvt} {
+        set okey [expr {$k == 1 ? "OPEN" : "BOUND"}]
+        set np [row $x n nw${k}a [list [D plvt PMOS g${k}a $high t${k}a] \
+                                       [D plvt RETURN t${k}a dnw$k nw${k}a] \
+                                       [D plvt BOUND t${k}b rs${k}a nw${k}a] \
+                                       [D $open $okey pd t${k}a rs${k}a]]]
         nwell_region $np
         junction DN$k$H pd2nw vss nw$k$h [well $np]
-        set x [expr {[lindex $np 1] + 6.0}]
+        set x [expr {[lindex $np 1] + 1.0 + $WELLGAP}]
     }
-    # kick MIMs
-    set x [expr {[kick [expr {$x - 4.0}] $side_of(KICK) nw1a t1b] + 2.0}]
-    set x [kick $x $side_of(KICK) nw2a t2b]
-    puts "half: device row ends at $x"
-    guard -$HALFW -5.5 16.1
+    # n-well kick and well MIMs
+    set x [expr {[kick $x $side_of(KICK) nw1a g1a] + 2.0}]
+    set x [expr {[kick $x $side_of(WELL) nw1a v1] + 2.0}]
+    set x [expr {[kick $x $side_of(KICK) nw2a g2a] + 2.0}]
+    set x [kick $x $side_of(WELL) nw2a vout]
+    puts "half: device row from $x0 to $x (centre group from -$CENTRE)"
+    if {$x > -$CENTRE} { error "the device row runs into the centre group" }
+    guard -$HALFW -5.5 $GUARD
 
-    # ---- phase plate and flying MIMs ----
-    set y0 [expr {$TOP + 3.0}]
-    R metal3 -$HALFW $y0 -8.0 [expr {$y0 + 86.0}]
-    set ym [expr {$y0 + 0.4}]
+    # ---- phase plates and MIMs ----
     set a $side_of(FLY)
-    set x [expr {-10.0 - $a}]
+    set ym [expr {$Y0 + 0.4}]
+    set x [expr {$PLATE_X - 1.6 - $a}]
     plate_mim $x $ym $a t2a [expr {$x + $a - 3.0}]
     set x [expr {$x - 2.0 - $a}]
     plate_mim $x $ym $a t1a [expr {$x + $a - 3.0}]
-
-    # ---- channel: each track from its outermost connection to the centre ----
-    foreach {name y} [array get track] {
-        if {![info exists reach($name)]} continue
-        set x1 [expr {$reach($name) - 1.0}]
-        if {[lsearch $shared $name] >= 0} {
-            R metal3 $x1 $y 0 [expr {$y + $TW}]
-        } elseif {[lsearch $pairs [string range $name 0 1]] >= 0} {
-            R metal3 $x1 $y -6.0 [expr {$y + $TW}]
-        } else {
-            R metal3 $x1 $y -1.0 [expr {$y + $TW}]
-        }
-    }
+    R metal3 [expr {$PLATE_X - 2 * $a - 5.2}] $Y0 $PLATE_X [expr {$Y0 + $a + 0.8}]
+    set g $side_of(GATE)
+    R metal3 [expr {$GATE_X - 1.6}] $Y0 [expr {$GATE_X + $g + 4.6}] [expr {$Y0 + 2 * $g + 2.8}]
+    plate_mim $GATE_X $ym $g g2a [expr {$GATE_X + $g - 3.0}]
+    plate_mim [expr {$GATE_X + 3.0}] [expr {$ym + $g + 2.0}] $g g1a [expr {$GATE_X + $g + 0.6}]
 }
 
 foreach side {1 -1} { half }
 set side 1
 
-# the stage-1 p-well's power-down pair, one each, astride the centre line:
-# MWP in its own n-well on vin, MWN on the substrate
-set r [row -7.5 n vin [list [D plvt WELLUP pd vin pw1]]]
+# ---- centre group, drawn once ------------------------------------------------------
+# left: the pd inverter's PMOS in its n-well on vin; the inverter's NMOS and
+# the stage-1 p-well's power-down NMOS on the substrate
+set x [expr {-$CENTRE + 2.0}]
+set r [row $x n vin [list [D plvt INVP pd vin pdb]]]
 nwell_region $r
-row 4.0 p vss [list [D n PDGROUND pd vss pw1]]
+junction DNI pd2nw vss vin [well $r]
+set x [expr {[lindex $r 1] + 3.0}]
+set r [row $x p vss [list [D n INV pd vss pw1] [D n INV pd vss pdb]]]
+if {[lindex $r 1] > -4.0} { error "the centre group's left part runs into the crossovers" }
+# right: the v1 ground in its own p-well in a stage-2 tub
+set x [stage_tub 2 {} [list [list pgv1 DGV1 pgv1 [list [D nlvt GROUND pd vss v1] \
+        [D nlvt BOUNDW v1 vss pgv1] [D nlvt BOUNDW vss v1 pgv1]]]] 8.6]
+puts "centre group: right part ends at [expr {$x - $TUBGAP + 6.0}]"
+
+# ---- channel: each track over the span of its connections ---------------------------
+# shared nets run through the centre; each half's own nets over their
+# connections; the cross-coupled pairs to their crossovers at |x| 6
+foreach name $order {
+    set y $track($name)
+    set spans {}
+    foreach s {1 -1} {
+        if {[info exists lo($s,$name)]} { lappend spans [list $s $lo($s,$name) $hi($s,$name)] }
+    }
+    if {$spans eq {}} { error "track $name has no connection" }
+    if {[lsearch $shared $name] >= 0} {
+        set xs {}
+        foreach sp $spans { lappend xs {*}[lrange $sp 1 2] }
+        set x1 [expr {min(-0.5, [tcl::mathfunc::min {*}$xs] - 1.0)}]
+        set x2 [expr {max(0.5, [tcl::mathfunc::max {*}$xs] + 1.0)}]
+        R metal3 $x1 $y $x2 [expr {$y + $TW}]
+        continue
+    }
+    set pair [expr {[lsearch $pairs [string range $name 0 1]] >= 0}]
+    foreach sp $spans {
+        lassign $sp s a b
+        if {$pair} {
+            if {$s > 0} { R metal3 [expr {$a - 1.0}] $y -6.0 [expr {$y + $TW}] } else {
+                          R metal3 6.0 $y [expr {$b + 1.0}] [expr {$y + $TW}] }
+        } else {
+            R metal3 [expr {$a - 1.0}] $y [expr {$b + 1.0}] [expr {$y + $TW}]
+        }
+    }
+}
 
 # crossovers: own track of A (y_o) to twin track of B (y_t), and back
 foreach p $pairs {
     set yo $track(${p}a)
     set yt $track(${p}b)
-    set h [expr {$TW}]
+    set h $TW
     # own of A -> twin of B: met3, met4 up at x 1.2..1.8, met3
     R metal3 -6.0 $yo 1.8 [expr {$yo + $h}]
     V via3 1.2 [expr {$yo + 0.1}] 1.8 [expr {$yo + 0.7}]
@@ -365,27 +476,35 @@ foreach p $pairs {
     R metal3 2.7 $yo 6.0 [expr {$yo + $h}]
 }
 
-# port labels on metal
+# ---- port labels on metal ----------------------------------------------------------
 foreach name {vin vout vss pd} {
-    R metal3 -0.5 $track($name) 0.5 [expr {$track($name) + $TW}]
+    box values -0.5um $track($name)um 0.5um [expr {$track($name) + $TW}]um
     label $name c metal3
 }
-set y0 [expr {$TOP + 3.0}]
-box values -30um [expr {$y0 + 0.05}]um -29um [expr {$y0 + 0.3}]um
-label pa c metal3
-box values 29um [expr {$y0 + 0.05}]um 30um [expr {$y0 + 0.3}]um
-label pb c metal3
+set xl [expr {$PLATE_X - 20.0}]
+set xg [expr {$GATE_X + 1.0}]
+foreach {s phase gate} {1 pa ga -1 pb gb} {
+    box values [expr {$s * $xl - 0.5}]um [expr {$Y0 + 0.05}]um [expr {$s * $xl + 0.5}]um [expr {$Y0 + 0.3}]um
+    label $phase c metal3
+    box values [expr {$s * $xg - 0.5}]um [expr {$Y0 + 0.05}]um [expr {$s * $xg + 0.5}]um [expr {$Y0 + 0.3}]um
+    label $gate c metal3
+}
 port makeall
 
-# the drawn junctions, as a subcircuit that a bench ties to the cell's inner
-# nets: Magic extracts no well junction, so LVS and the extraction leave them out
+# ---- the drawn junctions ---------------------------------------------------------
+# a subcircuit that a bench ties to the cell's inner nets: Magic extracts no
+# well junction, so LVS and the extraction leave them out
+set jnets {vss vin pw1 pw2 nw1a nw1b nw2a nw2b dnw1 dnw2 pgt2a pgt2b pgv1}
 set f [open sunlift_pump.junctions.spice w]
 puts $f "* sunlift_pump drawn well junctions (area um2, perimeter um), from sunlift_pump.tcl"
-puts $f ".subckt sunlift_pump_junctions vss pw1 v1 nw1a nw1b nw2a nw2b dnw1 dnw2"
+puts $f ".subckt sunlift_pump_junctions $jnets"
 array set card {pw2dn sunlift_pw2dn_norz ps2dn sky130_fd_pr__model__parasitic__diode_ps2dn
                 pd2nw sky130_fd_pr__model__parasitic__diode_pd2nw}
 foreach name [lsort [array names junctions]] {
     lassign $junctions($name) model anode cathode a p
+    foreach n [list $anode $cathode] {
+        if {[lsearch $jnets $n] < 0} { error "junction $name on $n, not a port of the subcircuit" }
+    }
     puts $f [format "X%s %s %s %s area=%.1f perim=%.1f" $name $anode $cathode $card($model) $a $p]
     puts [format "junction %s %s %s-%s area %.1f um2 perimeter %.1f um" $name $model $anode $cathode $a $p]
 }
@@ -393,6 +512,9 @@ puts $f ".ends sunlift_pump_junctions"
 close $f
 
 select top cell
+set bb [box values]
+puts [format "cell %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
+                                 [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
 save sunlift_pump
 gds write sunlift_pump
 drc style drc(full)
