@@ -11,21 +11,26 @@
 #   y < GUARD   one row of devices, from the outer edge: the stage-1 tub
 #               (tub selector; p-well pw1 with the NMOS restore, p-well
 #               selector and gate-plate restore), the substrate row (top-plate
-#               ground, gate-plate floors MC), the stage-2 tub (selector;
-#               p-well pw2 as pw1; the top-plate ground's own p-well with its
-#               bound devices), the two PMOS n-wells (switch, return, bound,
-#               bound opener), the kick and well MIMs; a substrate guard ring
-#               around it. Astride the centre line, drawn once: the pd
-#               inverter (its PMOS in an n-well on vin), the stage-1 p-well's
-#               power-down NMOS, and the v1 ground in its own p-well in a
-#               stage-2 tub.
+#               ground, gate-plate floor MC), the stage-1 PMOS n-well (switch,
+#               return, bound, bound opener), its kick and well MIMs; the
+#               stage-2 tub (selector; the top-plate ground's own p-well with
+#               its bound devices; p-well pw2 with the NMOS restore and p-well
+#               selector), the stage-2 well and kick MIMs, PMOS n-well and
+#               gate-plate floor, and nearest the centre the stage-2 gate-plate
+#               restore in a small tub of its own: the stage-2 gate-plate
+#               nets' wiring costs the most output current (extracted,
+#               slow_cold), so their devices sit nearest the crossovers and
+#               the gate-plate MIMs. Beyond the outer tubs, unpaired: the pd
+#               inverter and the stage-1 p-well's power-down NMOS (A end),
+#               the v1 ground in its own p-well in a stage-2 tub (B end).
+#               A substrate guard ring around the row.
 #   channel     one met3 track a net; every device terminal rises to its
 #               track on a met2 stub; gate tracks nearest the devices, a
 #               quiet rail between the two tracks of each cross-coupled pair
 #   above       the phase plate (met3, pa / pb) under the flying MIMs and the
 #               gate-phase plate (ga / gb) under the gate-plate MIMs, whose
 #               top plates drop to their tracks on met4
-# Shapes not mirrored: the centre group, the crossovers, and the B tub
+# Shapes not mirrored: the unpaired devices, the crossovers, and the B tub
 # selectors, which swap gate and source (both on shared rails).
 
 # a fresh cell: load would read the last run's .mag and paint over it
@@ -56,17 +61,18 @@ array set side_of {FLY 89.0 GATE 30.0 KICK 2.0 WELL 16.0}
 # gaps between the rows of the device row
 set TUBGAP 10.0
 set WELLGAP 6.0
-# the centre group spans |x| < CENTRE; the crossovers |x| < 6
-set CENTRE 30.0
-# cell half width beyond the flying MIMs' need, for the device row
-set ROWEXTRA 12.0
+# the two halves' innermost tubs stand MIDGAP from the centre line; the
+# crossovers take |x| < 6 of the channel, where no stub may rise (|x| < 4);
+# the unpaired devices stand in OUTER beyond each half's outer tub
+set MIDGAP 3.5
+set OUTER 36.0
 # channel: track pitch and width
 set PITCH 2.0
 set TW 0.8
 
 # channel tracks, lowest nearest the devices; each cross-coupled pair
 # (own, twin) with a quiet rail between its two tracks, own below twin
-set order {pd pdb vss pgv1 pw1 g1a dnw1 g1b pw2 g2a dnw2 g2b nw1a rs1a nw2a rs2a pgt2a
+set order {g2a dnw2 g2b pd pdb vss pgv1 pw2 pw1 g1a dnw1 g1b nw1a rs1a nw2a rs2a pgt2a
            t1a vin t1b t2a vout t2b v1}
 set shared {vin v1 vout vss pd pdb pw1 pw2 dnw1 dnw2 pgv1}
 set pairs {t1 g1 t2 g2}
@@ -81,7 +87,11 @@ proc B {x1 y1 x2 y2} {
     if {$a > $b} { set t $a; set a $b; set b $t }
     box values ${a}um ${y1}um ${b}um ${y2}um
 }
-proc R {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; paint $layer }
+set DRY 0
+proc R {layer x1 y1 x2 y2} {
+    if {$::DRY} return
+    B $x1 $y1 $x2 $y2; paint $layer
+}
 proc E {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; erase $layer }
 
 # a via with both its metals 0.05 um beyond it on every side
@@ -104,6 +114,7 @@ proc D {kind key g s d} {
 # the x span a net's track must cover, by side and net (physical x)
 proc reach {name x} {
     global side lo hi
+    if {$::DRY} return
     set k "$side,$name"
     set px [expr {$side * $x}]
     if {![info exists lo($k)] || $px < $lo($k)} { set lo($k) $px }
@@ -114,6 +125,7 @@ proc reach {name x} {
 proc stub {x y name} {
     global track TW
     set yt $track($name)
+    if {abs($x + 0.13) < 4.0 && !$::DRY} { error "a stub of $name rises among the crossovers" }
     reach $name [expr {$x - 0.17}]
     reach $name [expr {$x + 0.43}]
     R metal2 $x $y [expr {$x + 0.26}] [expr {$yt + $TW - 0.1}]
@@ -223,6 +235,7 @@ proc nwell_region {r} { R nwell {*}[well $r] }
 # drawn well junctions: area (um2) and perimeter (um), summed by name
 proc junction {name model anode cathode rect} {
     global junctions
+    if {$::DRY} return
     lassign $rect x1 y1 x2 y2
     set a [expr {($x2 - $x1) * ($y2 - $y1)}]
     set p [expr {2 * (($x2 - $x1) + ($y2 - $y1))}]
@@ -348,60 +361,84 @@ set TOP [expr {$TRACK0 + $i * $PITCH}]
 set Y0 [expr {$TOP + 3.0}]
 set GATE_X [expr {-8.0 - 1.6 - 3.0 - $side_of(GATE) - 1.6}]
 set PLATE_X [expr {$GATE_X - 1.6 - 2.0}]
-set HALFW [expr {-$PLATE_X + 2 * $side_of(FLY) + 5.2 + $ROWEXTRA}]
+set HALFW [expr {-$PLATE_X + 2 * $side_of(FLY) + 5.2}]
 
-# ---- one half, with the A half's names -------------------------------------------
-proc half {} {
-    global side track TW HALFW side_of GUARD Y0 GATE_X PLATE_X WELLGAP CENTRE
+# ---- the device row of one half, with the A half's names --------------------------
+# from the outer edge toward the centre: stage 1, then stage 2 with the
+# stage-2 gate-plate nets' devices nearest the centre (the gate-plate MIM
+# drops, the crossovers and the twin restore there): their parasitic
+# capacitance costs the most output current (extracted, slow_cold)
+proc devrow {x} {
+    global side side_of WELLGAP
     set B [expr {$side < 0}]
     set h [expr {$B ? "b" : "a"}]
     set H [string toupper $h]
-    # ---- device row, from the outer edge toward the centre ----
-    set x0 [expr {-$HALFW + 4.0}]
-    set x $x0
     # stage-1 tub: selector; p-well pw1 with the restore, p-well selector, gate-plate restore
     set sel [expr {$B ? [list [D plvt TUB1 vin v1 dnw1]] : [list [D plvt TUB1 v1 vin dnw1]]}]
     set x [stage_tub 1 $sel [list [list pw1 DW1 pw1 [list \
         [D nlvt NMOS t1b vin t1a] [D nlvt PSEL t1b t1a pw1] [D nlvt RESTORE g1b vin g1a]]]] $x]
-    # substrate: top-plate ground, gate-plate floors
-    set r [row $x p vss [list [D nlvt GROUND pd vss t1a] [D nlvt CLAMP pdb g1a vin] \
-                              [D nlvt CLAMP pdb g2a vin]]]
-    set x [expr {[lindex $r 1] + $::TUBGAP}]
-    # stage-2 tub: selector; p-well pw2; the top-plate ground's own p-well
-    set sel [expr {$B ? [list [D plvt TUB2 v1 vout dnw2]] : [list [D plvt TUB2 vout v1 dnw2]]}]
-    set x [stage_tub 2 $sel [list \
-        [list pw2 DW2 pw2 [list [D nlvt NMOS t2b v1 t2a] [D nlvt PSEL t2b t2a pw2] \
-                                [D nlvt RESTORE g2b v1 g2a]]] \
-        [list pgt2a DGT2$H pgt2$h [list [D nlvt GROUND pd vss t2a] [D nlvt BOUNDW t2a vss pgt2a] \
-                                        [D nlvt BOUNDW vss t2a pgt2a]]]] $x]
-    # PMOS switches, each in its own n-well with its return, bound and opener
-    foreach {k high open} {1 v1 p 2 vout plvt} {
-        set okey [expr {$k == 1 ? "OPEN" : "BOUND"}]
-        set np [row $x n nw${k}a [list [D plvt PMOS g${k}a $high t${k}a] \
-                                       [D plvt RETURN t${k}a dnw$k nw${k}a] \
-                                       [D plvt BOUND t${k}b rs${k}a nw${k}a] \
-                                       [D $open $okey pd t${k}a rs${k}a]]]
-        nwell_region $np
-        junction DN$k$H pd2nw vss nw$k$h [well $np]
-        set x [expr {[lindex $np 1] + 1.0 + $WELLGAP}]
-    }
-    # n-well kick and well MIMs
+    # substrate: stage-1 top-plate ground and gate-plate floor
+    set r [row $x p vss [list [D nlvt GROUND pd vss t1a] [D nlvt CLAMP pdb g1a vin]]]
+    set x [expr {[lindex $r 1] + $WELLGAP}]
+    # stage-1 PMOS switch in its n-well with its return, bound and opener
+    # (standard Vt), then its kick and well MIMs
+    set x [pwell_row 1 v1 p OPEN $x]
     set x [expr {[kick $x $side_of(KICK) nw1a g1a] + 2.0}]
     set x [expr {[kick $x $side_of(WELL) nw1a v1] + 2.0}]
-    set x [expr {[kick $x $side_of(KICK) nw2a g2a] + 2.0}]
-    set x [kick $x $side_of(WELL) nw2a vout]
-    puts "half: device row from $x0 to $x (centre group from -$CENTRE)"
-    if {$x > -$CENTRE} { error "the device row runs into the centre group" }
+    # stage-2 tub: selector; the top-plate ground's own p-well; p-well pw2
+    set sel [expr {$B ? [list [D plvt TUB2 v1 vout dnw2]] : [list [D plvt TUB2 vout v1 dnw2]]}]
+    set x [stage_tub 2 $sel [list \
+        [list pgt2a DGT2$H pgt2$h [list [D nlvt GROUND pd vss t2a] [D nlvt BOUNDW t2a vss pgt2a] \
+                                        [D nlvt BOUNDW vss t2a pgt2a]]] \
+        [list pw2 DW2 pw2 [list [D nlvt NMOS t2b v1 t2a] [D nlvt PSEL t2b t2a pw2]]]] $x]
+    # the stage-2 gate-plate nets' devices, nearest the centre: kick MIM,
+    # PMOS n-well, gate-plate floor, and the gate-plate restore in a small
+    # stage-2 tub of its own (its p-well is pw2)
+    set x [expr {[kick $x $side_of(WELL) nw2a vout] + 2.0}]
+    set x [expr {[kick $x $side_of(KICK) nw2a g2a] + $WELLGAP}]
+    set x [pwell_row 2 vout plvt BOUND $x]
+    set r [row $x p vss [list [D nlvt CLAMP pdb g2a vin]]]
+    set x [expr {[lindex $r 1] + $WELLGAP}]
+    set x [stage_tub 2 {} [list [list pw2 DW2 pw2 [list [D nlvt RESTORE g2b v1 g2a]]]] $x]
+    return $x
+}
+
+# a PMOS switch of stage k in its own n-well with its return, bound and
+# bound opener (kind and size of the opener given); returns the x after it
+proc pwell_row {k high open okey x} {
+    global side WELLGAP
+    set h [expr {$side < 0 ? "b" : "a"}]
+    set H [string toupper $h]
+    set np [row $x n nw${k}a [list [D plvt PMOS g${k}a $high t${k}a] \
+                                   [D plvt RETURN t${k}a dnw$k nw${k}a] \
+                                   [D plvt BOUND t${k}b rs${k}a nw${k}a] \
+                                   [D $open $okey pd t${k}a rs${k}a]]]
+    nwell_region $np
+    junction DN$k$H pd2nw vss nw$k$h [well $np]
+    return [expr {[lindex $np 1] + 1.0 + $WELLGAP}]
+}
+
+# the row's length, from a dry run that paints nothing
+set DRY 1
+set ROWLEN [devrow 0.0]
+set DRY 0
+set ROWSTART [expr {-$MIDGAP - 2.6 + $TUBGAP - $ROWLEN}]
+set HALFW [expr {max($HALFW, 4.0 + $OUTER - $ROWSTART)}]
+
+proc half {} {
+    global side track TW HALFW side_of GUARD Y0 GATE_X PLATE_X ROWSTART
+    set x [devrow $ROWSTART]
+    puts "half: device row from $ROWSTART to $x"
     guard -$HALFW -5.5 $GUARD
 
     # ---- phase plates and MIMs ----
     set a $side_of(FLY)
+    R metal3 [expr {$PLATE_X - 2 * $a - 5.2}] $Y0 $PLATE_X [expr {$Y0 + $a + 0.8}]
     set ym [expr {$Y0 + 0.4}]
     set x [expr {$PLATE_X - 1.6 - $a}]
     plate_mim $x $ym $a t2a [expr {$x + $a - 3.0}]
     set x [expr {$x - 2.0 - $a}]
     plate_mim $x $ym $a t1a [expr {$x + $a - 3.0}]
-    R metal3 [expr {$PLATE_X - 2 * $a - 5.2}] $Y0 $PLATE_X [expr {$Y0 + $a + 0.8}]
     set g $side_of(GATE)
     R metal3 [expr {$GATE_X - 1.6}] $Y0 [expr {$GATE_X + $g + 4.6}] [expr {$Y0 + 2 * $g + 2.8}]
     plate_mim $GATE_X $ym $g g2a [expr {$GATE_X + $g - 3.0}]
@@ -411,20 +448,21 @@ proc half {} {
 foreach side {1 -1} { half }
 set side 1
 
-# ---- centre group, drawn once ------------------------------------------------------
-# left: the pd inverter's PMOS in its n-well on vin; the inverter's NMOS and
+# ---- unpaired devices, beyond the outer tubs -----------------------------------------
+# A end: the pd inverter's PMOS in its n-well on vin; the inverter's NMOS and
 # the stage-1 p-well's power-down NMOS on the substrate
-set x [expr {-$CENTRE + 2.0}]
+set x [expr {$ROWSTART - $OUTER}]
 set r [row $x n vin [list [D plvt INVP pd vin pdb]]]
 nwell_region $r
 junction DNI pd2nw vss vin [well $r]
 set x [expr {[lindex $r 1] + 3.0}]
 set r [row $x p vss [list [D n INV pd vss pw1] [D n INV pd vss pdb]]]
-if {[lindex $r 1] > -4.0} { error "the centre group's left part runs into the crossovers" }
-# right: the v1 ground in its own p-well in a stage-2 tub
+if {[lindex $r 1] > $ROWSTART - 10.0} { error "the unpaired devices run into the A half's outer tub" }
+# B end: the v1 ground in its own p-well in a stage-2 tub
+set x [expr {-$ROWSTART + 14.0}]
 set x [stage_tub 2 {} [list [list pgv1 DGV1 pgv1 [list [D nlvt GROUND pd vss v1] \
-        [D nlvt BOUNDW v1 vss pgv1] [D nlvt BOUNDW vss v1 pgv1]]]] 8.6]
-puts "centre group: right part ends at [expr {$x - $TUBGAP + 6.0}]"
+        [D nlvt BOUNDW v1 vss pgv1] [D nlvt BOUNDW vss v1 pgv1]]]] $x]
+if {$x - $TUBGAP + 3.2 > $HALFW - 3.0} { error "the v1 ground's tub runs out of the cell" }
 
 # ---- channel: each track over the span of its connections ---------------------------
 # shared nets run through the centre; each half's own nets over their
