@@ -59,8 +59,8 @@ array set size {
 # MIM sides: flying, gate plate, n-well kick, well capacitor
 array set side_of {FLY 89.0 GATE 30.0 KICK 2.0 WELL 16.0}
 # gaps between the rows of the device row
-set TUBGAP 10.0
-set WELLGAP 6.0
+set TUBGAP 7.0
+set WELLGAP 3.0
 # the two halves' innermost tubs stand MIDGAP from the centre line; the
 # crossovers take |x| < 6 of the channel, where no stub may rise (|x| < 4);
 # the unpaired devices stand in OUTER beyond each half's outer tub
@@ -398,7 +398,7 @@ proc devrow {x} {
     set x [expr {[kick $x $side_of(KICK) nw2a g2a] + $WELLGAP}]
     set x [pwell_row 2 vout plvt BOUND $x]
     set r [row $x p vss [list [D nlvt CLAMP pdb g2a vin]]]
-    set x [expr {[lindex $r 1] + $WELLGAP}]
+    set x [expr {[lindex $r 1] + $::TUBGAP}]
     set x [stage_tub 2 {} [list [list pw2 DW2 pw2 [list [D nlvt RESTORE g2b v1 g2a]]]] $x]
     return $x
 }
