@@ -25,8 +25,9 @@
 #               the v1 ground in its own p-well in a stage-2 tub (B end).
 #               A substrate guard ring around the row.
 #   channel     one met3 track a net; every device terminal rises to its
-#               track on a met2 stub; gate tracks nearest the devices, a
-#               quiet rail between the two tracks of each cross-coupled pair
+#               track on a met2 stub; the nets whose capacitance costs
+#               the most current nearest the devices, a quiet rail between
+#               the two tracks of each cross-coupled pair
 #   above       the phase plate (met3, pa / pb) under the flying MIMs and the
 #               gate-phase plate (ga / gb) under the gate-plate MIMs, whose
 #               top plates drop to their tracks on met4
@@ -70,10 +71,15 @@ set OUTER 36.0
 set PITCH 2.0
 set TW 0.8
 
-# channel tracks, lowest nearest the devices; each cross-coupled pair
-# (own, twin) with a quiet rail between its two tracks, own below twin
-set order {g2a dnw2 g2b pd pdb vss pgv1 pw2 pw1 g1a dnw1 g1b nw1a rs1a nw2a rs2a pgt2a
-           t1a vin t1b t2a vout t2b v1}
+# channel tracks, lowest nearest the devices (shortest stubs), in the order
+# of what a femtofarad on them costs in output current at slow_cold
+# (extracted): the stage-2 gate plates (about 2 nA/fF), the flying top
+# plates (about 0.5 nA/fF), v1, then the wells; the stage-1 gate plates cost
+# nothing measurable and go last. Each cross-coupled pair (own, twin) has a
+# quiet rail between its two tracks, own below twin, and a quiet rail
+# between pairs
+set order {g2a dnw2 g2b pd t2a vout t2b pdb t1a vin t1b vss v1 nw1a rs1a nw2a rs2a pgt2a
+           pgv1 pw2 pw1 g1a dnw1 g1b}
 set shared {vin v1 vout vss pd pdb pw1 pw2 dnw1 dnw2 pgv1}
 set pairs {t1 g1 t2 g2}
 
@@ -316,14 +322,15 @@ proc kick {x a top bottom} {
 }
 
 # a MIM on a phase plate at (x, y), its top plate dropped on met4 at xd
-# (2 um wide) to its track
+# (DROP um wide: it crosses the channel) to its track
+set DROP 1.0
 proc plate_mim {x y a name xd} {
-    global track
+    global track DROP
     mimtop $x $y $a
-    R metal4 $xd $track($name) [expr {$xd + 2.0}] [expr {$y + 0.6}]
-    V via3 [expr {$xd + 0.2}] [expr {$track($name) + 0.1}] [expr {$xd + 1.8}] [expr {$track($name) + 0.7}]
+    R metal4 $xd $track($name) [expr {$xd + $DROP}] [expr {$y + 0.6}]
+    V via3 [expr {$xd + 0.2}] [expr {$track($name) + 0.1}] [expr {$xd + $DROP - 0.2}] [expr {$track($name) + 0.7}]
     reach $name $xd
-    reach $name [expr {$xd + 2.0}]
+    reach $name [expr {$xd + $DROP}]
 }
 
 # substrate guard ring (p-tap on vss) around the device row, one half of it:
