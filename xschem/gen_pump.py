@@ -335,7 +335,7 @@ def save_lines(ports, prefix):
 MACRO_PORTS = ("vin", "vout", "0", "xdut.pa", "xdut.pb", "xdut.ga", "xdut.gb", "xdut.pdg")
 BENCHES = {
     "pump_strength.sp": (("vin", "vp", "0", "pa", "pb", "ga", "gb", "pdg"), "xdut"),
-    "pump_hold.sp": (("vin", "vout", "0", "pa", "pb", "ga", "gb", "0"), "xdut"),
+    "pump_hold.sp": (("vin", "vout", "0", "pa", "pb", "ga", "gb", "pdg"), "xdut"),
     "pump_pd.sp": (("vin", "vout", "0", "pa", "pb", "ga", "gb", "pdp"), "xdut"),
     "wake.sp": (MACRO_PORTS, "xdut.xpump"),
 }
