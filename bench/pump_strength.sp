@@ -2,24 +2,26 @@
 * ---------------------------------------------------------------------------
 * pump_strength.sp  sunlift_pump driven by sunlift_clkgen's own drivers
 *   0-1 us        pd high (pdg, plates and gate phases parked high); pd falls
-*                 at 1 us and the exit sequence runs; vout held at 0 V
-*   1-40.2 us     pg low: clkgen toggles the phases on every clk edge
-*   4-34 us       vout ramped 0 -> 1.18 V: iout_mean_ua
-*   34-38 us      vout held at 1.15 V: iout_1v15_ua (36-38 us, 4 whole periods)
-*   38-40.2 us    vout held at 1.2 V: charge per toggle in and out over
-*                 38.625-39.625 us (four toggles); the input is the pump's vin
+*                 at 1 us and the exit sequence runs (about 7.5 us); vout
+*                 held at 0 V
+*   1-48.2 us     pg low: clkgen toggles the phases on every clk edge
+*   12-42 us      vout ramped 0 -> 1.18 V: iout_mean_ua
+*   42-46 us      vout held at 1.15 V: iout_1v15_ua (44-46 us, 4 whole periods)
+*   46-48.2 us    vout held at 1.2 V: charge per toggle in and out over
+*                 46.625-47.625 us (four toggles); the input is the pump's vin
 *                 and all of clkgen's (its drivers and logic)
-*   40.2 us       pg rises: a decision on every edge, answered hi (hold) by a
+*   48.2 us       pg rises: a decision on every edge, answered hi (hold) by a
 *                 stand-in comparator 30 ns after cmp; the vout hold opens at
-*                 40.5 us and vout floats on 200 pF
-*   41.25 us      the decision on this edge is answered lo: one toggle, then
+*                 48.5 us and vout floats on 200 pF
+*   49.25 us      the decision on this edge is answered lo: one toggle, then
 *                 holds: step_mv is the highest vout in the 745 ns after the
-*                 edge less vout just before it; step_run_mv the rise to 245
-*                 ns after it (the next edge)
+*                 edge less vout just before it; step_run_mv the rise to 495
+*                 ns after it (the next edge but one: at ss 0 C the toggle
+*                 lands after the next edge)
 * Junctions, forward (anode above cathode), over every source, drain, well and
 * tub junction of the block and its drawn diodes, a mode each: vj_start_mv
-* (1-34 us: the exit and from a discharged output up the ramp), vj_run_mv
-* (34-40.2 us and from 41.25 us), vj_hold_mv (40.2-41.25 us).
+* (1-42 us: the exit and from a discharged output up the ramp), vj_run_mv
+* (42-48.2 us and from 49.25 us), vj_hold_mv (48.2-49.25 us).
 * vox_max_v: largest voltage between two terminals of any MOS of the block.
 * clk 2 MHz 0..vdd, 5 ns edges through 1 kOhm; plate and gate phases are
 * clkgen's, loaded by the pump and the top's wire loads.
@@ -36,12 +38,12 @@ vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
 rclk  clksrc clk 1k
 vpd   pds    0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpd   pds    pd  1k
-vpg   pgs    0 pwl(0 0 40.2u 0 40.205u {vdd})
+vpg   pgs    0 pwl(0 0 48.2u 0 48.205u {vdd})
 rpg   pgs    pg  1k
 
 * comparator stand-in: while cmp is high a ramp charges and the wanted result
-* rises 30 ns after cmp; want = 1 for hi, 0 for lo (the decision at 41.25 us)
-vwant want   0 pwl(0 1 41.2u 1 41.201u 0 41.4u 0 41.401u 1)
+* rises 30 ns after cmp; want = 1 for hi, 0 for lo (the decision at 49.25 us)
+vwant want   0 pwl(0 1 49.2u 1 49.201u 0 49.4u 0 49.401u 1)
 bx    0 ramp i = v(cmp) > {vdd/2} ? 3.33e-6 : -v(ramp)*1e-3
 cx    ramp   0 1p
 bhi   his    0 v = {vdd} * (v(want) > 0.5) * 0.5 * (1 + tanh((v(ramp) - 0.1) / 0.005))
@@ -56,8 +58,8 @@ ccmpb cmpb   0 15f
 * vout: 200 pF, held by a stepped source through a bench switch (10 Ohm on);
 * the pump's own output current is i(vam), positive when it delivers (the
 * 200 pF's ramp current does not pass through vam)
-vset vset_n 0 pwl(0 0 4u 0 34u 1.18 34.01u 1.15 38u 1.15 38.01u 1.2)
-vhold hold 0 pwl(0 1 40.5u 1 40.501u 0)
+vset vset_n 0 pwl(0 0 12u 0 42u 1.18 42.01u 1.15 46u 1.15 46.01u 1.2)
+vhold hold 0 pwl(0 1 48.5u 1 48.501u 0)
 shold vset_n vout hold 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=10 roff=1e13
 cdec vout 0 200p
@@ -71,7 +73,7 @@ cwpb pb 0 1.55p
 cwga ga 0 60f
 cwgb gb 0 60f
 
-.tran 1n 42u
+.tran 1n 50u
 .control
 run
 * impossible starting values (1 A, 1 C, -1 V): a failed meas keeps them
@@ -87,20 +89,20 @@ let vpost = -1
 let vpeak = -1
 let t10 = -1
 let t90 = -1
-meas tran iout_mean avg i(vam) from=4u to=34u
-meas tran iout_1v15 avg i(vam) from=36u to=38u
-meas tran qout integ i(vam) from=38.625u to=39.625u
-meas tran qvin integ i(vvin) from=38.625u to=39.625u
-meas tran qclk integ i(vvinc) from=38.625u to=39.625u
-meas tran vopen find v(vout) at=40.505u
-meas tran vpre find v(vout) at=41.245u
-meas tran vrun find v(vout) at=41.495u
-meas tran vpost find v(vout) at=41.995u
-meas tran vpeak max v(vout) from=41.25u to=41.995u
+meas tran iout_mean avg i(vam) from=12u to=42u
+meas tran iout_1v15 avg i(vam) from=44u to=46u
+meas tran qout integ i(vam) from=46.625u to=47.625u
+meas tran qvin integ i(vvin) from=46.625u to=47.625u
+meas tran qclk integ i(vvinc) from=46.625u to=47.625u
+meas tran vopen find v(vout) at=48.505u
+meas tran vpre find v(vout) at=49.245u
+meas tran vrun find v(vout) at=49.745u
+meas tran vpost find v(vout) at=49.995u
+meas tran vpeak max v(vout) from=49.25u to=49.995u
 let a90 = 0.9*v(vin)[0]
 let a10 = 0.1*v(vin)[0]
-meas tran t10 when v(pa)=$&a90 fall=1 td=38.5u
-meas tran t90 when v(pa)=$&a10 fall=1 td=38.5u
+meas tran t10 when v(pa)=$&a90 fall=1 td=46.5u
+meas tran t90 when v(pa)=$&a10 fall=1 td=46.5u
 if iout_mean ge 1 or iout_1v15 ge 1 or qout ge 1 or qvin ge 1 or qclk ge 1
   echo "pump_strength: a measurement failed"
   quit 1
@@ -375,9 +377,9 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(pdg) - v(xdut.pdb))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(pdg) - v(vin))))
 * ---- end of generated lines ----
 * junction maxima a mode (vjvec: the largest forward junction at each point)
-let mstart = (time ge 1u) * (time lt 34u)
-let mhold = (time ge 40.2u) * (time lt 41.25u)
-let mrun = (time ge 34u) * (1 - mhold)
+let mstart = (time ge 1u) * (time lt 42u)
+let mhold = (time ge 48.2u) * (time lt 49.25u)
+let mrun = (time ge 42u) * (1 - mhold)
 let vj_start_mv = vecmax(vjvec*mstart - 9*(1 - mstart))*1e3
 let vj_run_mv = vecmax(vjvec*mrun - 9*(1 - mrun))*1e3
 let vj_hold_mv = vecmax(vjvec*mhold - 9*(1 - mhold))*1e3
