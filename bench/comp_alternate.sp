@@ -28,7 +28,8 @@ vcb   cbs 0 pulse({vdd} 0 50n 5n 5n 180n 250n)
 rc    cs  cmp  1k
 rcb   cbs cmpb 1k
 
-x1 vin vout 0 fb vref cmp cmpb hi lo sunlift_comp
+x1 vin vout 0 fb vref cmp cmpb hi lo pg sunlift_comp
+cwp   pg   0 13f
 
 * wire loads and clkgen inputs
 cwfb  fb   0 8f

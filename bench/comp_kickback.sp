@@ -43,7 +43,8 @@ bcb   cbs 0 v = {vdd} - v(cs)
 rc    cs  cmp  1k
 rcb   cbs cmpb 1k
 
-x1 vin vout 0 fb vref cmp cmpb hi lo sunlift_comp
+x1 vin vout 0 fb vref cmp cmpb hi lo pg sunlift_comp
+cwp   pg   0 13f
 
 cwfb  fb   0 8f
 cwrf  vref 0 15f

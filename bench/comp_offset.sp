@@ -25,14 +25,14 @@ vcb  cbs 0 pulse({vdd} 0 50n 5n 5n 180n 250n)
 rc   cs  cmp  1k
 rcb  cbs cmpb 1k
 
-x1 vin vout 0 fb vref cmp cmpb h1 l1 sunlift_comp
-x2 vin vout 0 fb vref cmp cmpb h2 l2 sunlift_comp
-x3 vin vout 0 fb vref cmp cmpb h3 l3 sunlift_comp
-x4 vin vout 0 fb vref cmp cmpb h4 l4 sunlift_comp
-x5 vin vout 0 fb vref cmp cmpb h5 l5 sunlift_comp
-x6 vin vout 0 fb vref cmp cmpb h6 l6 sunlift_comp
-x7 vin vout 0 fb vref cmp cmpb h7 l7 sunlift_comp
-x8 vin vout 0 fb vref cmp cmpb h8 l8 sunlift_comp
+x1 vin vout 0 fb vref cmp cmpb h1 l1 p1 sunlift_comp
+x2 vin vout 0 fb vref cmp cmpb h2 l2 p2 sunlift_comp
+x3 vin vout 0 fb vref cmp cmpb h3 l3 p3 sunlift_comp
+x4 vin vout 0 fb vref cmp cmpb h4 l4 p4 sunlift_comp
+x5 vin vout 0 fb vref cmp cmpb h5 l5 p5 sunlift_comp
+x6 vin vout 0 fb vref cmp cmpb h6 l6 p6 sunlift_comp
+x7 vin vout 0 fb vref cmp cmpb h7 l7 p7 sunlift_comp
+x8 vin vout 0 fb vref cmp cmpb h8 l8 p8 sunlift_comp
 ch1 h1 0 13f
 ch2 h2 0 13f
 ch3 h3 0 13f
@@ -49,6 +49,14 @@ cl5 l5 0 13f
 cl6 l6 0 13f
 cl7 l7 0 13f
 cl8 l8 0 13f
+cp1 p1 0 13f
+cp2 p2 0 13f
+cp3 p3 0 13f
+cp4 p4 0 13f
+cp5 p5 0 13f
+cp6 p6 0 13f
+cp7 p7 0 13f
+cp8 p8 0 13f
 
 .tran 4n 20.1u
 .control

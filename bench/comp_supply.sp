@@ -26,6 +26,11 @@
 *   both_count      decisions in which hi and lo both rose, any comparator
 *   run_miss_count  xa: a decision at 0.8 <= vout <= 1.1 V without lo
 *                   (counts as "run" in clkgen; reported, not a fault)
+*   lo_miss_count   xa: a decision at vout >= 0.9 V with fb at least 15 mV
+*                   under vref (3 sigma of a 5 mV offset) without lo: from
+*                   0.9 V every decision must be answered
+*   pg_low_max_v    highest level of any pg while vout < 0.8 V
+*                   (pg's thresholds are comp_pg's, on slow ramps)
 *   iq_vout_na, iq_vin_na  largest mean current of xa over the three holds
 * Wire loads as the top cell estimates them; hi and lo drive a clkgen-sized
 * inverter each.
@@ -58,7 +63,7 @@ vrefa vrsa 0 0.6
 rrefa vrsa vrefa 100k
 cwfa  fba   0 8f
 cwra  vrefa 0 15f
-xa vina vouta 0 fba vrefa cmp cmpb hia loa sunlift_comp
+xa vina vouta 0 fba vrefa cmp cmpb hia loa pga sunlift_comp
 
 * xb: fb = vout/2 + 20 mV, vref = vout/2 through 100 kOhm
 efbb  fbb  0 vr 0 0.5
@@ -66,13 +71,13 @@ vofb  fbb2 fbb 0.02
 erfb  vrsb 0 vr 0 0.5
 rrefb vrsb vrefb 100k
 cwrb  vrefb 0 15f
-xb vinb voutb 0 fbb2 vrefb cmp cmpb hib lob sunlift_comp
+xb vinb voutb 0 fbb2 vrefb cmp cmpb hib lob pgb sunlift_comp
 rrefc vrsb vrefc 100k
 cwrc  vrefc 0 15f
-xc vinb voutb 0 fbb2 vrefc cmp cmpb hic loc sunlift_comp
+xc vinb voutb 0 fbb2 vrefc cmp cmpb hic loc pgc sunlift_comp
 rrefd vrsb vrefd 100k
 cwrd  vrefd 0 15f
-xd vinb voutb 0 fbb2 vrefd cmp cmpb hid lod sunlift_comp
+xd vinb voutb 0 fbb2 vrefd cmp cmpb hid lod pgd sunlift_comp
 
 * clkgen inputs and wires
 cwha hia 0 10f
@@ -87,6 +92,10 @@ cwhc hic 0 10f
 cwlc loc 0 10f
 cwhd hid 0 10f
 cwld lod 0 10f
+cwpa pga 0 13f
+cwpb pgb 0 13f
+cwpc pgc 0 13f
+cwpd pgd 0 13f
 xhpc hicb hic vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
 xhnc hicb hic 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 xlpc locb loc vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84
@@ -102,7 +111,7 @@ xlnb lobb lob 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 
 .tran 4n 62u
 .control
-save time v(cmp) v(vr) v(fba) v(vrefa) v(hia) v(loa) v(hib) v(lob) v(hic) v(loc) v(hid) v(lod) i(vvina) i(vvoa) v(vin)
+save time v(cmp) v(vr) v(fba) v(vrefa) v(hia) v(loa) v(hib) v(lob) v(hic) v(loc) v(hid) v(lod) i(vvina) i(vvoa) v(vin) v(pga) v(pgb) v(pgc) v(pgd)
 run
 let vh = v(vin)[0]/2
 let n = length(time)
@@ -128,6 +137,10 @@ let lo_wrong_count = mean(dn * ramp * (ov ge 0.015) * la) * cnt
 let hi_miss_count = mean(dn * ramp * (vo ge 1.10) * (3 - hb - hc - hd)) * cnt
 let both_count = mean(dn * ramp * (ha * la + hb * lb + hc * lc + hd * ld)) * cnt
 let run_miss_count = mean(dn * ramp * (vo ge 0.8) * (vo le 1.1) * (1 - la)) * cnt
+let lo_miss_count = mean(dn * ramp * (vo ge 0.9) * (ov le -0.015) * (1 - la)) * cnt
+let low = (v(vr) lt 0.8)
+let pg_low_max_v = max(max(vecmax(v(pga)*low), vecmax(v(pgb)*low)), max(vecmax(v(pgc)*low), vecmax(v(pgd)*low)))
+
 * first hi of each comparator
 let ta = -1
 let tb = -1
@@ -184,7 +197,7 @@ let iq_vin_hi_na = -j2*1e9
 let iq_vin_lo_na = -j3*1e9
 let iq_vout_na = max(iq_vout_reset_na, max(iq_vout_hi_na, iq_vout_lo_na))
 let iq_vin_na = max(iq_vin_reset_na, max(iq_vin_hi_na, iq_vin_lo_na))
-print decisions hi_a_min_vout_v hi_b_min_vout_v hi_c_min_vout_v hi_d_min_vout_v hi_min_vout_v hi_floor_max_v lo_wrong_count hi_miss_count both_count run_miss_count
+print decisions hi_a_min_vout_v hi_b_min_vout_v hi_c_min_vout_v hi_d_min_vout_v hi_min_vout_v hi_floor_max_v lo_wrong_count hi_miss_count both_count run_miss_count lo_miss_count pg_low_max_v
 print iq_vout_reset_na iq_vout_hi_na iq_vout_lo_na iq_vin_reset_na iq_vin_hi_na iq_vin_lo_na iq_vout_na iq_vin_na
 if ta < 0 or tb < 0 or tc < 0 or td < 0 or i1 ge 1 or i2 ge 1 or i3 ge 1 or j1 ge 1 or j2 ge 1 or j3 ge 1
   echo "comp_supply: a measurement failed (hi never rose, or a current was not found)"
