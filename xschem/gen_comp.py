@@ -80,8 +80,9 @@ DRV_R = (1, 0.5)          # hi/lo reset NMOS on cmpb
 VREF_CAP = 32             # MIM side, um: about 2 pF on vref
 # power-good detector (vout domain, nA)
 REF_N = (1, 10)           # reference stack: 2 + 2 std NMOS in series, W/L 1/20 a diode: 1.5 nA at 1.04 V (tt)
-SINK_N = (1, 10)          # tap sinks, 2 in series: 1:1 copies of the reference's bottom diode
-LEG_N = (0.42, 10)        # hysteresis leg, 12 in series: about a fourteenth of a sink
+SINK_N = (1, 10)          # tap z's sink, 2 in series: a 1:1 copy of the reference's bottom diode
+SINKF_N = (0.84, 10)      # tap zf's sink: 0.84 of z's, so zf trips 20-40 mV below pg's falling threshold
+LEG_N = (0.42, 10)        # hysteresis leg, 20 in series: about a twenty-fourth of a sink
 HVT_P = (1.1, 20)         # detector, 3 hvt in series per tap: W/L 1.1/60 sets the trip near 1.04 V
 CASC_P = (0.42, 0.5)      # lvt cascode, gate on the reference's middle node
 SCHMITT = (0.42, 0.5)     # Schmitt triggers on the nA taps
@@ -190,8 +191,8 @@ def main(path):
     chain(s, "MZSP", "nfet_01v8", "z", "b1", "vss", "vss", SINK_N, 2, "sink, a 1:1 copy of the bottom diode")
     s.mos("MZW", "nfet_01v8", "z", "okb", "zy", "vss", *SW_N, 1,
           "leg switch at the top: off while pg is high; the leg's channel stays off z")
-    chain(s, "MZY", "nfet_01v8", "zy", "b1", "vss", "vss", LEG_N, 12,
-          "hysteresis leg: about 1/14 of the sink, 35-45 mV of vout")
+    chain(s, "MZY", "nfet_01v8", "zy", "b1", "vss", "vss", LEG_N, 20,
+          "hysteresis leg: about 1/24 of the sink, with the Schmitt and the lag 40-60 mV of vout")
     schmitt(s, "MZT", "z", "okb", "tn", "tp")
     s.mos("MZI1", "pfet_01v8", "ok", "okb", "vout", "vout", *SCHMITT, 1, "ok = vout above V_pg")
     s.mos("MZI2", "nfet_01v8", "ok", "okb", "vss", "vss", *SCHMITT, 1, "ok inverter")
@@ -201,7 +202,7 @@ def main(path):
     s.mos("MZCF", "pfet_01v8_lvt", "zf", "b1", "yf", "vout", *CASC_P, 1, "cascode as MZCP")
     s.mos("MZWF", "nfet_01v8", "zf", "okb", "sfx", "vss", *SW_N, 1,
           "off while pg is high: zf stays high and draws nothing")
-    chain(s, "MZSF", "nfet_01v8", "sfx", "b1", "vss", "vss", SINK_N, 2, "sink as MZSP")
+    chain(s, "MZSF", "nfet_01v8", "sfx", "b1", "vss", "vss", SINKF_N, 2, "0.84 of MZSP: the floor below pg")
     schmitt(s, "MZU", "zf", "zfb", "un", "up")
 
     s.section("low-vout hold-off (vin): lv = not(vout) grounds both taps below about vin/2")
