@@ -170,25 +170,6 @@ that the landed circuit meets.
 | Two of twelve mismatch samples counted a wrong lo on the supply ramp | The count took vout >= 1.19 V as fb 15 mV over vref, but fb lags vout/2 by about 12 mV on the ramp | The count reads fb - vref itself |
 | No result on 5 decisions at vout 0.8 to 1.1 V at slow_cold | The SR latch's weak set pull-up works only from about 1.0 V of vout at ss 0 C | Kept: no result reads as run in clkgen; printed as run_miss_count |
 
-### 3.1 Power-good pg and the faster hi path (revision 3)
-
-Scratch decks (DC sweeps of single devices and detector variants, slow and fast vout ramps at the three
-corners, kit mismatch on with fixed seeds), then `signoff sim` on the comparator benches.
-
-| failure | cause | fix |
-|---|---|---|
-| An hvt PMOS against a vin-domain lvt keeper (the hi floor's reference) tripped at 0.955 to 1.09 V over the corners and the two input ends (DC sweep) | The keeper's current goes with (vin - Vt)^2: 0.6 against 0.8 V moves it 4 to 25 times, 90 to 135 mV of trip | The reference is a stack of two std-Vt NMOS diodes on vout (each about vout/2), which vin does not enter and whose process and temperature shifts follow the hvt's: 1.043 to 1.046 V rising over the three corners (0.1 mV/us ramp) |
-| With the reference devices at L 20, the detector's current ratio flattened and turned back above 1.05 V at ff 70 C | The hvt leaves weak inversion at ff 70 C (|Vt| 0.91 V) while the stack still grows exponentially | Stack and sinks at L 10 (two in series), W 1 |
-| W 0.42 hvt stacks tripped below 0.9 V at ff 70 C and at 1.07 V at ss 0 C | Narrow-width Vt of the hvt differs from its wide Vt across corners | hvt W 1.1 (three L 20 in series a tap) |
-| pg rose at 0.63 to 0.8 V of vout on a 80 mV/us ramp | At low vout the taps carry femtoamps and follow vout through the gate capacitance of their readers | lv = not(vout), a vin-domain inverter gated by vout, grounds both taps below about vin/2; a vout-gated PMOS holds pgb at vin |
-| pg chattered (three to eight edges) at ff 70 C as vout crossed the threshold | The tap is a nA node with low gain near the trip, read by a plain inverter | Schmitt triggers on both taps |
-| pg oscillated (relaxation) at ff 70 C with the Schmitt triggers | The hysteresis leg's switch sat at the bottom of its 12-device stack: when pg rose and the switch opened, z charged the stack's internal nodes and fell back below the Schmitt threshold | The switch at the top of the leg (and of the zf sink), so the leg's channel is off z when open |
-| pg took 30 us to rise at ss 0 C 0.6 V after its vout-domain decision | Std-Vt PMOS loads and driver in the vin shifter: about 10 nA at ss 0 C with 0.6 V | lvt L 1 loads and driver (90 nA at ss 0 C, 1 nA off at ff 70 C), lvt NMOS driver |
-| hi gated by the static tap alone (gh = nor(nh, zfb)) rose first at 1.25 V on comp_supply's 26 mV/us ramp at ss 0 C (66 decisions above 1.10 V without hi) | The nA detector lags a fast ramp: at ss 0 C its reference carries about 0.5 nA at the trip | The hvt floor path of the first cut kept, the static tap's path beside it: hi's floor is the lower of the two, fast on any ramp and below pg's rising threshold in every die |
-| A hi decision took 94 to 97 fC at ff 70 C with the zf path at L 0.15 | The std-Vt path drove about 100 uA into the gh diode until xh fell; and comp_timing's window also counted the detector's 62 nA of static current (15 fC) | zf-gated device at L 1, the nh-gated one at L 0.15; comp_timing subtracts the block's static current, read with cmp low after the last decision (it prints the total too) |
-| A single hvt device (W 1.1 L 20) in place of the three in series tripped below 0.9 V | The series stack carries far less than a third of one device's current (its inner nodes float near the top) | Kept the stack: its trip and corner tracking are what the thresholds rest on |
-| Open: on a 26 mV/us ramp at ss 0 C pg rises about 100 to 200 mV above its static threshold | Same lag as above; in the macro's start-up the pump may run past V_pg for several us before the first decision | Not mended; comp_pg measures the thresholds on 0.5 mV/us ramps (about 10 mV of lag) |
-
 ## 4. Benches and measurements
 
 | failure | cause | fix |
