@@ -23,10 +23,11 @@ runs with vout/2 at each device, and its process and temperature shifts
 follow the hvt's closely enough that the trip stays within about 10 mV
 over the three corners (1.04-1.05 V rising); vin does not enter. Two taps
 share the reference: tap z gives pg, with a hysteresis leg (about a
-fourteenth of its sink, on while pg is low: about 35-45 mV); tap zf, the
-same without the leg, gives the hi floor, so the floor is pg's falling
-threshold and lies below pg's rising one in every die (same devices, one
-reference). Above pg the zf sink is switched off: zf then draws nothing.
+twenty-fourth of its sink, on while pg is low: 27-36 mV at 0.1 mV/us,
+40-66 mV on comp_pg's 0.5 mV/us ramps, lag included); tap zf, the same
+with 0.84 of the sink and no leg, gives the static hi floor below pg's
+falling threshold, so it lies below pg's rising one in every die (same
+devices, one reference). Above pg the zf sink is switched off: zf then draws nothing.
 Both taps are read by Schmitt triggers (nA nodes). pg reaches the vin
 domain through a cross-coupled shifter with no static path, held low by a
 PMOS gated by vout itself while vout is below vin - |Vt|, and a vin-domain
