@@ -2,50 +2,56 @@
 * ---------------------------------------------------------------------------
 * clkgen_drivers.sp  sunlift_clkgen plate drivers forced to a rail
 * ---------------------------------------------------------------------------
-* The comparator stand-in of clkgen_timing.sp answers lo after 30 ns from
-* 1 to 2 us (the phases toggle), then hi (the phases hold). The plates are
-* then forced through bench switches, each for 1 us:
-*   4-5 us    both plates to 0 V     high plate: driver PMOS on at |Vds| = vin
+* After a 0.5 us pd pulse and the exit sequence (ready at about 7 us) the
+* comparator stand-in of clkgen_timing.sp answers lo after 70 ns until 8 us
+* (the phases toggle), then hi (the phases hold, the off driver's n-well at
+* max(vin, vout) = vout). The plates are then forced through bench switches,
+* each for 1 us:
+*   9-10 us   both plates to 0 V     high plate: driver PMOS on at |Vds| = vin
 *                                    low plate:  driver PMOS off, vin across it
-*   6-7 us    both plates to vin     low plate:  driver NMOS on at Vds = vin
+*   11-12 us  both plates to vin     low plate:  driver NMOS on at Vds = vin
 *                                    high plate: driver NMOS off, vin across it
-* Each current is averaged over the last 0.5 us of its step.
+* Each current is averaged over the last 0.5 us of its step; it is every
+* device on the plate (driver, park and ramp devices), as the pump sees it.
 
-* supplies, clock, power-down
 vvin  vin   0 {vdd}
-vvinp vinp  0 {vdd}
+vvout vout  0 1.2
 vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
 rclk  clksrc clk 1k
 vpd   pds   0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
 rpd   pds   pd  1k
+vpg   pg    0 {vdd}
 
-* next stages: each plate carries two flying MIMs, their top plates held at
-* ground, as the pump's loads them at DC: the pump itself would add the
-* drift of its top plates while it holds; the comparator's cmp inputs
-xca1  0 pa sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
-xca2  0 pa sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
-xcb1  0 pb sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
-xcb2  0 pb sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
-ccmp  cmp   0 15f
-ccmpb cmpb  0 15f
+* loads as in clkgen_timing.sp
+xca1  pa 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+xca2  pa 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+cpaw  pa 0 0.47p
+xcb1  pb 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+xcb2  pb 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+cpbw  pb 0 0.47p
+xcga  ga 0 sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+xcgb  gb 0 sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+ccmp  cmp  0 15f
+ccmpb cmpb 0 15f
+cpdg  pdg  0 100f
 
-* comparator stand-in: lo after 30 ns until 2 us, then hi after 30 ns
-vwant want  0 pwl(0 0 2u 0 2.001u 1)
-bx    0 ramp  i = v(cmp) > {vdd/2} ? 3.33e-6 : -v(ramp)*1e-3
-cx    ramp  0  1p
-bhi   his  0  v = {vdd} * (v(want) > 0.5) * 0.5 * (1 + tanh((v(ramp) - 0.1) / 0.005))
-blo   los  0  v = {vdd} * (v(want) < 0.5) * 0.5 * (1 + tanh((v(ramp) - 0.1) / 0.005))
-rhi   his  hi  1k
-rlo   los  lo  1k
-chi   hi   0  10f
-clo   lo   0  10f
+* comparator stand-in: lo after 70 ns until 8 us, then hi after 70 ns
+vwant want 0 pwl(0 0 8u 0 8.001u 1)
+bx    0 ramp i = v(cmp) > {vdd/2} ? 1e-6 : -v(ramp)*1e-3
+cx    ramp 0 1p
+bhi   his 0 v = {vdd} * (v(want) > 0.75) * 0.5 * (1 + tanh((v(ramp) - 0.07) / 0.002))
+blo   los 0 v = {vdd} * (v(want) < 0.25) * 0.5 * (1 + tanh((v(ramp) - 0.07) / 0.002))
+rhi   his hi 1k
+rlo   los lo 1k
+chi   hi 0 10f
+clo   lo 0 10f
 
-xdut  vin 0 clk pd hi lo pa pb cmp cmpb sunlift_clkgen
+xdut  vin vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 
 * plate forcing: 10 Ohm bench switches to a stepped source; i(vfa) and
 * i(vfb) are the currents the drivers push into it
-vlevel level 0 pwl(0 0 5.5u 0 5.501u {vdd})
-vgate  gate  0 pwl(0 0 4u 0 4.001u 1 5u 1 5.001u 0 6u 0 6.001u 1 7u 1 7.001u 0)
+vlevel level 0 pwl(0 0 10.5u 0 10.501u {vdd})
+vgate  gate  0 pwl(0 0 9u 0 9.001u 1 10u 1 10.001u 0 11u 0 11.001u 1 12u 1 12.001u 0)
 vfa    level fa 0
 vfb    level fb 0
 sfa    fa pa gate 0 swforce
@@ -53,23 +59,30 @@ sfb    fb pb gate 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=10 roff=1e13
 
 .csparam vhalf = {vdd/2}
-.tran 1n 7.5u
+.tran 1n 12.5u
 .control
 save v(pa) v(pb) i(vfa) i(vfb)
 run
 * impossible starting values: a failed meas keeps them
 let pa_held = -1
+let pb_held = -1
 let ia_low = 1
 let ib_low = 1
 let ia_high = 1
 let ib_high = 1
-meas tran pa_held find v(pa) at=3.9u
-meas tran ia_low avg i(vfa) from=4.5u to=5u
-meas tran ib_low avg i(vfb) from=4.5u to=5u
-meas tran ia_high avg i(vfa) from=6.5u to=7u
-meas tran ib_high avg i(vfb) from=6.5u to=7u
-if pa_held lt 0 or ia_low ge 1 or ib_low ge 1 or ia_high ge 1 or ib_high ge 1
+meas tran pa_held find v(pa) at=8.9u
+meas tran pb_held find v(pb) at=8.9u
+meas tran ia_low avg i(vfa) from=9.5u to=10u
+meas tran ib_low avg i(vfb) from=9.5u to=10u
+meas tran ia_high avg i(vfa) from=11.5u to=12u
+meas tran ib_high avg i(vfb) from=11.5u to=12u
+if pa_held lt 0 or pb_held lt 0 or ia_low ge 1 or ib_low ge 1 or ia_high ge 1 or ib_high ge 1
   echo "clkgen_drivers: a measurement failed"
+  quit 1
+end
+* the phases must be held complementary when the forcing starts
+if abs(pa_held - pb_held) lt 0.8*vhalf*2
+  echo "clkgen_drivers: the phases are not held at complementary rails"
   quit 1
 end
 * i(vf) is negative when a driver PMOS sources current into the forcing

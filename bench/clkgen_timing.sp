@@ -1,52 +1,69 @@
-* clkgen_timing: edge to phase edge with the result early, late, absent
+* clkgen_timing: decisions on every edge, toggles, holds, gate phases, current
 * ---------------------------------------------------------------------------
-* clkgen_timing.sp  sunlift_clkgen driving the pump, results from a stand-in
+* clkgen_timing.sp  sunlift_clkgen loaded as in the macro, answers from a
+* behavioural comparator
 * ---------------------------------------------------------------------------
-* The comparator is replaced by a timed stand-in: while cmp is high a ramp
-* charges at a programmed rate and the chosen result line rises when it
-* crosses 0.1 V, so the decision takes 0.1 V / rate after cmp rises; cmp low
-* resets it in about 1 ns. After a 1 us pd pulse, 3 us segments:
-*   1-4 us    lo after 30 ns             every edge toggles
-*   4-7 us    hi after 30 ns             no edge toggles
-*   7-10 us   no result                  every edge toggles at the edge
-*   10-13 us  lo after 260 ns            every edge toggles once
-*   13-16 us  lo after 200 to 300 ns     swept across the edge, once per edge
+* Loads: pa and pb each two 85.2 um MIMs (the pump's flying capacitors'
+* bottom plates) to ground plus 0.47 pF of wiring; ga and gb each a 4 pF MIM
+* (the pump's gate and kick MIMs); cmp and cmpb 15 fF (the comparator's
+* up-shifter); pdg 100 fF (the pump's ground switches).
+*
+* Comparator stand-in: a timer starts when cmp rises; the answer line chosen by
+* `want` (1 hi, 0 lo, 0.5 none) rises when the timer passes `tdly` (volts read
+* as microseconds, 70 ns unless swept); both lines are low while cmp is low.
+*
+* Script, after a 0.5 us pd pulse and the exit sequence (ready at 7 to 8.5 us):
+*   to 13 us  lo after 70 ns          every edge toggles (counted from 10 us)
+*   13-16 us  hi after 70 ns          no toggle; i_hold from 13.5 to 15.5 us
+*   16-19 us  lo, 150 to 300 ns       answers swept across the next edge
+*   19-22 us  no answer               no toggle
+*   22-24 us  pg low                  every edge toggles, cmp stays low
+*   24-32 us  hi                      16 holds, then a decision on every 4th edge
+*   32-35 us  lo                      first decided edge toggles, then every edge
 
-* supplies, clock, power-down
 vvin  vin   0 {vdd}
-vvinp vinp  0 {vdd}
+vvout vout  0 1.2
 vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
 rclk  clksrc clk 1k
-vpd   pds   0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+vpd   pds   0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
 rpd   pds   pd  1k
+vpg   pgs   0 pwl(0 {vdd} 22u {vdd} 22.005u 0 24u 0 24.005u {vdd})
+rpg   pgs   pg  1k
 
-* next stages: the pump into a held output, the comparator's cmp inputs
-xpump vinp vout 0 pa pb pd sunlift_pump
-vout  vout  0 1.2
-ccmp  cmp   0 15f
-ccmpb cmpb  0 15f
+* loads
+xca1  pa 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+xca2  pa 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+cpaw  pa 0 0.47p
+xcb1  pb 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+xcb2  pb 0 sky130_fd_pr__cap_mim_m3_1 W=85.2 L=85.2 MF=1
+cpbw  pb 0 0.47p
+xcga  ga 0 sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+xcgb  gb 0 sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+ccmp  cmp  0 15f
+ccmpb cmpb 0 15f
+cpdg  pdg  0 100f
 
-* comparator stand-in: rate in V/us, want = 1 for hi, 0 for lo
-vrate rate  0 pwl(0 3.33 7u 3.33 7.001u 0 10u 0 10.001u 0.385 13u 0.385 13.001u 0.5
-+                 16u 0.333)
-vwant want  0 pwl(0 0 4u 0 4.001u 1 7u 1 7.001u 0)
-bx    0 ramp  i = v(cmp) > {vdd/2} ? v(rate)*1e-12/1e-6 : -v(ramp)*1e-3
-cx    ramp  0  1p
-bhi   his  0  v = {vdd} * (v(want) > 0.5) * 0.5 * (1 + tanh((v(ramp) - 0.1) / 0.005))
-blo   los  0  v = {vdd} * (v(want) < 0.5) * 0.5 * (1 + tanh((v(ramp) - 0.1) / 0.005))
-rhi   his  hi  1k
-rlo   los  lo  1k
-chi   hi   0  10f
-clo   lo   0  10f
+* comparator stand-in
+vwant want 0 pwl(0 0 13u 0 13.001u 1 16u 1 16.001u 0 19u 0 19.001u 0.5 22u 0.5 22.001u 0
++                24u 0 24.001u 1 32u 1 32.001u 0)
+vtd   tdly 0 pwl(0 0.07 16u 0.07 16.001u 0.15 19u 0.30 19.001u 0.07)
+bx    0 ramp i = v(cmp) > {vdd/2} ? 1e-6 : -v(ramp)*1e-3
+cx    ramp 0 1p
+bhi   his 0 v = {vdd} * (v(want) > 0.75) * 0.5 * (1 + tanh((v(ramp) - v(tdly)) / 0.002))
+blo   los 0 v = {vdd} * (v(want) < 0.25) * 0.5 * (1 + tanh((v(ramp) - v(tdly)) / 0.002))
+rhi   his hi 1k
+rlo   los lo 1k
+chi   hi 0 10f
+clo   lo 0 10f
 
-xdut  vin 0 clk pd hi lo pa pb cmp cmpb sunlift_clkgen
+xdut  vin vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 
-.tran 1n 16u
+.tran 1n 35u
 .control
-save v(vin) i(vvin) v(clksrc) v(pa) v(pb) v(cmp)
+save v(vin) i(vvin) i(vvout) v(clksrc) v(pa) v(pb) v(ga) v(gb) v(cmp) v(hi) v(lo) v(pg) v(pdg)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata clkgen_timing.dat v(vin) i(vvin) v(clksrc) v(pa) v(pb) v(cmp)
+wrdata clkgen_timing.dat v(vin) i(vvin) i(vvout) v(clksrc) v(pa) v(pb) v(ga) v(gb) v(cmp) v(hi) v(lo) v(pg) v(pdg)
 .endc
 .end

@@ -6,7 +6,7 @@
 
 Usage: measure.py BENCH [TABLE]   (BENCH: regulation, regulation_duty35,
 regulation_duty65, regulation_load, idle, powerdown, wake, wake_charged, wake_pd_pulse,
-wake_clock_pause, load_step, clkgen_timing)
+wake_clock_pause, load_step, clkgen_timing, clkgen_pd)
 
 TABLE defaults to $SIGNOFF_DIR/BENCH.dat. Every failure to read or decide raises,
 so the script exits non-zero and prints no figure.
@@ -285,68 +285,231 @@ def load_step(table):
     }
 
 
-# clkgen_timing segments: (start, stop, result, toggles expected on each edge)
+# clkgen_timing script (bench/clkgen_timing.sp): (name, start, stop, kind)
+#   toggle: every clk edge toggles once; hold: none toggles; once: at most one
+#   toggle an edge (answers swept across the next edge); back: from the first
+#   toggle on, every edge toggles (the idle rate left on the first lo)
 CLKGEN_SEGMENTS = (
-    ("early_lo", 1e-6, 4e-6, 1),
-    ("early_hi", 4e-6, 7e-6, 0),
-    ("absent", 7e-6, 10e-6, 1),
-    ("late_lo", 10e-6, 13e-6, 1),
-    ("swept_lo", 13e-6, 16e-6, 1),
+    ("lo", 10e-6, 13e-6, "toggle"),
+    ("hi", 13e-6, 16e-6, "hold"),
+    ("swept", 16e-6, 19e-6, "once"),
+    ("absent", 19e-6, 22e-6, "hold"),
+    ("start", 22e-6, 24e-6, "toggle"),
+    ("idle", 24e-6, 32e-6, "hold"),
+    ("back", 32e-6, 35e-6, "back"),
 )
+CLKGEN_HOLD_WINDOW = (13.5e-6, 15.5e-6)    # hi on every edge, phases held
+CLKGEN_BUSY = (24.1e-6, 27.9e-6)           # the 16 holds before the idle rate: a decision an edge
+CLKGEN_IDLE = (28.1e-6, 32e-6)             # the idle rate: a decision on every fourth edge
 EDGE_GUARD = 100e-9
 
 
-def edge_response(clk_edges, pa_edges, pb_edges, start, stop, toggling=True):
-    """Clock edges and phase toggles inside a segment.
+def segment_toggles(clk_edges, pa_edges, start, stop, toggling):
+    """Clock edges in a segment and the plate toggles that belong to them.
 
-    Returns the edge count, the toggle count, the toggles that follow another
-    within a quarter period (one edge acting twice), each edge's delay to the
-    next toggle within a period, and each toggle's distance to the nearest pb
-    transition (pa and pb switch together).
+    Toggles are counted over the edge window shifted by the shortest
+    edge-to-toggle delay, so a toggle owned by the edge before the window is
+    not counted in it. Returns the edges and the toggles.
     """
     edges = clk_edges[(clk_edges >= start + EDGE_GUARD) & (clk_edges < stop)]
     if edges.size < 2:
         raise MeasureError(f"{edges.size} clock edges in {start * 1e6:g}-{stop * 1e6:g} us")
-    delays = []
-    for edge in edges:
-        later = pa_edges[(pa_edges >= edge) & (pa_edges < edge + CLOCK_PERIOD)]
-        if later.size:
-            delays.append(later[0] - edge)
-    # where every edge should toggle, toggles are counted over the edge window shifted
-    # by the shortest edge-to-toggle delay, so a toggle owned by the edge before the
-    # window is not counted in it
+    delays = [float(pa_edges[(pa_edges >= e) & (pa_edges < e + CLOCK_PERIOD)][0] - e)
+              for e in edges if np.any((pa_edges >= e) & (pa_edges < e + CLOCK_PERIOD))]
     lag = min(delays) if toggling and delays else 0.0
     toggles = pa_edges[(pa_edges >= start + EDGE_GUARD + lag) & (pa_edges < stop + lag)]
-    doubles = int(np.sum(np.diff(toggles) < CLOCK_PERIOD / 4)) if toggles.size > 1 else 0
-    if toggles.size and pb_edges.size == 0:
-        raise MeasureError("pb never switches")
-    skews = np.array([np.min(np.abs(pb_edges - toggle)) for toggle in toggles])
-    return edges.size, toggles.size, doubles, np.array(delays), skews
+    return edges, toggles
+
+
+def edge_delays(edges, events, limit=CLOCK_PERIOD / 2):
+    """Delay from each edge to the first event within limit; edges with none are left out."""
+    out = []
+    for edge in edges:
+        later = events[(events >= edge) & (events < edge + limit)]
+        if later.size:
+            out.append(float(later[0] - edge))
+    return np.array(out)
+
+
+def rising(time, value, level):
+    """Upward crossings of level."""
+    cross = crossings(time, value, level)
+    return np.array([c for c in cross if np.interp(c + 1e-10, time, value) > level])
+
+
+def falling(time, value, level):
+    cross = crossings(time, value, level)
+    return np.array([c for c in cross if np.interp(c + 1e-10, time, value) < level])
 
 
 def clkgen_timing(table):
     time = table["time"]
     vin = float(np.median(table["v(vin)"]))
-    clk_edges = crossings(time, table["v(clksrc)"], vin / 2)
+    half = vin / 2
+    clk_edges = crossings(time, table["v(clksrc)"], half)
     pa_edges = plate_transitions(time, table["v(pa)"], vin)
     pb_edges = plate_transitions(time, table["v(pb)"], vin)
-    figures, errors, doubles, skew = {}, 0, 0, 0.0
-    for name, start, stop, expected in CLKGEN_SEGMENTS:
-        edges, toggles, double, delays, skews = edge_response(clk_edges, pa_edges, pb_edges,
-                                                             start, stop, expected > 0)
-        errors += abs(toggles - expected * edges)
-        doubles += double
-        if skews.size:
-            skew = max(skew, float(np.max(skews)))
-        if expected:
-            if delays.size == 0:
+    if pa_edges.size == 0 or pb_edges.size == 0:
+        raise MeasureError("a plate never switches")
+    errors, doubles, all_toggles = 0, 0, []
+    figures = {}
+    for name, start, stop, kind in CLKGEN_SEGMENTS:
+        edges, toggles = segment_toggles(clk_edges, pa_edges, start, stop, kind != "hold")
+        all_toggles.extend(toggles)
+        if kind == "toggle":
+            errors += abs(toggles.size - edges.size)
+        elif kind == "hold":
+            errors += toggles.size
+        elif kind == "back":
+            if toggles.size == 0:
                 raise MeasureError(f"segment {name} never toggled")
-            figures[f"t_{name}_ns"] = float(np.max(delays)) * 1e9
-    start, stop = whole_periods(CLKGEN_SEGMENTS[1][1] + EDGE_GUARD, CLKGEN_SEGMENTS[1][2])
+            after = edges[edges >= toggles[0] - CLOCK_PERIOD / 2]
+            errors += abs(toggles.size - after.size)
+            figures["back_edges"] = int(np.sum(edges < toggles[0]))
+            if figures["back_edges"] > 4:
+                errors += figures["back_edges"] - 4
+        figures[f"toggles_{name}"] = int(toggles.size)
+    all_toggles = np.sort(np.array(all_toggles))
+    doubles = int(np.sum(np.diff(all_toggles) < CLOCK_PERIOD / 4))
+
+    # skew: each pa toggle against the nearest pb toggle, at mid-swing
+    skews = np.array([np.min(np.abs(pb_edges - t)) for t in pa_edges if t > 9.5e-6])
+    figures["skew_ns"] = float(np.max(skews)) * 1e9
+
+    # edge to result (hi or lo mid-swing) with the bench's 70 ns answers
+    results = np.sort(np.concatenate((rising(time, table["v(hi)"], half),
+                                      rising(time, table["v(lo)"], half))))
+    lo_seg, hi_seg, start_seg = CLKGEN_SEGMENTS[0], CLKGEN_SEGMENTS[1], CLKGEN_SEGMENTS[4]
+    answered = clk_edges[(clk_edges >= lo_seg[1] + EDGE_GUARD) & (clk_edges < hi_seg[2])]
+    t_result = edge_delays(answered, results)
+    if t_result.size < answered.size:
+        raise MeasureError(f"{answered.size - t_result.size} decisions in the lo and hi segments "
+                           "got no result within half a period")
+    figures["t_result_ns"] = float(np.max(t_result)) * 1e9
+
+    # edge to plate mid-swing: after lo, and below pg; the later plate of the pair
+    pa_mid, pb_mid = crossings(time, table["v(pa)"], half), crossings(time, table["v(pb)"], half)
+
+    def plate_delay(start, stop):
+        edges = clk_edges[(clk_edges >= start + EDGE_GUARD) & (clk_edges < stop)]
+        a, b = edge_delays(edges, pa_mid), edge_delays(edges, pb_mid)
+        if a.size < edges.size or b.size < edges.size:
+            raise MeasureError(f"edges in {start * 1e6:g}-{stop * 1e6:g} us without a plate edge "
+                               "within half a period")
+        return float(np.max(np.maximum(a, b))) * 1e9
+
+    figures["t_toggle_ns"] = plate_delay(lo_seg[1], lo_seg[2])
+    figures["t_start_ns"] = plate_delay(start_seg[1], start_seg[2])
+
+    # gate phases: both high around every plate edge (break before, make after)
+    ga, gb = table["v(ga)"], table["v(gb)"]
+    ups = np.sort(np.concatenate((rising(time, ga, half), rising(time, gb, half))))
+    downs = np.sort(np.concatenate((falling(time, ga, half), falling(time, gb, half))))
+    both_low = np.sum((ga < half) & (gb < half) & (time > 9.5e-6))
+    margins, deads, plate_edges = [], [], []
+    for toggle in pa_edges[pa_edges > 9.5e-6]:
+        up, down = ups[ups < toggle], downs[downs > toggle]
+        if up.size == 0 or down.size == 0:
+            raise MeasureError(f"no gate-phase break or make around the toggle at {toggle * 1e6:.3f} us")
+        dead = down[0] - up[-1]
+        ten_ninety = []
+        for plate in ("v(pa)", "v(pb)"):
+            low = crossings(time, table[plate], 0.1 * vin)
+            high = crossings(time, table[plate], 0.9 * vin)
+            t10 = low[np.argmin(np.abs(low - toggle))]
+            t90 = high[np.argmin(np.abs(high - toggle))]
+            ten_ninety.append(abs(t90 - t10))
+        skew = float(np.min(np.abs(pb_edges - toggle)))
+        edge = max(ten_ninety)
+        deads.append(dead)
+        plate_edges.append(edge)
+        margins.append(min(dead - edge, dead - skew))
+    figures["dead_ns"] = float(np.min(deads)) * 1e9
+    figures["plate_edge_ns"] = float(np.max(plate_edges)) * 1e9
+    figures["dead_margin_ns"] = float(np.min(margins)) * 1e9
+    if both_low:
+        figures["dead_margin_ns"] = min(figures["dead_margin_ns"], -1.0)
+    figures["gates_both_low_points"] = int(both_low)
+
+    # decisions: a cmp pulse on each edge before the idle rate, one in four in it; none below pg
+    cmp_up = rising(time, table["v(cmp)"], half)
+    busy = int(np.sum((cmp_up >= CLKGEN_BUSY[0]) & (cmp_up < CLKGEN_BUSY[1])))
+    idle = int(np.sum((cmp_up >= CLKGEN_IDLE[0]) & (cmp_up < CLKGEN_IDLE[1])))
+    below = int(np.sum((cmp_up >= start_seg[1] + EDGE_GUARD) & (cmp_up < start_seg[2])))
+    figures["decisions_busy"] = busy
+    figures["decisions_idle"] = idle
+    figures["decisions_below_pg"] = below
+    errors += abs(busy - 15) + abs(idle - 4) + below
+
     figures["toggle_errors"] = errors
     figures["double_toggles"] = doubles
-    figures["skew_ns"] = skew * 1e9
+    start, stop = whole_periods(*CLKGEN_HOLD_WINDOW)
     figures["i_hold_na"] = -mean(time, table["i(vvin)"], start, stop) * 1e9
+    figures["i_hold_vout_na"] = -mean(time, table["i(vvout)"], start, stop) * 1e9
+    return figures
+
+
+# clkgen_pd script (bench/clkgen_pd.sp)
+CLKGEN_PD_WINDOW = (26e-6, 30e-6)      # pd high since 12 us, clk running
+CLKGEN_PD_EXIT = 30e-6                 # pd falls: the exit measured
+CLKGEN_PD_END = 40e-6
+EXIT_LOW_V = 0.05                      # both plates below this before pdg falls
+
+
+def clkgen_pd(table):
+    time = table["time"]
+    vin = float(np.median(table["v(vin)"]))
+    figures = {}
+    start, stop = whole_periods(*CLKGEN_PD_WINDOW)
+    figures["i_pd_na"] = -mean(time, table["i(vvin)"], start, stop) * 1e9
+    figures["i_pd_vout_na"] = -mean(time, table["i(vvout)"], start, stop) * 1e9
+    parked = [float(np.interp(start, time, table[n])) for n in ("v(pa)", "v(pb)", "v(ga)", "v(gb)", "v(pdg)")]
+    figures["parked_min_v"] = min(parked)
+    parked_ok = min(parked) > 0.9 * vin
+
+    after = time >= CLKGEN_PD_EXIT
+    t, pa, pb, pdg = time[after], table["v(pa)"][after], table["v(pb)"][after], table["v(pdg)"][after]
+    pdg_fall = falling(t, pdg, vin / 2)
+    if pdg_fall.size == 0:
+        raise MeasureError("pdg never falls after the exit")
+    pdg_fall = float(pdg_fall[0])
+    ramp_times, low_times = [], []
+    for plate in (pa, pb):
+        t90, t10 = falling(t, plate, 0.9 * vin), falling(t, plate, 0.1 * vin)
+        low = falling(t, plate, EXIT_LOW_V)
+        if t90.size == 0 or t10.size == 0 or low.size == 0:
+            raise MeasureError("a plate does not ramp low after the exit")
+        ramp_times.append(float(t10[0] - t90[0]))
+        low_times.append(float(low[0]))
+    figures["ramp_us"] = min(ramp_times) * 1e6
+    figures["pdg_after_ramp_ns"] = (pdg_fall - max(low_times)) * 1e9
+    window = (time >= CLKGEN_PD_EXIT) & (time <= pdg_fall)
+    figures["i_ramp_ua"] = float(np.max(np.abs(np.concatenate((table["i(vmpa)"][window],
+                                                                 table["i(vmpb)"][window]))))) * 1e6
+
+    # ready: after pdg falls, one plate rises first while its twin stays low,
+    # its gate phase then falls, and the phases toggle from there on
+    up_a, up_b = rising(t, pa, vin / 2), rising(t, pb, vin / 2)
+    up_a, up_b = up_a[up_a > pdg_fall], up_b[up_b > pdg_fall]
+    if up_a.size == 0 and up_b.size == 0:
+        figures.update(ready_ok=0, first_lift_ok=0)
+        figures["exit_ok"] = 0
+        return figures
+    first_is_a = up_b.size == 0 or (up_a.size and up_a[0] < up_b[0])
+    lift = float(up_a[0] if first_is_a else up_b[0])
+    twin = pb if first_is_a else pa
+    gate = table["v(ga)" if first_is_a else "v(gb)"][after]
+    twin_max = float(np.max(twin[(t > pdg_fall) & (t < lift + 100e-9)]))
+    gate_fall = falling(t, gate, vin / 2)
+    gate_fall = gate_fall[gate_fall > lift]
+    figures["first_lift_us"] = (lift - CLKGEN_PD_EXIT) * 1e6
+    figures["first_lift_ok"] = int(twin_max < 0.25 * vin and gate_fall.size > 0
+                                   and gate_fall[0] - lift < CLOCK_PERIOD / 2)
+    toggles = plate_transitions(t, pa, vin)
+    figures["toggles_after_ready"] = int(np.sum(toggles > lift + CLOCK_PERIOD))
+    figures["ready_ok"] = int(figures["toggles_after_ready"] >= 4 and parked_ok)
+    figures["exit_ok"] = int(figures["ready_ok"] and figures["first_lift_ok"]
+                             and figures["pdg_after_ramp_ns"] > 0)
     return figures
 
 
@@ -381,8 +544,12 @@ def main(argv):
     elif bench == "load_step":
         figures = load_step(read_table(path, COMMON + ["v(mark)"]))
     elif bench == "clkgen_timing":
-        figures = clkgen_timing(read_table(path, ["time", "v(vin)", "i(vvin)", "v(clksrc)", "v(pa)",
-                                                  "v(pb)"]))
+        figures = clkgen_timing(read_table(path, ["time", "v(vin)", "i(vvin)", "i(vvout)", "v(clksrc)",
+                                                  "v(pa)", "v(pb)", "v(ga)", "v(gb)", "v(cmp)",
+                                                  "v(hi)", "v(lo)"]))
+    elif bench == "clkgen_pd":
+        figures = clkgen_pd(read_table(path, ["time", "v(vin)", "i(vvin)", "i(vvout)", "v(pa)", "v(pb)",
+                                              "v(ga)", "v(gb)", "v(pdg)", "i(vmpa)", "i(vmpb)"]))
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():

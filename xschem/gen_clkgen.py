@@ -2,10 +2,39 @@
 # ---------------------------------------------------------------------------
 # gen_clkgen.py  types out sunlift_clkgen.sch, the clock generator
 # ---------------------------------------------------------------------------
-"""Writes xschem/sunlift_clkgen.sch from a gate list.
+"""Writes xschem/sunlift_clkgen.sch from the gate list below.
 
-The control is a few static CMOS gates and latches, so the schematic is
-typed out gate by gate; every gate becomes its transistors.
+Control of architecture.md revision 3: a power-good, a decision per clock
+edge, no time-out path. Gate list (delay at ss 0 C 0.6 V into the named load,
+leakage at ff 70 C 0.6 V in the state named; GATE_FIGURES below is filled in
+from bench-free scratch decks, build/scratch/gates.sp):
+
+ domain   gate                      devices  job
+ vin      vmax selector             2 P L1   max(vin, vout) for the off driver wells
+ vin  S   pdb, pdi                  2 INV    pd buffers
+ vg       header + 2 pF MIM         1 P L1   gated supply of the decision logic (off in pd)
+ vg   F   ckb                       INV      clk complement
+ vg   F   cq latch (m, q1)          TG+INV+K copy of clk; takes clk while `take`
+ vg   F   takeb, take               NOR3,INV take = hi + lo + not(decision enabled)
+ vg   F   xe = XNOR(clk, q1)        AOI22    edge: low from a clk edge until the copy follows
+ vg   F   cmp, cmpb                 NOR2,INV cmp = edge and decision enabled
+ vg   F   ep                        NOR2     edge while pg is low (toggle on every edge)
+ vg   F   runb, run                 NOR2,INV run = lo + ep: clocks the phase register
+ vg   F   phase register            2 TG latches, weak pairs, 4 INV, reset NMOS
+ vg   F   plate latch P             2 TG, weak pair, NAND2+INV: takes the side while ga and gb are high
+ vin  F   chains x1, pw, xp, xn     INV, NAND2, NAND2, NOR2 a plate, equal for pa and pb
+ vin      plate drivers             P 300/0.4 (well switched vin/vmax), N 200/0.35
+ vin      well switch               4-device shifter to vmax, 2 P L1 switches
+ vin  F   gate sequencer gen        NAND4(side, own plate, other gate, ready)
+ vin  F   gate pre-driver xg        NOR2(gen, pd), stacked pull-up
+ vin      gate drivers              P 200/0.4 (well on vmax), N 40/0.35
+ vin  S   counter c0..c3            4 toggle flip-flops at L 1: exit count and hold count
+ vin  S   ready latch, decodes      NAND SR latch; pdg, ramp, idle, allow, deb, togb
+ vin      exit ramp                 res_xhigh_po + NMOS a plate: ~12 uA at ff 0.8 V
+ vin      park                      P 2/0.5 a plate: holds the plates high in pd
+
+F = lvt L 0.35 (decision path and drivers), S = lvt L 1 (off the path),
+K = weak keepers (L 4).
 """
 
 import os
@@ -14,27 +43,42 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sheet import Sheet  # noqa: E402
 
-# ---- sizes -----------------------------------------------------------------
-NL = ("nfet_01v8_lvt", 0.84, 0.35)      # logic NMOS: lvt L 0.35 gives 4x the current of L 0.15 at ss 0 C 0.6 V
-PL = ("pfet_01v8_lvt", 0.42, 0.35)      # logic PMOS, L 0.35 is the lvt minimum
-ND = ("nfet_01v8_lvt", 0.84, 0.35)      # delay-chain NMOS, as the logic so the windows track it
-NS = ("nfet_01v8_lvt", 0.42, 0.35)      # counter NMOS: off the decision path, half width for energy
-PD = ("pfet_01v8_lvt", 0.42, 0.35)      # delay-chain PMOS
-P_STAGES = 6                            # chain stages in window P (toggle on a timeout)
-W_STAGES = 14                           # chain stages in window E (comparator reset)
-NX = ("nfet_01v8_lvt", 12.0, 0.35)      # second pre-driver NMOS
-PX = ("pfet_01v8_lvt", 6.0, 0.35)       # second pre-driver PMOS
-NG = ("nfet_01v8_lvt", 1.0, 0.35)       # driver-input NOR NMOS
-CN = ("nfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer NMOS
-CP = ("pfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer PMOS
-NW = ("nfet_01v8_lvt", 1.68, 0.35)      # four-high NMOS stack
-PG = ("pfet_01v8_lvt", 2.0, 0.5)        # driver-input NOR PMOS, off in power-down: L 0.5 and the stack for leakage
-HEADER = ("pfet_01v8_lvt", 40, 1.0)     # pd-gated header of the logic supply
-DRV_P = (80, 8, 0.35)                   # plate driver PMOS W, nf, L
-DRV_N = (160, 16, 0.35)                 # plate driver NMOS W, nf, L
-PRE_P = (48, 1.0)                       # pre-driver PMOS W, L: off in power-down, L 1 leaks 0.4 nA/um at ff 70 C
-PRE_N = (16, 0.35)                      # pre-driver NMOS W, L
-KICK = 3.0                              # n-well kick MIM side, um
+# ---- device classes ---------------------------------------------------------
+F_N = ("nfet_01v8_lvt", 0.84, 0.35)    # 1.1 uA/um at ss 0 C 0.6 V; 0.016 nA/um off at ff 70 C
+F_P = ("pfet_01v8_lvt", 0.42, 0.35)    # 2.3 uA/um at ss; 95 nA/um off at ff 70 C 0.6 V
+T_N = ("nfet_01v8_lvt", 0.42, 0.35)    # transmission gates: pass devices, no path to a rail
+T_P = ("pfet_01v8_lvt", 0.42, 0.35)
+S_N = ("nfet_01v8_lvt", 0.42, 1.0)     # off-path logic: L 1
+S_P = ("pfet_01v8_lvt", 0.84, 1.0)     # 90 nA at ss, 1 nA off at ff 70 C 0.8 V
+S2_P = ("pfet_01v8_lvt", 1.68, 1.0)    # stacked L 1 pull-ups
+K_N = ("nfet_01v8", 0.42, 8.0)         # weak keepers of the L 1 latches: 12 nA at ss (S_P 90 nA)
+K_P = ("pfet_01v8_lvt", 0.42, 8.0)
+K1_N = ("nfet_01v8", 0.42, 1.0)        # keepers of the fast latches: ~60 nA at ss, 8x below their writers
+K1_P = ("pfet_01v8_lvt", 0.42, 1.0)
+
+# ---- plate and gate drivers -------------------------------------------------
+DRV_P = (300, 15, 0.4)      # W, nf, L: ~1.06 uA/um at ss 0 C 0.6 V with the well at vin: >= 300 uA;
+                            # off with the well at vmax 1.2 V: 2.9 nA/um at ff 70 C 0.8 V
+DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off
+GDRV_P = (200, 10, 0.4)     # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
+GDRV_N = (40, 4, 0.35)
+RAMP_L = 16.0               # res_xhigh_po_0p69 length: about 58 kOhm, 31 pF plate in ~1.8 us
+PARK = ("pfet_01v8_lvt", 2.0, 0.5)
+
+
+class ClkSheet(Sheet):
+    """The shared Sheet plus the kit's xhigh-poly resistor."""
+
+    def res(self, name, plus, minus, body, w, l, note=""):
+        x, y = self.next_slot()
+        model = "res_xhigh_po_" + {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}[w]
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n"
+                          f"L={l}\nmodel={model}\nspiceprefix=X\nmult=1}}")
+        self.label(x, y - 30, plus, 1)
+        self.label(x, y + 30, minus, 1)
+        self.label(x - 20, y, body, 0)
+        if note:
+            self.text(note, x + 70, y - 20)
 
 
 class Gates:
@@ -43,237 +87,304 @@ class Gates:
     def __init__(self, sheet):
         self.sheet = sheet
         self.count = 0
-        self.nmos = NL
+        self.pbody = None      # n-well of the PMOS; None: the gate's own supply
 
-    def _m(self, kind, d, g, s, b, size=None, note=""):
+    def m(self, kind, d, g, s, b, size, note=""):
         self.count += 1
-        model, w, l = size or (self.nmos if kind == "n" else PL)
-        self.sheet.mos(f"M{self.count}", model, d, g, s, b, w, l, 1, note)
+        model, w, l = size
+        if kind == "p" and self.pbody:
+            b = self.pbody
+        nf = max(1, int(round(w / 20.0))) if w > 20 else 1
+        self.sheet.mos(f"M{self.count}", model, d, g, s, b, w, l, nf, note)
 
-    def inv(self, out, a, vdd, n=None, p=None, note=""):
-        self._m("p", out, a, vdd, vdd, p, note)
-        self._m("n", out, a, "vss", "vss", n)
+    @staticmethod
+    def _scale(size, k):
+        return (size[0], round(size[1] * k, 2), size[2])
 
-    def nand2(self, out, a, b, vdd, note=""):
-        mid = f"{out}_n"
-        self._m("p", out, a, vdd, vdd, note=note)
-        self._m("p", out, b, vdd, vdd)
-        self._m("n", out, a, mid, "vss")
-        self._m("n", mid, b, "vss", "vss")
+    def inv(self, out, a, vdd, n=F_N, p=F_P, note=""):
+        self.m("p", out, a, vdd, vdd, p, note)
+        self.m("n", out, a, "vss", "vss", n)
 
-    def nand3(self, out, a, b, c, vdd, note=""):
-        self._m("p", out, a, vdd, vdd, note=note)
-        self._m("p", out, b, vdd, vdd)
-        self._m("p", out, c, vdd, vdd)
-        self._m("n", out, a, f"{out}_n1", "vss")
-        self._m("n", f"{out}_n1", b, f"{out}_n2", "vss")
-        self._m("n", f"{out}_n2", c, "vss", "vss")
+    def nand2(self, out, a, b, vdd, n=F_N, p=F_P, pb=None, note=""):
+        """a is the inner (output-side) NMOS; pb sizes b's PMOS."""
+        self.m("p", out, a, vdd, vdd, p, note)
+        self.m("p", out, b, vdd, vdd, pb or p)
+        self.m("n", out, a, f"{out}_n", "vss", n)
+        self.m("n", f"{out}_n", b, "vss", "vss", n)
 
-    def nand4(self, out, a, b, c, d, vdd, note="", n=None):
-        self._m("p", out, a, vdd, vdd, note=note)
-        for gate in (b, c, d):
-            self._m("p", out, gate, vdd, vdd)
+    def nand3(self, out, a, b, c, vdd, n=S_N, p=S_P, note=""):
+        for gate in (a, b, c):
+            self.m("p", out, gate, vdd, vdd, p, note)
+            note = ""
+        self.m("n", out, a, f"{out}_n1", "vss", n)
+        self.m("n", f"{out}_n1", b, f"{out}_n2", "vss", n)
+        self.m("n", f"{out}_n2", c, "vss", "vss", n)
+
+    def nand4(self, out, ins, vdd, n, ps, note=""):
+        for gate, p in zip(ins, ps):
+            self.m("p", out, gate, vdd, vdd, p, note)
+            note = ""
         chain = [out, f"{out}_n1", f"{out}_n2", f"{out}_n3", "vss"]
-        for index, gate in enumerate((a, b, c, d)):
-            self._m("n", chain[index], gate, chain[index + 1], "vss", n)
+        for index, gate in enumerate(ins):
+            self.m("n", chain[index], gate, chain[index + 1], "vss", n)
 
-    def nor2(self, out, a, b, vdd, note="", n=None, p=None):
-        mid = f"{out}_p"
-        self._m("p", mid, a, vdd, vdd, p, note)
-        self._m("p", out, b, mid, vdd, p)
-        self._m("n", out, a, "vss", "vss", n)
-        self._m("n", out, b, "vss", "vss", n)
+    def nor2(self, out, a, b, vdd, n=F_N, p=F_P, nb=None, note=""):
+        """b's PMOS sits at the rail (outer), a's at the output."""
+        self.m("p", f"{out}_p", b, vdd, vdd, p, note)
+        self.m("p", out, a, f"{out}_p", vdd, p)
+        self.m("n", out, a, "vss", "vss", n)
+        self.m("n", out, b, "vss", "vss", nb or n)
 
-    def aoi22(self, out, a, b, c, d, vdd, note=""):
+    def nor3(self, out, a, b, c, vdd, n=F_N, p=F_P, note=""):
+        self.m("p", f"{out}_p1", c, vdd, vdd, p, note)
+        self.m("p", f"{out}_p2", b, f"{out}_p1", vdd, p)
+        self.m("p", out, a, f"{out}_p2", vdd, p)
+        for gate in (a, b, c):
+            self.m("n", out, gate, "vss", "vss", n)
+
+    def aoi22(self, out, a, b, c, d, vdd, n=F_N, p=F_P, note=""):
         """out = not(a*b + c*d)"""
         mid = f"{out}_p"
-        self._m("p", mid, a, vdd, vdd, note=note)
-        self._m("p", mid, b, vdd, vdd)
-        self._m("p", out, c, mid, vdd)
-        self._m("p", out, d, mid, vdd)
-        self._m("n", out, a, f"{out}_n1", "vss")
-        self._m("n", f"{out}_n1", b, "vss", "vss")
-        self._m("n", out, c, f"{out}_n2", "vss")
-        self._m("n", f"{out}_n2", d, "vss", "vss")
-
-    def oai21(self, out, a, b, c, vdd, note=""):
-        """out = not((a + b) * c)"""
-        self._m("p", f"{out}_p", a, vdd, vdd, note=note)
-        self._m("p", out, b, f"{out}_p", vdd)
-        self._m("p", out, c, vdd, vdd)
-        self._m("n", out, c, f"{out}_n", "vss")
-        self._m("n", f"{out}_n", a, "vss", "vss")
-        self._m("n", f"{out}_n", b, "vss", "vss")
+        self.m("p", mid, a, vdd, vdd, p, note)
+        self.m("p", mid, b, vdd, vdd, p)
+        self.m("p", out, c, mid, vdd, p)
+        self.m("p", out, d, mid, vdd, p)
+        self.m("n", out, a, f"{out}_n1", "vss", n)
+        self.m("n", f"{out}_n1", b, "vss", "vss", n)
+        self.m("n", out, c, f"{out}_n2", "vss", n)
+        self.m("n", f"{out}_n2", d, "vss", "vss", n)
 
     def tgate(self, x, y, on_high, on_low, vdd, note=""):
         """passes x-y while on_high is high and on_low is low"""
-        self._m("n", x, on_high, y, "vss", note=note)
-        self._m("p", x, on_low, y, vdd)
+        self.m("n", x, on_high, y, "vss", T_N, note)
+        self.m("p", x, on_low, y, vdd, T_P)
+
+    def weak_pair(self, x, y, vdd, note=""):
+        """cross-coupled weak inverters: a latch written from strong gates"""
+        self.inv(x, y, vdd, K1_N, K1_P, note)
+        self.inv(y, x, vdd, K1_N, K1_P)
 
 
-def toggle_ff(gates, name, clock, clear=None, clear_b=None, note=""):
-    """Rising-edge toggle flip-flop; q is the output, d its complement.
+def counter_ff(g, name, ck, ckb, clr, clrb, note=""):
+    """Toggle flip-flop at L 1 with clear, toggling on ck rising.
 
-    With a clear, the clear forces the master's output high and the slave's
-    output low, so the flip-flop clears whichever latch is open; without one
-    those two gates are plain inverters.
+    Q is the slave node's buffered copy {name}_x, its complement {name}_o.
+    The master takes the slave while ck is low, the slave takes the master's
+    complement while ck is high; clear forces both latches to zero.
     """
-    g, v = gates, "vg"
-    ckn, ckp = f"{name}_cn", f"{name}_cp"
-    m, mb, mf = f"{name}_m", f"{name}_mb", f"{name}_mf"
-    sl, q, d = f"{name}_s", f"{name}_q", f"{name}_d"
-    g.inv(ckn, clock, v, note=note)
-    g.inv(ckp, ckn, v)
-    g.tgate(d, m, ckn, ckp, v, "master, open while the clock is low")
-    if clear is None:
-        g.inv(mb, m, v)
-    else:
-        g.nand2(mb, m, clear_b, v)
-    g.inv(mf, mb, v)
-    g.tgate(mf, m, ckp, ckn, v, "master keeper")
-    g.tgate(mb, sl, ckp, ckn, v, "slave, open while the clock is high")
-    if clear is None:
-        g.inv(q, sl, v)
-    else:
-        g.nor2(q, sl, clear, v)
-    g.inv(d, q, v, note="d = not q: the flip-flop toggles")
-    g.tgate(d, sl, ckn, ckp, v, "slave keeper")
-    return q, d
+    v = "vin"
+    mn, mo, sn, so, sx = (f"{name}_{s}" for s in ("mn", "mo", "sn", "o", "x"))
+    g.tgate(sx, mn, ckb, ck, v, note)
+    g.nor2(mo, mn, clr, v, S_N, S2_P)
+    g.inv(mn, mo, v, K_N, K_P)
+    g.tgate(mo, sn, ck, ckb, v)
+    g.nand2(so, sn, clrb, v, S_N, S_P)
+    g.inv(sn, so, v, K_N, K_P)
+    g.inv(sx, so, v, S_N, S_P)
+    return sx, so
 
 
-def idle_rate(gates):
-    """After 16 holds in a row a decision opens on every fourth edge only.
+def well_switch(g, side, off, on):
+    """Driver n-well: at vin while the driver PMOS conducts, at vmax when off.
 
-    A hold counter clocked by hi saturates in IDLE; RUN clears it, so the
-    first run returns to a decision on every edge. At 5 uA the longest hold
-    run is about six edges, so the idle rate never engages under load.
+    The shifter reads the chain two gates ahead of the driver (off = x1 high
+    when the plate is to fall, on = the latch node), so the well has moved
+    before the driver's gate does; in pd both read 0 and the shifter keeps
+    the well at vmax.
     """
-    s, g, v = gates.sheet, gates, "vg"
-    g.nmos = NS
-    s.section("idle rate: 16 holds in a row set IDLE; RUN clears it")
-    g.nor2("hclk", "hb", "idle", v, "counts a hold until IDLE saturates the count")
-    clock = "hclk"
-    for bit in range(4):
-        _, clock = toggle_ff(gates, f"h{bit}", clock, "rc", "rcb")
-    toggle_ff(gates, "hs", clock, "rc", "rcb", "fifth stage: IDLE, set by the sixteenth hold")
-    g.inv("idleb", "hs_q", v)
-    g.inv("idle", "idleb", v)
-
-    s.section("idle rate: edge count, decisions on count 0 only")
-    _, c0b = toggle_ff(gates, "c0", "p", "vss", "vg", "edge counter, free running")
-    c1, _ = toggle_ff(gates, "c1", c0b, "vss", "vg")
-    g.nor2("cz", "c0_q", c1, v, "high on every fourth edge")
-    g.nand2("allow", "idle", "czb", v)
-    g.inv("czb", "cz", v)
-    g.nmos = NL
-
-
-def control(gates):
-    s, g, v = gates.sheet, gates, "vg"
-
-    s.section("clock edges: window E from each edge, its first part P, the rest K")
-    g.inv("c0", "clk", v, note="clk arrives at vin level; the gated supply sits just below")
-    g.inv("c1", "c0", v)
-    prev = "c1"
-    for k in range(1, W_STAGES + 1):
-        g.inv(f"e{k}", prev, v, ND, PD, "one step of the edge windows")
-        prev = f"e{k}"
-    g.inv("a1b", f"e{P_STAGES}", v)
-    g.inv("a2b", f"e{W_STAGES}", v)
-    g.aoi22("pn", "c1", "a1b", "c0", f"e{P_STAGES}", v,
-            "XNOR: low while clk and its short tap differ (window P)")
-    g.inv("p", "pn", v)
-    g.aoi22("eb", "c1", "a2b", "c0", f"e{W_STAGES}", v,
-            "XNOR: low while clk and its long tap differ (window E)")
-    g.inv("e", "eb", v)
-    g.nand2("kb", "e", "pn", v, "low in E after P (window K)")
-
-    s.section("result inputs (vin-level lines from the comparator, low in reset)")
-    g.inv("hb", "hi", v)
-    g.inv("lb", "lo", v)
-
-    s.section("RUN: set by a low result or by an edge that finds the decision open")
-    g.oai21("runs", "lo", "p", "arm", v, "set: arm and (lo or P)")
-    g.nand2("run", "runs", "runr", v)
-    g.nand2("runr", "run", "runc", v)
-    g.inv("armn", "arm", v)
-    g.nand2("runc", "open", "armn", v, "cleared once a decision is owed and ARM is truly low, "
-            "so a late result can never set RUN twice")
-    g.inv("rcb", "run", v, note="buffered not-RUN for the latches and the counter clear")
-    g.inv("rc", "rcb", v)
-
-    s.section("OPEN: a decision is owed from window K until it opens")
-    g.inv("k", "kb", v)
-    g.nand2("ks", "k", "allow", v, "in the idle rate only every fourth edge opens a decision")
-    g.nand2("open", "ks", "openr", v)
-    g.nand2("openr", "open", "opc", v)
-    g.nand2("opc", "arm", "rcb", v, "cleared once ARM is set with RUN low; OPEN set in window K "
-            "survives a timed-out decision that is still closing")
-
-    idle_rate(gates)
-
-    s.section("ARM: the decision is open; opens only once both result lines are low")
-    g.nand4("arms", "open", "hb", "lb", "rcb", v, "opens with RUN cleared and both result "
-            "lines low: a late result from a timed-out decision is ignored; a wide stack", NW)
-    g.nor2("armr", "hi", "run", v, "cleared by a high result or by RUN")
-    g.nand2("arm", "arms", "armb", v)
-    g.nand2("armb", "arm", "armr", v)
-
-    s.section("decision request: cmp high while ARM and outside the edge windows")
-    g.nand2("cmpn", "arm", "eb", v)
-    g.inv("cmp", "cmpn", v, CN, CP, "drives the up-shifter and its wire")
-    g.inv("cmpb", "cmp", v, CN, CP)
-
-    s.section("phase flip-flop: toggles on each rising RUN")
-    return toggle_ff(gates, "ph", "run")
+    s = g.sheet
+    nw, y, yb = f"nw_{side}", f"y_{side}", f"yb_{side}"
+    g.m("n", yb, off, "vss", "vss", ("nfet_01v8_lvt", 4.0, 0.35),
+        "shifter to vmax: y high (vmax) while the driver is off; ~7 uA at ss")
+    g.m("n", y, on, "vss", "vss", ("nfet_01v8_lvt", 4.0, 0.35))
+    g.m("p", yb, y, "vmax", "vmax", ("pfet_01v8_lvt", 0.42, 4.0),
+        "cross-coupled, no static path; L 4: about 1 uA at Vgs -1.2 V, loses to the NMOS")
+    g.m("p", y, yb, "vmax", "vmax", ("pfet_01v8_lvt", 0.42, 4.0))
+    yo, ybo = f"yo_{side}", f"ybo_{side}"
+    g.inv(yo, yb, "vmax", ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5),
+          "vmax buffers: the slow shifter drives only these")
+    g.inv(ybo, y, "vmax", ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5))
+    g.m("p", nw, ybo, "vmax", "vmax", ("pfet_01v8_lvt", 8.0, 1.0),
+        "off: well to vmax, 0.6 V reverse at vin 0.6 V: the off driver leaks 10x less")
+    g.m("p", nw, yo, "vin", "vmax", ("pfet_01v8_lvt", 8.0, 1.0),
+        "driving: well to vin (zero bias, full drive); L 1: 10 nA from vmax when off")
+    s.diode(f"DW{side.upper()}", "model__parasitic__diode_pd2nw", "vss", nw, 600, 120,
+            "driver n-well to substrate (p-diffusion card stands in)")
 
 
-def driver(gates, phase, q):
-    s, g = gates.sheet, gates
-    x1, x2, x3, nw = f"{phase}1", f"{phase}2", f"{phase}3", f"nw_{phase}"
-    s.section(f"plate driver {phase} (from vin; parked high in power-down)")
-    g.nor2(x1, q, "pd", "vin", "pd high forces the plate high: the NMOS driver, not the "
-           "wide PMOS, is what leaks in power-down", NG, PG)
-    g.inv(x2, x1, "vin", NX, PX, "pre-driver, taper about 6")
-    g._m("p", x3, x2, "vin", "vin", ("pfet_01v8_lvt",) + PRE_P, "pre-driver of the plate driver")
-    g._m("n", x3, x2, "vss", "vss", ("nfet_01v8_lvt",) + PRE_N)
+def plate_driver(g, side, latch):
+    """x1 = INV(latch), pw = NAND2(x1, rdy), xp = NAND2(pw, rdy), xn = NOR2(pw, rdyb).
+
+    Not ready: xp high and xn low (both drivers off, pw high so both pull-up
+    stacks are off); the ramp device takes the plate low, the park device
+    holds it high in pd. Equal for pa and pb.
+    """
+    s, v = g.sheet, "vin"
+    x1, pw, xp, xn = (f"{side}_{t}" for t in ("x1", "pw", "xp", "xn"))
+    s.section(f"plate driver {side}: from the plate latch through equal chains")
+    g.pbody = "vmax"    # every pre-driver PMOS in the vmax well: 0.6 V reverse while vout is up
+    g.inv(x1, latch, v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
+          "buffers the weakly kept latch node; PMOS in the vmax well (leaks 4 nA/um at ff 70 C)")
+    g.nand2(pw, x1, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 8.0, 0.35),
+            pb=S_P, note="rdy low: pw high (both plates want high, stacks off)")
+    g.nand2(xp, pw, "rdy", v, ("nfet_01v8_lvt", 40.0, 0.35), ("pfet_01v8_lvt", 20.0, 0.35),
+            pb=S_P, note="PMOS driver gate: low to lift the plate")
+    g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 40.0, 0.35),
+           nb=S_N, note="NMOS driver gate: stacked pull-up, off in pd")
+    g.pbody = None
     w, nf, l = DRV_P
-    s.mos(f"MD{phase.upper()}P", "pfet_01v8_lvt", phase, x3, "vin", nw, w, l, nf,
-          "about 200 uA at ss 0 C 0.6 V with forward body bias: the plate swings in under T/8; on, so not leaking, in power-down")
+    s.mos(f"MD{side.upper()}P", "pfet_01v8_lvt", side, xp, "vin", f"nw_{side}", w, l, nf,
+          ">= 300 uA at ss 0 C 0.6 V: 31 pF within T/8; well switched")
     w, nf, l = DRV_N
-    s.mos(f"MD{phase.upper()}N", "nfet_01v8_lvt", phase, x3, "vss", "vss", w, l, nf,
-          "about 150 uA at ss 0 C 0.6 V (saturated at this Vgs): 24 pF swings in under T/8; L 0.35 gives 4x the current of L 0.15")
-    s.mim(f"CK{phase.upper()}", nw, x3, KICK, KICK,
-          "kicks the n-well down about 0.2 V with the gate: forward body bias while driving")
-    s.mos(f"MR{phase.upper()}", "pfet_01v8_lvt", nw, x2, "vin", nw, 1, 0.35, 1,
-          "returns the well to vin while the driver is off; off (gate at vin) while it drives")
-    s.diode(f"DN{phase.upper()}", "model__parasitic__diode_pd2nw", "vss", nw, 150, 50,
-            "driver n-well to substrate (the kit's p-diffusion to n-well junction stands in)")
+    s.mos(f"MD{side.upper()}N", "nfet_01v8_lvt", side, xn, "vss", "vss", w, l, nf,
+          "330 uA at ss 0 C 0.6 V; 3 nA off at ff 70 C")
+    well_switch(g, side, x1, latch)
+    s.section(f"plate {side}: exit ramp and power-down park")
+    s.res(f"RR{side.upper()}", side, f"{side}_r", "vss", 0.69, RAMP_L,
+          "limits the exit ramp to ~12 uA at ff 0.8 V; R C ~1.8 us")
+    g.m("n", f"{side}_r", "ramp", "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35),
+        "ramp switch: on from pd falling to ready")
+    g.m("p", side, "pdb", "vin", "vin", PARK, "parks the plate high in pd (drivers off, 0 V across)")
+
+
+def gate_driver(g, gate, side, plate, other):
+    """gen = NAND4(side, own plate high, other gate high, rdy): gate low to conduct."""
+    s, v = g.sheet, "vin"
+    gen, xg = f"{gate}_gen", f"{gate}_xg"
+    s.section(f"gate phase {gate}: break before make")
+    g.pbody = "vmax"
+    g.nand4(gen, [side, plate, other, "rdy"], v, ("nfet_01v8_lvt", 4.0, 0.35),
+            [("pfet_01v8_lvt", 1.0, 0.35), F_P, F_P, S_P],
+            "low only on the own side, own plate high, other gate high, ready")
+    g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 12.0, 0.35),
+           nb=S_N, note="pre-driver; pd forces the gate high with the pull-up stack off")
+    g.pbody = None
+    w, nf, l = GDRV_P
+    s.mos(f"MG{gate.upper()}P", "pfet_01v8_lvt", gate, xg, "vin", "vmax", w, l, nf,
+          "break: 4 pF up in ~20 ns at ss; well on vmax: leaks 0.9 nA/um when low")
+    w, nf, l = GDRV_N
+    s.mos(f"MG{gate.upper()}N", "nfet_01v8_lvt", gate, xg, "vss", "vss", w, l, nf, "make")
+
+
+def decision(g):
+    s, v = g.sheet, "vg"
+    s.section("decision path (gated supply vg): edge detector, cmp, run")
+    g.inv("ckb", "clk", v, note="clk from the node's oscillator, 0..vin")
+    for k, (src, dst) in enumerate((("ckb", "d1"), ("d1", "d2"), ("d2", "d3"), ("d3", "ckd"))):
+        g.inv(dst, src, v, T_N, T_P, "delay: the edge pulse below pg lasts four gates more" if k == 0 else "")
+    g.tgate("ckd", "m", "take", "takeb", v, "copy of clk: m = not clk while take")
+    g.inv("q1", "m", v)
+    g.inv("m", "q1", v, K1_N, K1_P, "weak keeper of the copy")
+    g.nor3("takeb", "hi", "lo", "deb", v, note="take once answered, or when no decision is due")
+    g.inv("take", "takeb", v)
+    g.aoi22("xe", "clk", "m", "ckb", "q1", v, note="XNOR(clk, copy): low from each edge until taken")
+    g.nor2("cmp", "xe", "deb", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 1.26, 0.35),
+           note="decision request: the edge, when a decision is due")
+    g.inv("cmpb", "cmp", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+    g.nor2("ep", "xe", "togb", v, note="below pg: the edge itself toggles")
+    g.nor2("runb", "lo", "ep", v, note="run = lo or the edge below pg")
+    g.inv("run", "runb", v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+
+    s.section("phase register (vg): master-slave toggle, reset to side A while not ready")
+    g.inv("fa", "b", v, note="feeds: fa = not b, fc = not c = b")
+    g.inv("fc", "c", v)
+    g.tgate("fa", "a", "runb", "run", v, "master follows the slave while run is low")
+    g.tgate("fc", "ab", "runb", "run", v)
+    g.weak_pair("a", "ab", v, "master")
+    g.inv("ma", "ab", v, note="ma = a = not b")
+    g.inv("mc", "a", v)
+    g.tgate("ma", "b", "run", "runb", v, "slave takes the master while run is high: b toggles")
+    g.tgate("mc", "c", "run", "runb", v)
+    g.weak_pair("b", "c", v, "slave: b = side A")
+    g.m("n", "c", "rdyb", "vss", "vss", T_N, "reset: side A while not ready")
+
+    s.section("plate latch (vg): takes the side only while both gate phases are high")
+    g.nand2("enb", "ga", "gb", v)
+    g.inv("en", "enb", v)
+    g.tgate("fc", "P", "en", "enb", v, "P = side")
+    g.tgate("fa", "Pc", "en", "enb", v)
+    g.weak_pair("P", "Pc", v, "plate latch: pa from P, pb from Pc, equal chains")
+
+
+def control(g):
+    s, v = g.sheet, "vin"
+    s.section("counter at L 1 (vin): exit count after pd, then holds in a row")
+    g.nand2("r1", "cmp", "takeb", v, S_N, S_P,
+            note="run flag reset (low): a decision open and not yet answered")
+    g.nor2("r2", "pdi", "rdyb", v, S_N, S2_P, note="run flag reset (low): pd or not ready")
+    g.nand2("rf", "runb", "rfb", v, ("nfet_01v8_lvt", 0.84, 1.0), S_P,
+            note="run flag: set by run (a pulse), held until the next decision opens")
+    g.nand3("rfb", "rf", "r1", "r2", v, ("nfet_01v8_lvt", 0.84, 1.0), S_P)
+    g.nor3("clrb", "rf", "pdi", "clrr", v, S_N, S2_P, note="count cleared by pd, by the run flag, "
+           "and once at ready")
+    g.inv("clr", "clrb", v, S_N, S_P)
+    q0, q0b = counter_ff(g, "c0", "q1", "m", "clr", "clrb", "c0 toggles on each rising copy of clk")
+    g.nor2("k1", q0, "idle", v, S_N, S2_P, note="c1 clock: c0 falling, stopped in the idle rate")
+    g.inv("k1b", "k1", v, S_N, S_P)
+    q1, q1b = counter_ff(g, "c1", "k1", "k1b", "clr", "clrb")
+    q2, q2b = counter_ff(g, "c2", q1b, q1, "clr", "clrb")
+    q3, q3b = counter_ff(g, "c3", q2b, q2, "clr", "clrb", "c3: 16 edges without a run")
+
+    s.section("ready latch and exit decodes (vin)")
+    g.nand3("setb", q3, q2, q0, v, note="count 13 (6.5 us): ready")
+    g.nand2("rl", "setb", "rn", v, S_N, S_P, note="ready latch, reset by pd")
+    g.nand2("rn", "rl", "pdb", v, S_N, S_P)
+    g.inv("rdyb", "rl", v, S_N, ("pfet_01v8_lvt", 0.84, 1.0))
+    g.inv("rdy", "rdyb", v, ("nfet_01v8_lvt", 0.84, 1.0), ("pfet_01v8_lvt", 0.84, 1.0))
+    g.nor2("clrr", "setb", "rdyb", v, S_N, S2_P, note="clears the count once at ready (self-ending)")
+    g.nand3("g12b", q3, q2, "pdb", v, note="count 12 (6 us): the grounds open")
+    g.nand2("pdgb", "rdyb", "g12b", v, S_N, S_P)
+    g.inv("pdg", "pdgb", v, ("nfet_01v8_lvt", 1.0, 0.5), ("pfet_01v8_lvt", 1.0, 0.5),
+          "pump grounds: high in pd and through the ramp")
+    g.nor2("ramp", "pdi", "rdy", v, S_N, S2_P, note="exit ramp on from pd falling to ready")
+
+    s.section("idle rate and decision enable (vin)")
+    g.nand2("idleb", q3, "rdy", v, S_N, S_P, note="idle: 16 edges without run (c3)")
+    g.inv("idle", "idleb", v, S_N, S_P)
+    g.nand2("na", "q1", q0b, v, S_N, S_P, note="one edge in four: copy high, c0 low")
+    g.nand2("allow", "idle", "na", v, S_N, S_P)
+    g.nand3("deb", "pg", "rdy", "allow", v, note="decision enabled: pg, ready, allowed")
+    g.inv("pgb", "pg", v, S_N, S_P)
+    g.nand2("togb", "pgb", "rdy", v, S_N, S_P, note="below pg: toggle on every edge")
 
 
 def main(path):
-    sheet = Sheet("sunlift_clkgen: self-timed phase control and plate drivers")
+    sheet = ClkSheet("sunlift_clkgen: decision per clk edge, phase register, gate phases, exit")
     sheet.text("Typed out by gen_clkgen.py; edit the script, not this file.", 0, -350, 0.3)
-    sheet.ports([("vin", "io"), ("vss", "io"), ("clk", "in"), ("pd", "in"), ("hi", "in"),
-                 ("lo", "in"), ("pa", "out"), ("pb", "out"), ("cmp", "out"), ("cmpb", "out")])
-    sheet.text("Each clk edge opens a decision after window K. A low result toggles the "
-               "phases, a high result holds them, and an edge that finds the decision still "
-               "open toggles them there and ignores its late result. pa and pb are exact "
-               "complements with simultaneous edges.", 0, -200, 0.2)
-    gates = Gates(sheet)
+    sheet.ports([("vin", "io"), ("vout", "io"), ("vss", "io"), ("clk", "in"), ("pd", "in"),
+                 ("hi", "in"), ("lo", "in"), ("pg", "in"), ("pa", "out"), ("pb", "out"),
+                 ("ga", "out"), ("gb", "out"), ("pdg", "out"), ("cmp", "out"), ("cmpb", "out")])
+    sheet.text("Each clk edge opens a decision above pg (every fourth in the idle rate); lo "
+               "toggles the phases, hi or no answer by the next edge holds. Below pg every "
+               "edge toggles. ga and gb break before and make after each plate edge.",
+               0, -200, 0.2)
+    g = Gates(sheet)
 
-    sheet.section("logic supply: pd-gated header and local decoupling")
-    model, w, l = HEADER
-    sheet.mos("MH", model, "vg", "pd", "vin", "vin", w, l, 1,
-              "24 kOhm at ss 0 C 0.6 V; L 1 leaks 0.4 nA/um at ff 70 C when off")
-    sheet.mim("CH", "vg", "vss", 32, 32, "2 pF: supplies the logic's edge currents")
-    sheet.diode("DV", "model__parasitic__diode_pd2nw", "vss", "vin", 200, 60,
-                "logic and header n-well to substrate")
+    sheet.section("supplies: max selector for the driver wells, gated logic supply")
+    g.m("p", "vmax", "vout", "vin", "vmax", ("pfet_01v8_lvt", 4.0, 0.5), "vmax = max(vin, vout)")
+    g.m("p", "vmax", "vin", "vout", "vmax", ("pfet_01v8_lvt", 20.0, 0.5),
+        "supplies the driver wells' charge from vout: ~14 uA at ss 0 C")
+    sheet.mim("CX", "vmax", "vss", 45, 45, "4 pF: well charge at each driver edge")
+    sheet.diode("DX", "model__parasitic__diode_pd2nw", "vss", "vmax", 400, 100,
+                "vmax n-well (selector, shifters, well switches, gate drivers) to substrate")
+    g.inv("pdb", "pd", "vin", S_N, S_P)
+    g.inv("pdi", "pdb", "vin", S_N, S_P)
+    g.m("p", "vg", "pdi", "vin", "vin", ("pfet_01v8_lvt", 16.0, 1.0),
+        "header of the decision logic: off in pd, 18 nA at ff 70 C 0.8 V")
+    sheet.mim("CG", "vg", "vss", 32, 32, "2 pF: the logic's edge currents")
+    sheet.diode("DV", "model__parasitic__diode_pd2nw", "vss", "vin", 300, 80,
+                "vin n-wells to substrate")
+    sheet.diode("DG", "model__parasitic__diode_pd2nw", "vss", "vg", 100, 40,
+                "vg n-well to substrate")
 
-    q, d = control(gates)
-    driver(gates, "pa", q)
-    driver(gates, "pb", d)
+    decision(g)
+    control(g)
+    plate_driver(g, "pa", "P")
+    plate_driver(g, "pb", "Pc")
+    gate_driver(g, "ga", "fc", "pa", "gb")
+    gate_driver(g, "gb", "fa", "pb", "ga")
     sheet.write(path)
+    print(f"{path}: {g.count + 4} MOS")
 
 
 if __name__ == "__main__":
