@@ -48,6 +48,8 @@ F_N = ("nfet_01v8_lvt", 0.84, 0.35)    # 1.1 uA/um at ss 0 C 0.6 V; 0.016 nA/um 
 F_P = ("pfet_01v8_lvt", 0.42, 0.35)    # 2.3 uA/um at ss; 95 nA/um off at ff 70 C 0.6 V
 T_N = ("nfet_01v8_lvt", 0.42, 0.35)    # transmission gates: pass devices, no path to a rail
 T_P = ("pfet_01v8_lvt", 0.42, 0.35)
+T2_N = ("nfet_01v8_lvt", 2.0, 0.35)    # plate-latch gates: drive the first chain stage directly
+T2_P = ("pfet_01v8_lvt", 2.0, 0.35)
 S_N = ("nfet_01v8_lvt", 0.42, 1.0)     # off-path logic: L 1
 S_P = ("pfet_01v8_lvt", 0.84, 1.0)     # 90 nA at ss, 1 nA off at ff 70 C 0.8 V
 S2_P = ("pfet_01v8_lvt", 1.68, 1.0)    # stacked L 1 pull-ups
@@ -61,7 +63,7 @@ DRV_P = (300, 15, 0.4)      # W, nf, L: ~1.06 uA/um at ss 0 C 0.6 V with the wel
                             # off with the well at vmax 1.2 V: 2.9 nA/um at ff 70 C 0.8 V
 DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off
 GDRV_P = (200, 10, 0.4)     # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
-GDRV_N = (40, 4, 0.35)
+GDRV_N = (60, 3, 0.35)
 RAMP_L = 16.0               # res_xhigh_po_0p69 length: about 58 kOhm, 31 pF plate in ~1.8 us
 PARK = ("pfet_01v8_lvt", 2.0, 0.5)
 
@@ -154,10 +156,10 @@ class Gates:
         self.m("n", out, c, f"{out}_n2", "vss", n)
         self.m("n", f"{out}_n2", d, "vss", "vss", n)
 
-    def tgate(self, x, y, on_high, on_low, vdd, note=""):
+    def tgate(self, x, y, on_high, on_low, vdd, note="", n=T_N, p=T_P):
         """passes x-y while on_high is high and on_low is low"""
-        self.m("n", x, on_high, y, "vss", T_N, note)
-        self.m("p", x, on_low, y, vdd, T_P)
+        self.m("n", x, on_high, y, "vss", n, note)
+        self.m("p", x, on_low, y, vdd, p)
 
     def weak_pair(self, x, y, vdd, note=""):
         """cross-coupled weak inverters: a latch written from strong gates"""
@@ -187,10 +189,11 @@ def counter_ff(g, name, ck, ckb, clr, clrb, note=""):
 def well_switch(g, side, off, on):
     """Driver n-well: at vin while the driver PMOS conducts, at vmax when off.
 
-    The shifter reads the chain two gates ahead of the driver (off = x1 high
-    when the plate is to fall, on = the latch node), so the well has moved
-    before the driver's gate does; in pd both read 0 and the shifter keeps
-    the well at vmax.
+    The shifter reads the side request (the phase register, ahead of the
+    break and the plate latch) gated by ready, so the well is at vin before
+    the driver turns on and at vmax whenever the driver is off, also through
+    the exit ramp; a driver that is about to turn off loses its well a few
+    gates early, while its plate is still held.
     """
     s = g.sheet
     nw, y, yb = f"nw_{side}", f"y_{side}", f"yb_{side}"
@@ -201,32 +204,30 @@ def well_switch(g, side, off, on):
         "cross-coupled, no static path; L 4: about 1 uA at Vgs -1.2 V, loses to the NMOS")
     g.m("p", y, yb, "vmax", "vmax", ("pfet_01v8_lvt", 0.42, 4.0))
     yo, ybo = f"yo_{side}", f"ybo_{side}"
-    g.inv(yo, yb, "vmax", ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5),
+    g.inv(yo, yb, "vmax", ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5),
           "vmax buffers: the slow shifter drives only these")
-    g.inv(ybo, y, "vmax", ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5))
-    g.m("p", nw, ybo, "vmax", "vmax", ("pfet_01v8_lvt", 8.0, 1.0),
+    g.inv(ybo, y, "vmax", ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5))
+    g.m("p", nw, ybo, "vmax", "vmax", ("pfet_01v8_lvt", 16.0, 1.0),
         "off: well to vmax, 0.6 V reverse at vin 0.6 V: the off driver leaks 10x less")
-    g.m("p", nw, yo, "vin", "vmax", ("pfet_01v8_lvt", 8.0, 1.0),
+    g.m("p", nw, yo, "vin", "vmax", ("pfet_01v8_lvt", 16.0, 1.0),
         "driving: well to vin (zero bias, full drive); L 1: 10 nA from vmax when off")
     s.diode(f"DW{side.upper()}", "model__parasitic__diode_pd2nw", "vss", nw, 600, 120,
             "driver n-well to substrate (p-diffusion card stands in)")
 
 
-def plate_driver(g, side, latch):
-    """x1 = INV(latch), pw = NAND2(x1, rdy), xp = NAND2(pw, rdy), xn = NOR2(pw, rdyb).
+def plate_driver(g, side, latch, twin, other, request):
+    """pw = NAND2(twin, rdy), xp = NAND2(pw, rdy), xn = NOR2(pw, rdyb).
 
     Not ready: xp high and xn low (both drivers off, pw high so both pull-up
     stacks are off); the ramp device takes the plate low, the park device
     holds it high in pd. Equal for pa and pb.
     """
     s, v = g.sheet, "vin"
-    x1, pw, xp, xn = (f"{side}_{t}" for t in ("x1", "pw", "xp", "xn"))
+    pw, xp, xn = (f"{side}_{t}" for t in ("pw", "xp", "xn"))
     s.section(f"plate driver {side}: from the plate latch through equal chains")
     g.pbody = "vmax"    # every pre-driver PMOS in the vmax well: 0.6 V reverse while vout is up
-    g.inv(x1, latch, v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
-          "buffers the weakly kept latch node; PMOS in the vmax well (leaks 4 nA/um at ff 70 C)")
-    g.nand2(pw, x1, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 8.0, 0.35),
-            pb=S_P, note="rdy low: pw high (both plates want high, stacks off)")
+    g.nand2(pw, twin, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 14.0, 0.35),
+            pb=S_P, note="pw = own latch node or not ready; PMOS in the vmax well (4 nA/um off at ff 70 C)")
     g.nand2(xp, pw, "rdy", v, ("nfet_01v8_lvt", 40.0, 0.35), ("pfet_01v8_lvt", 20.0, 0.35),
             pb=S_P, note="PMOS driver gate: low to lift the plate")
     g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 40.0, 0.35),
@@ -238,7 +239,11 @@ def plate_driver(g, side, latch):
     w, nf, l = DRV_N
     s.mos(f"MD{side.upper()}N", "nfet_01v8_lvt", side, xn, "vss", "vss", w, l, nf,
           "330 uA at ss 0 C 0.6 V; 3 nA off at ff 70 C")
-    well_switch(g, side, x1, latch)
+    on, off = f"{side}_won", f"{side}_woff"
+    g.nor2(on, request, "rdyb", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35),
+           note="well to vin from the side request, ahead of the plate latch; off while not ready")
+    g.inv(off, on, v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+    well_switch(g, side, off, on)
     s.section(f"plate {side}: exit ramp and power-down park")
     s.res(f"RR{side.upper()}", side, f"{side}_r", "vss", 0.69, RAMP_L,
           "limits the exit ramp to ~12 uA at ff 0.8 V; R C ~1.8 us")
@@ -253,17 +258,18 @@ def gate_driver(g, gate, side, plate, other):
     gen, xg = f"{gate}_gen", f"{gate}_xg"
     s.section(f"gate phase {gate}: break before make")
     g.pbody = "vmax"
-    g.nand4(gen, [side, plate, other, "rdy"], v, ("nfet_01v8_lvt", 4.0, 0.35),
-            [("pfet_01v8_lvt", 1.0, 0.35), F_P, F_P, S_P],
+    g.nand4(gen, [side, plate, other, "rdy"], v, ("nfet_01v8_lvt", 8.0, 0.35),
+            [("pfet_01v8_lvt", 6.0, 0.35), F_P, F_P, S_P],
             "low only on the own side, own plate high, other gate high, ready")
-    g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 12.0, 0.35),
+    g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 36.0, 0.35),
            nb=S_N, note="pre-driver; pd forces the gate high with the pull-up stack off")
     g.pbody = None
     w, nf, l = GDRV_P
-    s.mos(f"MG{gate.upper()}P", "pfet_01v8_lvt", gate, xg, "vin", "vmax", w, l, nf,
-          "break: 4 pF up in ~20 ns at ss; well on vmax: leaks 0.9 nA/um when low")
+    s.mos(f"MG{gate.upper()}P", "pfet_01v8_lvt", gate, xg, "vin", f"nw_{gate}", w, l, nf,
+          "break: 4 pF up in ~10 ns at ss; well switched: leaks 0.9 nA/um when low")
     w, nf, l = GDRV_N
     s.mos(f"MG{gate.upper()}N", "nfet_01v8_lvt", gate, xg, "vss", "vss", w, l, nf, "make")
+    well_switch(g, gate, xg, gen)
 
 
 def decision(g):
@@ -278,7 +284,7 @@ def decision(g):
     g.nor3("takeb", "hi", "lo", "deb", v, note="take once answered, or when no decision is due")
     g.inv("take", "takeb", v)
     g.aoi22("xe", "clk", "m", "ckb", "q1", v, note="XNOR(clk, copy): low from each edge until taken")
-    g.nor2("cmp", "xe", "deb", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 1.26, 0.35),
+    g.nor2("cmp", "xe", "deb", v, ("nfet_01v8_lvt", 1.26, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
            note="decision request: the edge, when a decision is due")
     g.inv("cmpb", "cmp", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
     g.nor2("ep", "xe", "togb", v, note="below pg: the edge itself toggles")
@@ -286,8 +292,9 @@ def decision(g):
     g.inv("run", "runb", v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
 
     s.section("phase register (vg): master-slave toggle, reset to side A while not ready")
-    g.inv("fa", "b", v, note="feeds: fa = not b, fc = not c = b")
-    g.inv("fc", "c", v)
+    g.inv("fa", "b", v, ("nfet_01v8_lvt", 2.52, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
+          "feeds: fa = not b, fc = not c = b; drive the plate latch and the gate sequencer")
+    g.inv("fc", "c", v, ("nfet_01v8_lvt", 2.52, 0.35), ("pfet_01v8_lvt", 2.52, 0.35))
     g.tgate("fa", "a", "runb", "run", v, "master follows the slave while run is low")
     g.tgate("fc", "ab", "runb", "run", v)
     g.weak_pair("a", "ab", v, "master")
@@ -298,11 +305,12 @@ def decision(g):
     g.weak_pair("b", "c", v, "slave: b = side A")
     g.m("n", "c", "rdyb", "vss", "vss", T_N, "reset: side A while not ready")
 
-    s.section("plate latch (vg): takes the side only while both gate phases are high")
-    g.nand2("enb", "ga", "gb", v)
-    g.inv("en", "enb", v)
-    g.tgate("fc", "P", "en", "enb", v, "P = side")
-    g.tgate("fa", "Pc", "en", "enb", v)
+    s.section("plate latch (vg): takes the side only while both gate drivers pull high")
+    g.nor2("en", "ga_xg", "gb_xg", v, note="both gate drivers' PMOS on: the plates may move; "
+           "the 4 pF gate rises through one 200 um driver while the plate waits three gates")
+    g.inv("enb", "en", v)
+    g.tgate("fc", "P", "en", "enb", v, "P = side", T2_N, T2_P)
+    g.tgate("fa", "Pc", "en", "enb", v, "", T2_N, T2_P)
     g.weak_pair("P", "Pc", v, "plate latch: pa from P, pb from Pc, equal chains")
 
 
@@ -379,8 +387,8 @@ def main(path):
 
     decision(g)
     control(g)
-    plate_driver(g, "pa", "P")
-    plate_driver(g, "pb", "Pc")
+    plate_driver(g, "pa", "P", "Pc", "pb", "fa")
+    plate_driver(g, "pb", "Pc", "P", "pa", "fc")
     gate_driver(g, "ga", "fc", "pa", "gb")
     gate_driver(g, "gb", "fa", "pb", "ga")
     sheet.write(path)
