@@ -2,14 +2,14 @@
 * ---------------------------------------------------------------------------
 * clkgen_drivers.sp  sunlift_clkgen plate drivers forced to a rail
 * ---------------------------------------------------------------------------
-* After a 0.5 us pd pulse and the exit sequence (ready at 7 to 8.5 us) the
-* comparator stand-in of clkgen_timing.sp answers lo after 70 ns until 10 us
+* After a 0.5 us pd pulse and the exit sequence (ready at 8 to 10 us) the
+* comparator stand-in of clkgen_timing.sp answers lo after 70 ns until 11 us
 * (the phases toggle), then hi (the phases hold, the off driver's n-well at
 * max(vin, vout) = vout). The plates are then forced through bench switches,
 * each for 1 us:
-*   11-12 us  both plates to 0 V     high plate: driver PMOS on at |Vds| = vin
+*   12-13 us  both plates to 0 V     high plate: driver PMOS on at |Vds| = vin
 *                                    low plate:  driver PMOS off, vin across it
-*   13-14 us  both plates to vin     low plate:  driver NMOS on at Vds = vin
+*   14-15 us  both plates to vin     low plate:  driver NMOS on at Vds = vin
 *                                    high plate: driver NMOS off, vin across it
 * Each current is averaged over the last 0.5 us of its step; it is every
 * device on the plate (driver, park and ramp devices), as the pump sees it.
@@ -35,8 +35,8 @@ ccmp  cmp  0 15f
 ccmpb cmpb 0 15f
 cpdg  pdg  0 100f
 
-* comparator stand-in: lo after 70 ns until 10 us, then hi after 70 ns
-vwant want 0 pwl(0 0 10u 0 10.001u 1)
+* comparator stand-in: lo after 70 ns until 11 us, then hi after 70 ns
+vwant want 0 pwl(0 0 11u 0 11.001u 1)
 bx    0 ramp i = v(cmp) > {vdd/2} ? 1e-6 : -v(ramp)*1e-3
 cx    ramp 0 1p
 bhi   his 0 v = {vdd} * (v(want) > 0.75) * 0.5 * (1 + tanh((v(ramp) - 0.07) / 0.002))
@@ -50,8 +50,8 @@ xdut  vin vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 
 * plate forcing: 10 Ohm bench switches to a stepped source; i(vfa) and
 * i(vfb) are the currents the drivers push into it
-vlevel level 0 pwl(0 0 12.5u 0 12.501u {vdd})
-vgate  gate  0 pwl(0 0 11u 0 11.001u 1 12u 1 12.001u 0 13u 0 13.001u 1 14u 1 14.001u 0)
+vlevel level 0 pwl(0 0 13.5u 0 13.501u {vdd})
+vgate  gate  0 pwl(0 0 12u 0 12.001u 1 13u 1 13.001u 0 14u 0 14.001u 1 15u 1 15.001u 0)
 vfa    level fa 0
 vfb    level fb 0
 sfa    fa pa gate 0 swforce
@@ -59,7 +59,7 @@ sfb    fb pb gate 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=10 roff=1e13
 
 .csparam vhalf = {vdd/2}
-.tran 1n 14.5u
+.tran 1n 15.5u
 .control
 save v(pa) v(pb) i(vfa) i(vfb)
 run
@@ -70,12 +70,12 @@ let ia_low = 1
 let ib_low = 1
 let ia_high = 1
 let ib_high = 1
-meas tran pa_held find v(pa) at=10.9u
-meas tran pb_held find v(pb) at=10.9u
-meas tran ia_low avg i(vfa) from=11.5u to=12u
-meas tran ib_low avg i(vfb) from=11.5u to=12u
-meas tran ia_high avg i(vfa) from=13.5u to=14u
-meas tran ib_high avg i(vfb) from=13.5u to=14u
+meas tran pa_held find v(pa) at=11.9u
+meas tran pb_held find v(pb) at=11.9u
+meas tran ia_low avg i(vfa) from=12.5u to=13u
+meas tran ib_low avg i(vfb) from=12.5u to=13u
+meas tran ia_high avg i(vfa) from=14.5u to=15u
+meas tran ib_high avg i(vfb) from=14.5u to=15u
 if pa_held lt 0 or pb_held lt 0 or ia_low ge 1 or ib_low ge 1 or ia_high ge 1 or ib_high ge 1
   echo "clkgen_drivers: a measurement failed"
   quit 1

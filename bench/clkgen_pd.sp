@@ -9,7 +9,7 @@
 *   12-30 us   pd high, clk running: every phase, gate phase and pdg parked
 *              high; input current averaged over 26-30 us
 *   30 us      pd falls: the exit sequence (ramp, pdg falls, ready, first lift)
-*   to 40 us   lo after 70 ns: the phases toggle again
+*   to 43 us   lo after 70 ns: the phases toggle again
 * The exit is measured on the second one, from a power-down entered while running.
 
 vvin  vin   0 {vdd}
@@ -45,7 +45,7 @@ vhi   hi 0 0
 
 xdut  vin vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 
-.tran 1n 40u
+.tran 1n 43u
 .control
 save v(vin) i(vvin) i(vvout) v(pd) v(pa) v(pb) v(ga) v(gb) v(pdg) i(vmpa) i(vmpb)
 run

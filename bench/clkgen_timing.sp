@@ -12,14 +12,14 @@
 * `want` (1 hi, 0 lo, 0.5 none) rises when the timer passes `tdly` (volts read
 * as microseconds, 70 ns unless swept); both lines are low while cmp is low.
 *
-* Script, after a 0.5 us pd pulse and the exit sequence (ready at 7 to 8.5 us):
-*   to 13 us  lo after 70 ns          every edge toggles (counted from 10 us)
-*   13-16 us  hi after 70 ns          no toggle; i_hold from 13.5 to 15.5 us
-*   16-19 us  lo, 150 to 300 ns       answers swept across the next edge
-*   19-22 us  no answer               no toggle
-*   22-24 us  pg low                  every edge toggles, cmp stays low
-*   24-32 us  hi                      16 holds, then a decision on every 4th edge
-*   32-35 us  lo                      first decided edge toggles, then every edge
+* Script, after a 0.5 us pd pulse and the exit sequence (ready at 8 to 10 us):
+*   to 14 us  lo after 70 ns          every edge toggles (counted from 11 us)
+*   14-17 us  hi after 70 ns          no toggle; i_hold from 14.5 to 16.5 us
+*   17-20 us  lo, 150 to 300 ns       answers swept across the next edge
+*   20-23 us  no answer               no toggle
+*   23-25 us  pg low                  every edge toggles, cmp stays low
+*   25-33 us  hi                      16 holds, then a decision on every 4th edge
+*   33-36 us  lo                      first decided edge toggles, then every edge
 
 vvin  vin   0 {vdd}
 vvout vout  0 1.2
@@ -27,7 +27,7 @@ vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
 rclk  clksrc clk 1k
 vpd   pds   0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)
 rpd   pds   pd  1k
-vpg   pgs   0 pwl(0 {vdd} 22u {vdd} 22.005u 0 24u 0 24.005u {vdd})
+vpg   pgs   0 pwl(0 {vdd} 23u {vdd} 23.005u 0 25u 0 25.005u {vdd})
 rpg   pgs   pg  1k
 
 * loads
@@ -44,9 +44,9 @@ ccmpb cmpb 0 15f
 cpdg  pdg  0 100f
 
 * comparator stand-in
-vwant want 0 pwl(0 0 13u 0 13.001u 1 16u 1 16.001u 0 19u 0 19.001u 0.5 22u 0.5 22.001u 0
-+                24u 0 24.001u 1 32u 1 32.001u 0)
-vtd   tdly 0 pwl(0 0.07 16u 0.07 16.001u 0.15 19u 0.30 19.001u 0.07)
+vwant want 0 pwl(0 0 14u 0 14.001u 1 17u 1 17.001u 0 20u 0 20.001u 0.5 23u 0.5 23.001u 0
++                25u 0 25.001u 1 33u 1 33.001u 0)
+vtd   tdly 0 pwl(0 0.07 17u 0.07 17.001u 0.15 20u 0.30 20.001u 0.07)
 bx    0 ramp i = v(cmp) > {vdd/2} ? 1e-6 : -v(ramp)*1e-3
 cx    ramp 0 1p
 bhi   his 0 v = {vdd} * (v(want) > 0.75) * 0.5 * (1 + tanh((v(ramp) - v(tdly)) / 0.002))
@@ -58,7 +58,7 @@ clo   lo 0 10f
 
 xdut  vin vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 
-.tran 1n 35u
+.tran 1n 36u
 .control
 save v(vin) i(vvin) i(vvout) v(clksrc) v(pa) v(pb) v(ga) v(gb) v(cmp) v(hi) v(lo) v(pg) v(pdg)
 run

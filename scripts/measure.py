@@ -290,17 +290,18 @@ def load_step(table):
 #   toggle an edge (answers swept across the next edge); back: from the first
 #   toggle on, every edge toggles (the idle rate left on the first lo)
 CLKGEN_SEGMENTS = (
-    ("lo", 10e-6, 13e-6, "toggle"),
-    ("hi", 13e-6, 16e-6, "hold"),
-    ("swept", 16e-6, 19e-6, "once"),
-    ("absent", 19e-6, 22e-6, "hold"),
-    ("start", 22e-6, 24e-6, "toggle"),
-    ("idle", 24e-6, 32e-6, "hold"),
-    ("back", 32e-6, 35e-6, "back"),
+    ("lo", 11e-6, 14e-6, "toggle"),
+    ("hi", 14e-6, 17e-6, "hold"),
+    ("swept", 17e-6, 20e-6, "once"),
+    ("absent", 20e-6, 23e-6, "hold"),
+    ("start", 23e-6, 25e-6, "toggle"),
+    ("idle", 25e-6, 33e-6, "hold"),
+    ("back", 33e-6, 36e-6, "back"),
 )
-CLKGEN_HOLD_WINDOW = (13.5e-6, 15.5e-6)    # hi on every edge, phases held
-CLKGEN_BUSY = (24.1e-6, 27.9e-6)           # the 16 holds before the idle rate: a decision an edge
-CLKGEN_IDLE = (28.1e-6, 32e-6)             # the idle rate: a decision on every fourth edge
+CLKGEN_HOLD_WINDOW = (14.5e-6, 16.5e-6)    # hi on every edge, phases held
+CLKGEN_SETTLED = 11.5e-6                   # after the exit and the first lift (ready by 10 us at ss 0 C)
+CLKGEN_BUSY = (25.1e-6, 28.9e-6)           # the 16 holds before the idle rate: a decision an edge
+CLKGEN_IDLE = (29.1e-6, 33e-6)             # the idle rate: a decision on every fourth edge
 EDGE_GUARD = 100e-9
 
 
@@ -373,7 +374,7 @@ def clkgen_timing(table):
     doubles = int(np.sum(np.diff(all_toggles) < CLOCK_PERIOD / 4))
 
     # skew: each pa toggle against the nearest pb toggle, at mid-swing
-    skews = np.array([np.min(np.abs(pb_edges - t)) for t in pa_edges if t > 9.5e-6])
+    skews = np.array([np.min(np.abs(pb_edges - t)) for t in pa_edges if t > CLKGEN_SETTLED])
     figures["skew_ns"] = float(np.max(skews)) * 1e9
 
     # edge to result (hi or lo mid-swing) with the bench's 70 ns answers
@@ -387,45 +388,73 @@ def clkgen_timing(table):
                            "got no result within half a period")
     figures["t_result_ns"] = float(np.max(t_result)) * 1e9
 
-    # edge to plate mid-swing: after lo, and below pg; the later plate of the pair
+    # edge to plate mid-swing, the later plate of the pair. After lo: the first
+    # plate edge after the edge's lo result (a toggle follows its result), so a
+    # toggle that lands past the next edge is still owned by its own edge.
+    # Below pg: toggles paired with edges in order within the segment.
     pa_mid, pb_mid = crossings(time, table["v(pa)"], half), crossings(time, table["v(pb)"], half)
+    los = rising(time, table["v(lo)"], half)
 
-    def plate_delay(start, stop):
-        edges = clk_edges[(clk_edges >= start + EDGE_GUARD) & (clk_edges < stop)]
-        a, b = edge_delays(edges, pa_mid), edge_delays(edges, pb_mid)
-        if a.size < edges.size or b.size < edges.size:
-            raise MeasureError(f"edges in {start * 1e6:g}-{stop * 1e6:g} us without a plate edge "
-                               "within half a period")
-        return float(np.max(np.maximum(a, b))) * 1e9
+    def later_plate(after):
+        a, b = pa_mid[pa_mid > after], pb_mid[pb_mid > after]
+        return max(a[0], b[0]) if a.size and b.size else math.nan
 
-    figures["t_toggle_ns"] = plate_delay(lo_seg[1], lo_seg[2])
-    figures["t_start_ns"] = plate_delay(start_seg[1], start_seg[2])
+    lo_edges = clk_edges[(clk_edges >= lo_seg[1] + EDGE_GUARD) & (clk_edges < lo_seg[2])]
+    delays = []
+    for edge in lo_edges:
+        result = los[(los > edge) & (los < edge + CLOCK_PERIOD / 2)]
+        if result.size == 0:
+            raise MeasureError(f"no lo result for the edge at {edge * 1e6:.3f} us")
+        plate = later_plate(result[0])
+        if plate - result[0] < CLOCK_PERIOD:
+            delays.append(plate - edge)
+    if not delays:
+        raise MeasureError("no toggle after any lo")
+    figures["t_toggle_ns"] = float(np.max(delays)) * 1e9
+    edges, toggles = segment_toggles(clk_edges, pa_edges, start_seg[1], start_seg[2], True)
+    if toggles.size == 0:
+        raise MeasureError("no toggle below pg")
+    count = min(edges.size, toggles.size)
+    figures["t_start_ns"] = float(np.max([later_plate(e) - e for e in edges[:count]])) * 1e9
 
-    # gate phases: both high around every plate edge (break before, make after)
+    # gate phases around every plate edge: the losing side's gate rises (break)
+    # before either plate leaves its rail, the winning side's falls (make) after
+    # both have arrived; the dead time (both high) covers the edge and the skew
     ga, gb = table["v(ga)"], table["v(gb)"]
     ups = np.sort(np.concatenate((rising(time, ga, half), rising(time, gb, half))))
     downs = np.sort(np.concatenate((falling(time, ga, half), falling(time, gb, half))))
-    both_low = np.sum((ga < half) & (gb < half) & (time > 9.5e-6))
-    margins, deads, plate_edges = [], [], []
-    for toggle in pa_edges[pa_edges > 9.5e-6]:
-        up, down = ups[ups < toggle], downs[downs > toggle]
-        if up.size == 0 or down.size == 0:
-            raise MeasureError(f"no gate-phase break or make around the toggle at {toggle * 1e6:.3f} us")
-        dead = down[0] - up[-1]
-        ten_ninety = []
+    both_low = np.sum((ga < half) & (gb < half) & (time > CLKGEN_SETTLED))
+    margins, deads, plate_edges, breaks, makes = [], [], [], [], []
+    for toggle in pa_edges[pa_edges > CLKGEN_SETTLED]:
+        near = ups[np.abs(ups - toggle) < CLOCK_PERIOD / 2]
+        if near.size == 0:
+            raise MeasureError(f"no gate-phase break around the toggle at {toggle * 1e6:.3f} us")
+        up = near[np.argmin(np.abs(near - toggle))]
+        down = downs[downs > up]
+        if down.size == 0:
+            continue            # the record ends before this make
+        dead = down[0] - up
+        starts, ends = [], []
         for plate in ("v(pa)", "v(pb)"):
             low = crossings(time, table[plate], 0.1 * vin)
             high = crossings(time, table[plate], 0.9 * vin)
             t10 = low[np.argmin(np.abs(low - toggle))]
             t90 = high[np.argmin(np.abs(high - toggle))]
-            ten_ninety.append(abs(t90 - t10))
+            starts.append(min(t10, t90))
+            ends.append(max(t10, t90))
+        edge = max(e - s for s, e in zip(starts, ends))
         skew = float(np.min(np.abs(pb_edges - toggle)))
-        edge = max(ten_ninety)
         deads.append(dead)
         plate_edges.append(edge)
-        margins.append(min(dead - edge, dead - skew))
+        breaks.append(min(starts) - up)
+        makes.append(down[0] - max(ends))
+        margins.append(min(dead - edge, dead - skew, breaks[-1], makes[-1]))
+    if not margins:
+        raise MeasureError("no toggle with its break and make in the record")
     figures["dead_ns"] = float(np.min(deads)) * 1e9
     figures["plate_edge_ns"] = float(np.max(plate_edges)) * 1e9
+    figures["break_margin_ns"] = float(np.min(breaks)) * 1e9
+    figures["make_margin_ns"] = float(np.min(makes)) * 1e9
     figures["dead_margin_ns"] = float(np.min(margins)) * 1e9
     if both_low:
         figures["dead_margin_ns"] = min(figures["dead_margin_ns"], -1.0)
@@ -452,7 +481,7 @@ def clkgen_timing(table):
 # clkgen_pd script (bench/clkgen_pd.sp)
 CLKGEN_PD_WINDOW = (26e-6, 30e-6)      # pd high since 12 us, clk running
 CLKGEN_PD_EXIT = 30e-6                 # pd falls: the exit measured
-CLKGEN_PD_END = 40e-6
+CLKGEN_PD_END = 43e-6
 EXIT_LOW_V = 0.05                      # both plates below this before pdg falls
 
 

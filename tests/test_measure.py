@@ -259,64 +259,110 @@ def test_transitions_refuse_swapped_levels():
         measure.transitions(time, time, 0.4, 0.2)
 
 
-def clkgen_record(delay, skip_segment=None, double_at=None, skew=0.0, iin=-200e-9):
-    """Phases that toggle 'delay' after every clock edge except in early_hi."""
-    time = np.arange(0, 16e-6, 1e-9)
+def ramp_wave(time, events, start_high, rise=10e-9):
+    """A rail-to-rail wave that flips at each event time with linear edges."""
+    level = np.full_like(time, VIN if start_high else 0.0)
+    state = start_high
+    for event in sorted(events):
+        target = 0.0 if state else VIN
+        frac = np.clip((time - event) / rise + 0.5, 0, 1)
+        level = np.where(time >= event - rise / 2, level + (target - level) * frac, level)
+        state = not state
+    return level
+
+
+def pulses(time, starts, width):
+    out = np.zeros_like(time)
+    for start in starts:
+        out = np.where((time >= start) & (time < start + width), VIN, out)
+    return out
+
+
+def clkgen_record(delay, skip=None, double_at=None, skew=0.0, iin=-200e-9, idle_every=4,
+                  below_pg_cmp=False, gate_lead=30e-9, gate_lag=40e-9):
+    """An ideal clock generator following bench/clkgen_timing.sp's script."""
+    time = np.arange(0, 36e-6, 1e-9)
     clock = np.where(np.floor((time - 2.5e-9) / 250e-9) % 2 == 0, VIN, 0.0)
-    edges = np.arange(250e-9, 16e-6, 250e-9) + 2.5e-9
-    toggles = []
+    edges = np.arange(250e-9, 36e-6, 250e-9) + 2.5e-9
+    toggles, cmps, his, los = [], [], [], []
+    idle_count = 0
     for edge in edges:
-        if 4e-6 <= edge < 7e-6 + 2.5e-9:
+        inside = [(n, k) for n, a, b, k in measure.CLKGEN_SEGMENTS if a <= edge < b]
+        if not inside:
             continue
-        if skip_segment and skip_segment[0] <= edge < skip_segment[1]:
-            continue
-        toggles.append(edge + delay)
-        if double_at is not None and abs(edge - double_at) < 5e-9:
-            toggles.append(edge + delay + 20e-9)
-    count = np.searchsorted(np.array(toggles), time, side="right")
-    pa = np.where(count % 2 == 0, 0.0, VIN)
-    count_b = np.searchsorted(np.array(toggles) + skew, time, side="right")
-    pb = np.where(count_b % 2 == 0, VIN, 0.0)
+        name, kind = inside[0]
+        decide = name != "start"
+        if name == "idle":
+            idle_count += 1
+            decide = idle_count <= 16 or (idle_count - 16) % idle_every == 0
+        if name == "back":
+            idle_count += 1
+            decide = (idle_count - 16) % idle_every == 0 or toggles and toggles[-1] > 33e-6
+        if decide or (below_pg_cmp and name == "start"):
+            cmps.append(edge + 20e-9)
+        if name in ("lo", "swept") or (name == "back" and decide):
+            los.append(edge + 75e-9)
+        if name == "hi" or (name == "idle" and decide):
+            his.append(edge + 75e-9)
+        if kind in ("toggle", "once") or (name == "back" and decide):
+            if not (skip and skip[0] <= edge < skip[1]):
+                toggles.append(edge + delay)
+                if double_at is not None and abs(edge - double_at) < 5e-9:
+                    toggles.append(edge + delay + 20e-9)
+    pa = ramp_wave(time, toggles, False)
+    pb = ramp_wave(time, [t + skew for t in toggles], True)
+    # gate phases: the gate of the side losing its plate rises before the toggle, the other falls after
+    ga_events, gb_events = [], []
+    for index, toggle in enumerate(toggles):
+        to_a = index % 2 == 0          # pa rises on even toggles
+        (gb_events if to_a else ga_events).append(toggle - gate_lead)
+        (ga_events if to_a else gb_events).append(toggle + gate_lag)
+    ga = ramp_wave(time, ga_events, True)
+    gb = ramp_wave(time, [0.0] + gb_events, True)
     return {"time": time, "v(vin)": np.full_like(time, VIN), "i(vvin)": np.full_like(time, iin),
-            "v(clksrc)": clock, "v(pa)": pa, "v(pb)": pb}
+            "i(vvout)": np.full_like(time, -1e-9), "v(clksrc)": clock, "v(pa)": pa, "v(pb)": pb,
+            "v(ga)": ga, "v(gb)": gb, "v(cmp)": pulses(time, cmps, 60e-9),
+            "v(hi)": pulses(time, his, 10e-9), "v(lo)": pulses(time, los, 10e-9)}
 
 
 def test_clkgen_timing_known_answer():
-    figures = measure.clkgen_timing(clkgen_record(40e-9, skew=3e-9))
+    figures = measure.clkgen_timing(clkgen_record(120e-9, skew=3e-9))
     assert figures["toggle_errors"] == 0
     assert figures["double_toggles"] == 0
-    assert figures["t_absent_ns"] == pytest.approx(40, abs=2)
+    assert figures["t_toggle_ns"] == pytest.approx(120 + 3, abs=2)
+    assert figures["t_start_ns"] == pytest.approx(120 + 3, abs=2)
+    assert figures["t_result_ns"] == pytest.approx(75 - 2.5 + 2.5, abs=3)
     assert figures["skew_ns"] == pytest.approx(3, abs=1.5)
+    assert figures["dead_ns"] == pytest.approx(70 + 3 - 3, abs=4)
     assert figures["i_hold_na"] == pytest.approx(200, rel=0.01)
+    assert figures["i_hold_vout_na"] == pytest.approx(1, rel=0.01)
 
 
 def test_clkgen_timing_counts_missing_toggles():
-    figures = measure.clkgen_timing(clkgen_record(40e-9, skip_segment=(8e-6, 9e-6)))
+    figures = measure.clkgen_timing(clkgen_record(120e-9, skip=(12e-6, 13e-6)))
     assert figures["toggle_errors"] == 4
 
 
 def test_clkgen_timing_counts_a_double_toggle():
-    figures = measure.clkgen_timing(clkgen_record(40e-9, double_at=11e-6))
+    figures = measure.clkgen_timing(clkgen_record(120e-9, double_at=12e-6 + 2.5e-9))
     assert figures["double_toggles"] == 1
-    assert figures["toggle_errors"] == 1
 
 
-def test_clkgen_timing_delay_is_the_worst_edge():
-    slow = measure.clkgen_timing(clkgen_record(80e-9))
-    fast = measure.clkgen_timing(clkgen_record(40e-9))
-    assert slow["t_absent_ns"] == pytest.approx(2 * fast["t_absent_ns"], rel=0.05)
+def test_clkgen_timing_counts_decisions_below_pg_and_a_wrong_idle_rate():
+    assert measure.clkgen_timing(clkgen_record(120e-9, below_pg_cmp=True))["toggle_errors"] > 0
+    assert measure.clkgen_timing(clkgen_record(120e-9, idle_every=2))["toggle_errors"] > 0
+
+
+def test_clkgen_timing_dead_margin_goes_negative_when_the_gates_overlap_the_plates():
+    good = measure.clkgen_timing(clkgen_record(120e-9))
+    late_break = measure.clkgen_timing(clkgen_record(120e-9, gate_lead=-20e-9, gate_lag=25e-9))
+    assert good["dead_margin_ns"] > 0
+    assert late_break["dead_margin_ns"] < 0
 
 
 def test_clkgen_timing_without_toggles_fails():
     with pytest.raises(measure.MeasureError):
-        measure.clkgen_timing(clkgen_record(40e-9, skip_segment=(0, 16e-6)))
-
-
-def test_clkgen_timing_late_toggles_stay_with_their_edge():
-    # a toggle 120 ns after its edge lands past the segment guard of the next one
-    figures = measure.clkgen_timing(clkgen_record(120e-9))
-    assert figures["toggle_errors"] == 0
-    assert figures["t_absent_ns"] == pytest.approx(120, abs=2)
+        measure.clkgen_timing(clkgen_record(120e-9, skip=(0, 36e-6)))
 
 
 def test_idle_ignores_toggles_before_it_settles():

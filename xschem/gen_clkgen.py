@@ -5,36 +5,48 @@
 """Writes xschem/sunlift_clkgen.sch from the gate list below.
 
 Control of architecture.md revision 3: a power-good, a decision per clock
-edge, no time-out path. Gate list (delay at ss 0 C 0.6 V into the named load,
-leakage at ff 70 C 0.6 V in the state named; GATE_FIGURES below is filled in
-from bench-free scratch decks, build/scratch/gates.sp):
+edge, no time-out path. Delay: 50 % in to 50 % out, the worse edge, at ss 0 C
+0.6 V into the load named; leakage: from vin at ff 70 C 0.6 V, the worse input
+state (vmax at 1.2 V). Both from scratch decks of each gate alone
+(build/scratch/gates/gates.py); F = lvt L 0.35, S = lvt L 1, K = weak keeper.
 
- domain   gate                      devices  job
- vin      vmax selector             2 P L1   max(vin, vout) for the off driver wells
- vin  S   pdb, pdi                  2 INV    pd buffers
- vg       header + 2 pF MIM         1 P L1   gated supply of the decision logic (off in pd)
- vg   F   ckb                       INV      clk complement
- vg   F   cq latch (m, q1)          TG+INV+K copy of clk; takes clk while `take`
- vg   F   takeb, take               NOR3,INV take = hi + lo + not(decision enabled)
- vg   F   xe = XNOR(clk, q1)        AOI22    edge: low from a clk edge until the copy follows
- vg   F   cmp, cmpb                 NOR2,INV cmp = edge and decision enabled
- vg   F   ep                        NOR2     edge while pg is low (toggle on every edge)
- vg   F   runb, run                 NOR2,INV run = lo + ep: clocks the phase register
- vg   F   phase register            2 TG latches, weak pairs, 4 INV, reset NMOS
- vg   F   plate latch P             2 TG, weak pair, NAND2+INV: takes the side while ga and gb are high
- vin  F   chains x1, pw, xp, xn     INV, NAND2, NAND2, NOR2 a plate, equal for pa and pb
- vin      plate drivers             P 300/0.4 (well switched vin/vmax), N 200/0.35
- vin      well switch               4-device shifter to vmax, 2 P L1 switches
- vin  F   gate sequencer gen        NAND4(side, own plate, other gate, ready)
- vin  F   gate pre-driver xg        NOR2(gen, pd), stacked pull-up
- vin      gate drivers              P 200/0.4 (well on vmax), N 40/0.35
- vin  S   counter c0..c3            4 toggle flip-flops at L 1: exit count and hold count
- vin  S   ready latch, decodes      NAND SR latch; pdg, ramp, idle, allow, deb, togb
- vin      exit ramp                 res_xhigh_po + NMOS a plate: ~12 uA at ff 0.8 V
- vin      park                      P 2/0.5 a plate: holds the plates high in pd
+ gate (net)                     devices                      load   delay  leak
+ -- gated supply vg (header 16/1 lvt, off in pd; 2 pF MIM) ----------------------
+ INV F  ckb                     N .84/.35 P .42/.35          5 fF   3.2 ns  105 nA
+ 4 INV  d1..ckd (delay)         N .42/.35 P .42/.35          5 fF   3.2 ns  105 nA
+ TG+INV+K cq latch (m, q1)      copy of clk while take       5 fF   5.6 ns    1 nA
+ NOR3 F takeb, INV F take       take = hi + lo + not enabled 4 fF  11.6 ns   91 nA
+ AOI22 F xe = XNOR(clk, copy)   the edge                     8 fF  11.4 ns  169 nA
+ NOR2 F cmp, INV F cmpb         N 1.26 P 2.52 (stack)       20 fF   7.0 ns  224 nA
+ NOR2 F ep, NOR2 F runb, INV F run                           5 fF   7.5 ns   97 nA
+ phase register: 2 INV F feeds (fa, fc), 4 TG, 2 weak pairs (K L 1), 2 INV F
+   master buffers, reset NMOS                                5 fF   5.6 ns    1 nA
+ plate latch: NOR2 F en (both gate drivers pulling high), INV, 2 TG 2/.35,
+   weak pair                                                 5 fF   5.6 ns    1 nA
+ -- vin, pre-driver PMOS in the vmax well (0.6 V reverse while vout is up) -----
+ NAND2 pw (latch, rdy)          N 8 P 14 (vmax well)       300 fF  17.4 ns   57 nA
+ NAND2 xp (pw, rdy)             N 40 stack P 20            1.1 pF  43.8 ns   81 nA
+ NOR2 xn (pw, rdyb)             P 40 stack N 12            0.65 pF 41.0 ns  161 nA
+ plate driver P 300/0.4 (well switched vin / vmax), N 200/0.35: 31 pF, 10-90 %
+   70 to 110 ns at ss 0 C 0.6 V; Ion >= 300 uA each, off-P 2.9 nA/um at ff 0.8 V
+ NOR2 + INV won/woff, shifter (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax
+   buffers, 2 P 16/1 well switches: per driver, plate and gate
+ NAND4 gen (side, own plate, other gate, rdy) N 8 stack    180 fF  24.9 ns   55 nA
+ NOR2 xg (gen, pd)              P 36 stack N 16            0.9 pF  62.4 ns  145 nA
+ gate driver P 200/0.4 (well switched), N 60/0.35: 4 pF
+ -- vin, off the decision path -------------------------------------------------
+ INV S / NAND2 S / NOR2 S       N .42/1 P .84/1 (stack 1.68) 5 fF  13-21 ns  2-3.5 nA
+ counter: 4 toggle flip-flops (TG F, NOR2 S, NAND2 S, INV S, 2 K L 8): exit
+   count after pd, then holds in a row; c1 clock NOR2 S gated by idle
+ ready latch (2 NAND2 S), decodes setb, g12b (NAND3 S), pdgb, pdg, ramp, clrr,
+   idle, allow, deb (NAND3 S), pgb, togb, run flag (NAND2, NAND3, r1, r2)
+ exit ramp: res_xhigh_po_0p69 L 16 + N 10/0.35 a plate (~10 uA at ff 0.8 V)
+ park: P 2/0.5 a plate, on in pd (drivers off with 0 V across them)
+ vmax selector: P 4/0.5 and 20/0.5 cross-coupled, 4 pF MIM
 
-F = lvt L 0.35 (decision path and drivers), S = lvt L 1 (off the path),
-K = weak keepers (L 4).
+The count is well above the plan's 120 to 150 devices: the well switches
+(shifter, buffers, switches for four drivers: 48) and the counter flip-flops
+(72) are the large items.
 """
 
 import os
@@ -53,6 +65,7 @@ T2_P = ("pfet_01v8_lvt", 2.0, 0.35)
 S_N = ("nfet_01v8_lvt", 0.42, 1.0)     # off-path logic: L 1
 S_P = ("pfet_01v8_lvt", 0.84, 1.0)     # 90 nA at ss, 1 nA off at ff 70 C 0.8 V
 S2_P = ("pfet_01v8_lvt", 1.68, 1.0)    # stacked L 1 pull-ups
+M_P = ("pfet_01v8_lvt", 0.84, 0.5)     # off the edge path in vg: 0.35 uA at ss, ~20 nA off at ff 70 C
 K_N = ("nfet_01v8", 0.42, 8.0)         # weak keepers of the L 1 latches: 12 nA at ss (S_P 90 nA)
 K_P = ("pfet_01v8_lvt", 0.42, 8.0)
 K1_N = ("nfet_01v8", 0.42, 1.0)        # keepers of the fast latches: ~60 nA at ss, 8x below their writers
@@ -62,8 +75,8 @@ K1_P = ("pfet_01v8_lvt", 0.42, 1.0)
 DRV_P = (300, 15, 0.4)      # W, nf, L: ~1.06 uA/um at ss 0 C 0.6 V with the well at vin: >= 300 uA;
                             # off with the well at vmax 1.2 V: 2.9 nA/um at ff 70 C 0.8 V
 DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off
-GDRV_P = (200, 10, 0.4)     # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
-GDRV_N = (60, 3, 0.35)
+GDRV_P = (120, 6, 0.4)      # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
+GDRV_N = (40, 2, 0.35)
 RAMP_L = 16.0               # res_xhigh_po_0p69 length: about 58 kOhm, 31 pF plate in ~1.8 us
 PARK = ("pfet_01v8_lvt", 2.0, 0.5)
 
@@ -240,9 +253,9 @@ def plate_driver(g, side, latch, twin, other, request):
     s.mos(f"MD{side.upper()}N", "nfet_01v8_lvt", side, xn, "vss", "vss", w, l, nf,
           "330 uA at ss 0 C 0.6 V; 3 nA off at ff 70 C")
     on, off = f"{side}_won", f"{side}_woff"
-    g.nor2(on, request, "rdyb", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35),
-           note="well to vin from the side request, ahead of the plate latch; off while not ready")
-    g.inv(off, on, v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+    g.nor2(on, request, "rdyb", v, S_N, S2_P,
+           note="well to vin from the side request, ahead of the plate latch; off while not ready; L 1")
+    g.inv(off, on, v, S_N, S_P)
     well_switch(g, side, off, on)
     s.section(f"plate {side}: exit ramp and power-down park")
     s.res(f"RR{side.upper()}", side, f"{side}_r", "vss", 0.69, RAMP_L,
@@ -277,16 +290,18 @@ def decision(g):
     s.section("decision path (gated supply vg): edge detector, cmp, run")
     g.inv("ckb", "clk", v, note="clk from the node's oscillator, 0..vin")
     for k, (src, dst) in enumerate((("ckb", "d1"), ("d1", "d2"), ("d2", "d3"), ("d3", "ckd"))):
-        g.inv(dst, src, v, T_N, T_P, "delay: the edge pulse below pg lasts four gates more" if k == 0 else "")
+        g.inv(dst, src, v, S_N, S_P, "delay at L 1: the edge pulse below pg lasts four gates more" if k == 0 else "")
     g.tgate("ckd", "m", "take", "takeb", v, "copy of clk: m = not clk while take")
     g.inv("q1", "m", v)
     g.inv("m", "q1", v, K1_N, K1_P, "weak keeper of the copy")
     g.nor3("takeb", "hi", "lo", "deb", v, note="take once answered, or when no decision is due")
-    g.inv("take", "takeb", v)
+    g.inv("take", "takeb", v, F_N, M_P)
     g.aoi22("xe", "clk", "m", "ckb", "q1", v, note="XNOR(clk, copy): low from each edge until taken")
     g.nor2("cmp", "xe", "deb", v, ("nfet_01v8_lvt", 1.26, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
            note="decision request: the edge, when a decision is due")
-    g.inv("cmpb", "cmp", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+    g.pbody = "vmax"
+    g.inv("cmpb", "cmp", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 1.68, 0.35))
+    g.pbody = None
     g.nor2("ep", "xe", "togb", v, note="below pg: the edge itself toggles")
     g.nor2("runb", "lo", "ep", v, note="run = lo or the edge below pg")
     g.inv("run", "runb", v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
@@ -298,8 +313,8 @@ def decision(g):
     g.tgate("fa", "a", "runb", "run", v, "master follows the slave while run is low")
     g.tgate("fc", "ab", "runb", "run", v)
     g.weak_pair("a", "ab", v, "master")
-    g.inv("ma", "ab", v, note="ma = a = not b")
-    g.inv("mc", "a", v)
+    g.inv("ma", "ab", v, F_N, M_P, "ma = a = not b; settled long before run")
+    g.inv("mc", "a", v, F_N, M_P)
     g.tgate("ma", "b", "run", "runb", v, "slave takes the master while run is high: b toggles")
     g.tgate("mc", "c", "run", "runb", v)
     g.weak_pair("b", "c", v, "slave: b = side A")
@@ -334,13 +349,14 @@ def control(g):
     q3, q3b = counter_ff(g, "c3", q2b, q2, "clr", "clrb", "c3: 16 edges without a run")
 
     s.section("ready latch and exit decodes (vin)")
-    g.nand3("setb", q3, q2, q0, v, note="count 13 (6.5 us): ready")
+    g.nand4("setb", [q3, q2, q1, q0], v, S_N, [S_P] * 4, note="count 15 (7.5 us): ready")
     g.nand2("rl", "setb", "rn", v, S_N, S_P, note="ready latch, reset by pd")
     g.nand2("rn", "rl", "pdb", v, S_N, S_P)
     g.inv("rdyb", "rl", v, S_N, ("pfet_01v8_lvt", 0.84, 1.0))
     g.inv("rdy", "rdyb", v, ("nfet_01v8_lvt", 0.84, 1.0), ("pfet_01v8_lvt", 0.84, 1.0))
     g.nor2("clrr", "setb", "rdyb", v, S_N, S2_P, note="clears the count once at ready (self-ending)")
-    g.nand3("g12b", q3, q2, "pdb", v, note="count 12 (6 us): the grounds open")
+    g.nand4("g12b", [q3, q2, q1, "pdb"], v, S_N, [S_P] * 4,
+            note="count 14 (7 us): the grounds open, after the slowest ramp (ff 70 C, R high)")
     g.nand2("pdgb", "rdyb", "g12b", v, S_N, S_P)
     g.inv("pdg", "pdgb", v, ("nfet_01v8_lvt", 1.0, 0.5), ("pfet_01v8_lvt", 1.0, 0.5),
           "pump grounds: high in pd and through the ramp")
