@@ -13,14 +13,14 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  gate (net)                     devices                      load   delay  leak
  -- gated supply vg (header 16/1 lvt, off in pd; 2 pF MIM) ----------------------
  INV F  ckb                     N .84/.35 P .42/.35          5 fF   3.2 ns  105 nA
- 4 INV  d1..ckd (delay)         N .42/.35 P .42/.35          5 fF   3.2 ns  105 nA
+ 4 INV S d1..ckd (delay)        N .42/1 P .84/1              5 fF  13.3 ns    2 nA
  TG+INV+K cq latch (m, q1)      copy of clk while take       5 fF   5.6 ns    1 nA
- NOR3 F takeb, INV F take       take = hi + lo + not enabled 4 fF  11.6 ns   91 nA
+ NOR3 F takeb, INV take (P .84/.5)  hi + lo + not enabled 4 fF  11.6 ns   91 nA
  AOI22 F xe = XNOR(clk, copy)   the edge                     8 fF  11.4 ns  169 nA
- NOR2 F cmp, INV F cmpb         N 1.26 P 2.52 (stack)       20 fF   7.0 ns  224 nA
+ NOR2 F cmp, INV cmpb (vmax well)  N 1.26 P 2.52 (stack)  20 fF   7.0 ns  224 nA
  NOR2 F ep, NOR2 F runb, INV F run                           5 fF   7.5 ns   97 nA
- phase register: 2 INV F feeds (fa, fc), 4 TG, 2 weak pairs (K L 1), 2 INV F
-   master buffers, reset NMOS                                5 fF   5.6 ns    1 nA
+ phase register: 2 INV F feeds (fa, fc 2.52/2.52), 4 TG, 2 weak pairs (K L 1),
+   2 INV master buffers (P .84/.5), reset NMOS               5 fF   5.6 ns    1 nA
  plate latch: NOR2 F en (both gate drivers pulling high), INV, 2 TG 2/.35,
    weak pair                                                 5 fF   5.6 ns    1 nA
  -- vin, pre-driver PMOS in the vmax well (0.6 V reverse while vout is up) -----
@@ -29,16 +29,19 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  NOR2 xn (pw, rdyb)             P 40 stack N 12            0.65 pF 41.0 ns  161 nA
  plate driver P 300/0.4 (well switched vin / vmax), N 200/0.35: 31 pF, 10-90 %
    70 to 110 ns at ss 0 C 0.6 V; Ion >= 300 uA each, off-P 2.9 nA/um at ff 0.8 V
- NOR2 + INV won/woff, shifter (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax
-   buffers, 2 P 16/1 well switches: per driver, plate and gate
+ NOR2 S + INV S won/woff (plate drivers: side request and ready), shifter
+   (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax buffers, 2 P 16/1 well
+   switches: per driver, plate and gate
  NAND4 gen (side, own plate, other gate, rdy) N 8 stack    180 fF  24.9 ns   55 nA
  NOR2 xg (gen, pd)              P 36 stack N 16            0.9 pF  62.4 ns  145 nA
- gate driver P 200/0.4 (well switched), N 60/0.35: 4 pF
+   (0.6 pF with the gate driver below)
+ gate driver P 120/0.4 (well switched), N 40/0.35: 4 pF
  -- vin, off the decision path -------------------------------------------------
  INV S / NAND2 S / NOR2 S       N .42/1 P .84/1 (stack 1.68) 5 fF  13-21 ns  2-3.5 nA
  counter: 4 toggle flip-flops (TG F, NOR2 S, NAND2 S, INV S, 2 K L 8): exit
    count after pd, then holds in a row; c1 clock NOR2 S gated by idle
- ready latch (2 NAND2 S), decodes setb, g12b (NAND3 S), pdgb, pdg, ramp, clrr,
+ ready latch (2 NAND2 S), decodes setb (count 15, NAND4 S), g12b (count 14,
+   pdg falls), pdgb, pdg, ramp, clrr,
    idle, allow, deb (NAND3 S), pgb, togb, run flag (NAND2, NAND3, r1, r2)
  exit ramp: res_xhigh_po_0p69 L 16 + N 10/0.35 a plate (~10 uA at ff 0.8 V)
  park: P 2/0.5 a plate, on in pd (drivers off with 0 V across them)
