@@ -43,7 +43,8 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  ready latch (2 NAND2 S), decodes setb (count 15, NAND4 S), g12b (count 14,
    pdg falls), pdgb, pdg, ramp, clrr,
    idle, allow, deb (NAND3 S), pgb, togb, run flag (NAND2, NAND3, r1, r2)
- exit ramp: res_xhigh_po_0p69 L 16 + N 10/0.35 a plate (~10 uA at ff 0.8 V)
+ exit ramp: res_xhigh_po_0p69 L 16 + N 10/0.35 a plate (~13 uA at ff 0.8 V),
+   then from count 12 to ready a clamp N 1/1 a plate (NAND3 S, NOR2 S)
  park: P 2/0.5 a plate, on in pd (drivers off with 0 V across them)
  vmax selector: P 4/0.5 and 20/0.5 cross-coupled, 4 pF MIM
 
@@ -266,6 +267,8 @@ def plate_driver(g, side, latch, twin, other, request):
     g.m("n", f"{side}_r", "ramp", "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35),
         "ramp switch: on from pd falling to ready")
     g.m("p", side, "pdb", "vin", "vin", PARK, "parks the plate high in pd (drivers off, 0 V across)")
+    g.m("n", side, "hold", "vss", "vss", ("nfet_01v8_lvt", 1.0, 1.0),
+        "clamp after the ramp, before ready: ~10 kOhm, ~9 uA from the ramp's 90 mV tail at ff 0.8 V")
 
 
 def gate_driver(g, gate, side, plate, other):
@@ -364,11 +367,16 @@ def control(g):
     g.inv("pdg", "pdgb", v, ("nfet_01v8_lvt", 1.0, 0.5), ("pfet_01v8_lvt", 1.0, 0.5),
           "pump grounds: high in pd and through the ramp")
     g.nor2("ramp", "pdi", "rdy", v, S_N, S2_P, note="exit ramp on from pd falling to ready")
+    g.nand3("g12", q3, q2, "pdb", v, note="count 12 (6 us): the ramp has done its work")
+    g.nor2("hold", "g12", "rdy", v, S_N, S2_P, note="plate clamps on from count 12 to ready: the "
+           "off driver PMOS's 0.6 uA at ff 70 C 0.8 V would hold a plate 50 to 70 mV up the ramp R")
 
     s.section("idle rate and decision enable (vin)")
     g.nand2("idleb", q3, "rdy", v, S_N, S_P, note="idle: 16 edges without run (c3)")
     g.inv("idle", "idleb", v, S_N, S_P)
-    g.nand2("na", "q1", q0b, v, S_N, S_P, note="one edge in four: copy high, c0 low")
+    g.inv("q1b", "q1", v, S_N, S_P)
+    g.nand2("na", "q1b", q0b, v, S_N, S_P, note="one edge in four: copy low (a rising edge next) "
+            "and c0 low; c0 toggled half a period earlier, so it has settled at ss 0 C")
     g.nand2("allow", "idle", "na", v, S_N, S_P)
     g.nand3("deb", "pg", "rdy", "allow", v, note="decision enabled: pg, ready, allowed")
     g.inv("pgb", "pg", v, S_N, S_P)
