@@ -374,9 +374,7 @@ def control(g):
     s.section("idle rate and decision enable (vin)")
     g.nand2("idleb", q3, "rdy", v, S_N, S_P, note="idle: 16 edges without run (c3)")
     g.inv("idle", "idleb", v, S_N, S_P)
-    g.inv("q1b", "q1", v, S_N, S_P)
-    g.nand2("na", "q1b", q0b, v, S_N, S_P, note="one edge in four: copy low (a rising edge next) "
-            "and c0 low; c0 toggled half a period earlier, so it has settled at ss 0 C")
+    g.nand2("na", "q1", q0b, v, S_N, S_P, note="one edge in four: copy high, c0 low")
     g.nand2("allow", "idle", "na", v, S_N, S_P)
     g.nand3("deb", "pg", "rdy", "allow", v, note="decision enabled: pg, ready, allowed")
     g.inv("pgb", "pg", v, S_N, S_P)
