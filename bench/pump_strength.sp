@@ -68,8 +68,8 @@ vam  vp vout 0
 xclk vinc vout 0 clk pd hi lo pg pa pb ga gb pdg cmp cmpb sunlift_clkgen
 xdut vin vp 0 pa pb ga gb pdg sunlift_pump
 * the top's wire loads on the phases
-cwpa pa 0 1.55p
-cwpb pb 0 1.55p
+cwpa pa 0 470f
+cwpb pb 0 470f
 cwga ga 0 60f
 cwgb gb 0 60f
 

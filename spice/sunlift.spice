@@ -15,26 +15,25 @@ xcomp   vin vout vss fb vref cmp cmpb hi lo pg                 sunlift_comp
 xclamp  vout vss pd                                            sunlift_clamp
 
 * estimated wire loads
-* Plate nets: the drawn pump's extraction gives 1.45 pF on each of pa and pb
-* (its M3 bottom plates and their wiring; the kit's MIM model has no
-* bottom-plate parasitic), plus about 100 um of wide metal to the drivers.
-* Top plates and v1, inside the pump: the drawn pump's extraction gives
-* 0.84 to 0.85 pF on each flying top plate and 0.42 pF on v1 (total to every
-* other net, taken to ground here); the gate plates are estimated at 0.1 pF.
-cw_pa    pa    vss  1.55p
-cw_pb    pb    vss  1.55p
+* Plate nets: about 0.22 pF in the drawn pump (its bottom plates' wiring) and
+* about 300 um of wide metal to the drivers. Top plates, v1 and gate plates,
+* inside the pump: the drawn pump's extraction less Magic's metal4-to-metal3
+* overlap under each plate's own MIM (in parallel with the MIM, which the
+* kit's model already counts), taken to ground.
+cw_pa    pa    vss  470f
+cw_pb    pb    vss  470f
 cw_ga    ga    vss  60f
 cw_gb    gb    vss  60f
 cw_pdg   pdg   vss  50f
-cw_t1a   xpump.t1a vss 850f
-cw_t1b   xpump.t1b vss 850f
-cw_t2a   xpump.t2a vss 840f
-cw_t2b   xpump.t2b vss 840f
-cw_v1    xpump.v1  vss 420f
-cw_g1a   xpump.g1a vss 100f
-cw_g1b   xpump.g1b vss 100f
-cw_g2a   xpump.g2a vss 100f
-cw_g2b   xpump.g2b vss 100f
+cw_t1a   xpump.t1a vss 257f
+cw_t1b   xpump.t1b vss 257f
+cw_t2a   xpump.t2a vss 229f
+cw_t2b   xpump.t2b vss 230f
+cw_v1    xpump.v1  vss 418f
+cw_g1a   xpump.g1a vss 106f
+cw_g1b   xpump.g1b vss 107f
+cw_g2a   xpump.g2a vss 54f
+cw_g2b   xpump.g2b vss 54f
 cw_vout  vout  vss  120f
 cw_fb    fb    vss  8f
 cw_vref  vref  vss  15f
