@@ -7,13 +7,16 @@
 *   0-0.5 us   pd high (a defined start), then the exit sequence
 *   to 12 us   lo after 70 ns: the phases toggle on every edge
 *   12-30 us   pd high, clk running: every phase, gate phase and pdg parked
-*              high; input current averaged over 26-30 us
+*              high; vout clamped to 0 V from 12.5 us (so the driver wells'
+*              rail max(vin, vout) is vin); input current averaged over 26-30 us
 *   30 us      pd falls: the exit sequence (ramp, pdg falls, ready, first lift)
 *   to 43 us   lo after 70 ns: the phases toggle again
 * The exit is measured on the second one, from a power-down entered while running.
 
 vvin  vin   0 {vdd}
-vvout vout  0 1.2
+* vout as in the macro: 1.2 V while running, clamped to 0 V from just after pd
+* rises (the clamp discharges it), and still at 0 V through the exit
+vvout vout  0 pwl(0 1.2 12.2u 1.2 12.5u 0)
 vclk  clksrc 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
 rclk  clksrc clk 1k
 vpd   pds   0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0 12u 0 12.005u {vdd} 30u {vdd} 30.005u 0)

@@ -382,6 +382,8 @@ CLKGEN_SEGMENTS = (
     ("back", 33e-6, 36e-6, "back"),
 )
 CLKGEN_HOLD_WINDOW = (14.5e-6, 16.5e-6)    # hi on every edge, phases held
+CLKGEN_TOGGLE_WINDOW = (11.5e-6, 13.5e-6)  # lo on every edge: a toggle an edge
+CLKGEN_PLATE_C = 2 * 14.6e-12 + 0.47e-12   # one plate's load in the bench (two MIMs, wiring)
 CLKGEN_SETTLED = 11.5e-6                   # after the exit and the first lift (ready by 10 us at ss 0 C)
 CLKGEN_BUSY = (25.1e-6, 28.9e-6)           # the 16 holds before the idle rate: a decision an edge
 CLKGEN_IDLE = (29.1e-6, 33e-6)             # the idle rate: a decision on every fourth edge
@@ -543,6 +545,19 @@ def clkgen_timing(table):
         figures["dead_margin_ns"] = min(figures["dead_margin_ns"], -1.0)
     figures["gates_both_low_points"] = int(both_low)
 
+    # conduction window below pg: each whole stretch of a gate phase low (its
+    # transfer PMOS on) in the start segment, against the half period
+    lows = []
+    for gate in (ga, gb):
+        down_t, up_t = falling(time, gate, half), rising(time, gate, half)
+        for t_down in down_t[(down_t >= start_seg[1] + EDGE_GUARD) & (down_t < start_seg[2])]:
+            later = up_t[up_t > t_down]
+            if later.size and later[0] < start_seg[2] + CLOCK_PERIOD / 2:
+                lows.append(float(later[0] - t_down))
+    if not lows:
+        raise MeasureError("no whole gate-phase low stretch below pg")
+    figures["window_pct"] = 100 * min(lows) / (CLOCK_PERIOD / 2)
+
     # decisions: a cmp pulse on each edge before the idle rate, one in four in it; none below pg
     cmp_up = rising(time, table["v(cmp)"], half)
     busy = int(np.sum((cmp_up >= CLKGEN_BUSY[0]) & (cmp_up < CLKGEN_BUSY[1])))
@@ -555,6 +570,14 @@ def clkgen_timing(table):
 
     figures["toggle_errors"] = errors
     figures["double_toggles"] = doubles
+    # charge a toggle while every edge toggles (lo on every edge): from vout
+    # (the driver wells' rail) and from vin less the plates' own C*V (the
+    # drivers' crossing, the pre-drivers, the gate phases and the logic)
+    start, stop = whole_periods(*CLKGEN_TOGGLE_WINDOW)
+    toggles = int(round((stop - start) / (CLOCK_PERIOD / 2)))
+    figures["q_vout_toggle_pc"] = -mean(time, table["i(vvout)"], start, stop) * (stop - start) / toggles * 1e12
+    q_in = -mean(time, table["i(vvin)"], start, stop) * (stop - start) / toggles
+    figures["q_in_extra_toggle_pc"] = (q_in - CLKGEN_PLATE_C * vin) * 1e12
     start, stop = whole_periods(*CLKGEN_HOLD_WINDOW)
     figures["i_hold_na"] = -mean(time, table["i(vvin)"], start, stop) * 1e9
     figures["i_hold_vout_na"] = -mean(time, table["i(vvout)"], start, stop) * 1e9

@@ -423,6 +423,9 @@ def test_clkgen_timing_known_answer():
     assert figures["dead_ns"] == pytest.approx(70 + 3 - 3, abs=4)
     assert figures["i_hold_na"] == pytest.approx(200, rel=0.01)
     assert figures["i_hold_vout_na"] == pytest.approx(1, rel=0.01)
+    # gates low from 40 ns after one toggle to 30 ns before the next: 180 of 250 ns
+    assert figures["window_pct"] == pytest.approx(72, abs=2)
+    assert figures["q_vout_toggle_pc"] == pytest.approx(1e-9 * 250e-9 * 1e12, rel=0.01)
 
 
 def test_clkgen_timing_counts_missing_toggles():

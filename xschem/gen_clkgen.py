@@ -18,33 +18,40 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  NOR3 F takeb, INV take (P .84/.5)  hi + lo + not enabled 4 fF  11.6 ns   91 nA
  AOI22 F xe = XNOR(clk, copy)   the edge                     8 fF  11.4 ns  169 nA
  NOR2 F cmp, INV cmpb (vmax well)  N 1.26 P 2.52 (stack)  20 fF   7.0 ns  224 nA
- NOR2 F ep, NOR2 F runb, INV F run                           5 fF   7.5 ns   97 nA
+ INV F runb (lo), INV F run, INV F ck2 (clk again)          5 fF   5 ns     60 nA
  phase register: 2 INV F feeds (fa, fc 2.52/2.52), 4 TG, 2 weak pairs (K L 1),
    2 INV master buffers (P .84/.5), reset NMOS               5 fF   5.6 ns    1 nA
+   below pg (fol = not pg, ready) 2 TG write clk into the slave: the side
+   follows clk two gates from the pin (the edge detector and run pulse took
+   about 50 ns at ss 0 C)
  plate latch: NOR2 F en (both gate drivers pulling high), INV, 2 TG 2/.35,
    weak pair                                                 5 fF   5.6 ns    1 nA
  -- vin, pre-driver PMOS in the vmax well (0.6 V reverse while vout is up) -----
  NAND2 pw (latch, rdy)          N 8 P 14 (vmax well)       300 fF  17.4 ns   57 nA
  NAND2 xp (pw, rdy)             N 40 stack P 20            1.1 pF  43.8 ns   81 nA
- NOR2 xn (pw, rdyb)             P 40 stack N 12            0.65 pF 41.0 ns  161 nA
+ NOR2 xn (pw, rdyb)             P 40 stack (body vin) N 12 0.5 pF  ~30 ns  ~0.4 uA
  plate driver P 300/0.4 (well switched vin / vmax), N 200/0.35: 31 pF, 10-90 %
-   70 to 110 ns at ss 0 C 0.6 V; Ion >= 300 uA each, off-P 2.9 nA/um at ff 0.8 V
+   about 80 ns at ss 0 C 0.6 V; Ion >= 300 uA each, off-P 2.9 nA/um at ff 0.8 V
  NOR2 S + INV S won/woff (plate drivers: side request and ready), shifter
    (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax buffers, 2 P 16/1 well
    switches: per driver, plate and gate
- NAND4 gen (side, own plate, other gate, rdy) N 8 stack    180 fF  24.9 ns   55 nA
- NOR2 xg (gen, pd)              P 36 stack N 16            0.9 pF  62.4 ns  145 nA
-   (0.6 pF with the gate driver below)
- gate driver P 120/0.4 (well switched), N 40/0.35: 4 pF
+ NAND3 gen (own plate, side, ok) N 10 stack, PMOS body vin  180 fF  ~35 ns  ~0.1 uA
+   ok = other gate high and rdy (NAND2 S, INV S), settled before the make
+ NOR2 xg (gen, pd)              P 36 stack (body vin) N 16 0.9 pF  ~10 ns  ~0.4 uA
+ gate driver P 120/0.4 (well switched on the side: to vin as the side leaves,
+   ahead of the break), N 80/0.35: 4 pF
  -- vin, off the decision path -------------------------------------------------
  INV S / NAND2 S / NOR2 S       N .42/1 P .84/1 (stack 1.68) 5 fF  13-21 ns  2-3.5 nA
  counter: 4 toggle flip-flops (TG F, NOR2 S, NAND2 S, INV S, 2 K L 8): exit
    count after pd, then holds in a row; c1 clock NOR2 S gated by idle
- ready latch (2 NAND2 S), decodes setb (count 15, NAND4 S), g12b (count 14,
-   pdg falls), pdgb, pdg, ramp, clrr,
+ ready latch (2 NAND2 S), decodes setb (count 7, NAND3 S), g12b (count 6,
+   pdg falls), t3/g3/ramp2 (count 3 on), t5/hold (count 5 on), pdgb, pdg, ramp, clrr,
    idle, allow, deb (NAND3 S), pgb, togb, run flag (NAND2, NAND3, r1, r2)
- exit ramp: res_xhigh_po_0p69 L 16 + N 10/0.35 a plate (~13 uA at ff 0.8 V),
-   then from count 12 to ready a clamp N 1/1 a plate (NAND3 S, NOR2 S)
+ exit ramp, a plate: res_xhigh_po_0p69 L 14 + N 10/0.35 from pd falling, a
+   second L 10 + N 10/0.35 from count 3, a clamp N 1/1 from count 5, pdg
+   falls at count 6, ready at count 7 (about 3.5 to 4 us after pd falls;
+   counted in clk periods from the gated logic's start); each step within
+   15 uA a plate
  park: P 2/0.5 a plate, on in pd (drivers off with 0 V across them)
  vmax selector: P 4/0.5 and 20/0.5 cross-coupled, 4 pF MIM
 
@@ -66,6 +73,8 @@ T_N = ("nfet_01v8_lvt", 0.42, 0.35)    # transmission gates: pass devices, no pa
 T_P = ("pfet_01v8_lvt", 0.42, 0.35)
 T2_N = ("nfet_01v8_lvt", 2.0, 0.35)    # plate-latch gates: drive the first chain stage directly
 T2_P = ("pfet_01v8_lvt", 2.0, 0.35)
+T4_N = ("nfet_01v8_lvt", 4.0, 0.35)    # plate-latch gates: write the latch within ~10 ns at ss 0 C
+T4_P = ("pfet_01v8_lvt", 4.0, 0.35)
 S_N = ("nfet_01v8_lvt", 0.42, 1.0)     # off-path logic: L 1
 S_P = ("pfet_01v8_lvt", 0.84, 1.0)     # 90 nA at ss, 1 nA off at ff 70 C 0.8 V
 S2_P = ("pfet_01v8_lvt", 1.68, 1.0)    # stacked L 1 pull-ups
@@ -78,10 +87,12 @@ K1_P = ("pfet_01v8_lvt", 0.42, 1.0)
 # ---- plate and gate drivers -------------------------------------------------
 DRV_P = (300, 15, 0.4)      # W, nf, L: ~1.06 uA/um at ss 0 C 0.6 V with the well at vin: >= 300 uA;
                             # off with the well at vmax 1.2 V: 2.9 nA/um at ff 70 C 0.8 V
-DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off
+DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off (140 um: the falling
+                            # plate 30 ns behind the rising one at ss 0 C once pw's PMOS sat at vin)
 GDRV_P = (120, 6, 0.4)      # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
-GDRV_N = (40, 2, 0.35)
-RAMP_L = 16.0               # res_xhigh_po_0p69 length: about 58 kOhm, 31 pF plate in ~1.8 us
+GDRV_N = (80, 4, 0.35)      # the make: 4 pF down in ~12 ns at ss 0 C (40 um took 22 ns)
+RAMP_L = 15.0               # res_xhigh_po_0p69 length: about 54 kOhm: <= 15 uA at ss 0.6 V (R low) and ff 0.8 V (L 14 gave 15.4 uA)
+RAMP2_L = 10.0              # the second path from count 3: about 36 kOhm, the pair <= 15 uA from 0.35 V
 PARK = ("pfet_01v8_lvt", 2.0, 0.5)
 
 
@@ -242,14 +253,16 @@ def plate_driver(g, side, latch, twin, other, request):
     s, v = g.sheet, "vin"
     pw, xp, xn = (f"{side}_{t}" for t in ("pw", "xp", "xn"))
     s.section(f"plate driver {side}: from the plate latch through equal chains")
-    g.pbody = "vmax"    # every pre-driver PMOS in the vmax well: 0.6 V reverse while vout is up
-    g.nand2(pw, twin, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 14.0, 0.35),
-            pb=S_P, note="pw = own latch node or not ready; PMOS in the vmax well (4 nA/um off at ff 70 C)")
+    g.nand2(pw, twin, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 8.0, 0.35),
+            pb=S_P, note="pw = own latch node or not ready; PMOS body at vin: the rising plate's "
+            "path (in the vmax well at 14 um it lagged the falling plate)")
+    g.pbody = "vmax"    # xp's PMOS in the vmax well: 0.6 V reverse while vout is up
     g.nand2(xp, pw, "rdy", v, ("nfet_01v8_lvt", 40.0, 0.35), ("pfet_01v8_lvt", 20.0, 0.35),
             pb=S_P, note="PMOS driver gate: low to lift the plate")
-    g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 40.0, 0.35),
-           nb=S_N, note="NMOS driver gate: stacked pull-up, off in pd")
     g.pbody = None
+    g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 40.0, 0.35),
+           nb=S_N, note="NMOS driver gate: stacked pull-up, off in pd; body at vin: the falling "
+           "plate's edge (in the vmax well it lagged the rising plate by 26 ns at ss 0 C)")
     w, nf, l = DRV_P
     s.mos(f"MD{side.upper()}P", "pfet_01v8_lvt", side, xp, "vin", f"nw_{side}", w, l, nf,
           ">= 300 uA at ss 0 C 0.6 V: 31 pF within T/8; well switched")
@@ -267,28 +280,41 @@ def plate_driver(g, side, latch, twin, other, request):
     g.m("n", f"{side}_r", "ramp", "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35),
         "ramp switch: on from pd falling to ready")
     g.m("p", side, "pdb", "vin", "vin", PARK, "parks the plate high in pd (drivers off, 0 V across)")
+    s.res(f"RS{side.upper()}", side, f"{side}_s", "vss", 0.69, RAMP2_L,
+          "second ramp path from count 3: the pair about 25 kOhm at ff, <= 15 uA from 0.35 V")
+    g.m("n", f"{side}_s", "ramp2", "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35),
+        "second ramp switch: count 3 to ready")
     g.m("n", side, "hold", "vss", "vss", ("nfet_01v8_lvt", 1.0, 1.0),
-        "clamp after the ramp, before ready: ~10 kOhm, ~9 uA from the ramp's 90 mV tail at ff 0.8 V")
+        "clamp from count 5 to ready: ~10 kOhm at ff, ~10 uA from the 0.1 V tail at ff 0.8 V")
 
 
-def gate_driver(g, gate, side, plate, other):
-    """gen = NAND4(side, own plate high, other gate high, rdy): gate low to conduct."""
+def gate_driver(g, gate, side, away, plate, other):
+    """gen = NAND3(own plate high, side, ok), ok = other gate high and rdy: gate low to conduct.
+
+    The plate arrives last (the make): its NMOS sits nearest the output of a
+    three-stack; ok is settled long before. The break is gen rising on the
+    side's own PMOS, body at vin (in the vmax well it took 57 ns at ss 0 C).
+    """
     s, v = g.sheet, "vin"
-    gen, xg = f"{gate}_gen", f"{gate}_xg"
+    gen, xg, ok, okb = f"{gate}_gen", f"{gate}_xg", f"{gate}_ok", f"{gate}_okb"
     s.section(f"gate phase {gate}: break before make")
-    g.pbody = "vmax"
-    g.nand4(gen, [side, plate, other, "rdy"], v, ("nfet_01v8_lvt", 8.0, 0.35),
-            [("pfet_01v8_lvt", 6.0, 0.35), F_P, F_P, S_P],
-            "low only on the own side, own plate high, other gate high, ready")
+    g.nand2(okb, other, "rdy", v, S_N, S_P, note="the other gate high and ready: settled before the make")
+    g.inv(ok, okb, v, S_N, S_P)
+    g.m("p", gen, plate, v, v, F_P, "gen low only with the own plate high, on the own side, ok")
+    g.m("p", gen, side, v, v, ("pfet_01v8_lvt", 6.0, 0.35), "the break: side leaves, gen rises")
+    g.m("p", gen, ok, v, v, F_P)
+    g.m("n", gen, plate, f"{gen}_n1", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
+    g.m("n", f"{gen}_n1", side, f"{gen}_n2", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
+    g.m("n", f"{gen}_n2", ok, "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
     g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 36.0, 0.35),
-           nb=S_N, note="pre-driver; pd forces the gate high with the pull-up stack off")
-    g.pbody = None
+           nb=S_N, note="pre-driver; pd forces the gate high with the pull-up stack off; pull-up "
+           "body at vin: in the vmax well it took 62 ns to make at ss 0 C")
     w, nf, l = GDRV_P
     s.mos(f"MG{gate.upper()}P", "pfet_01v8_lvt", gate, xg, "vin", f"nw_{gate}", w, l, nf,
           "break: 4 pF up in ~10 ns at ss; well switched: leaks 0.9 nA/um when low")
     w, nf, l = GDRV_N
     s.mos(f"MG{gate.upper()}N", "nfet_01v8_lvt", gate, xg, "vss", "vss", w, l, nf, "make")
-    well_switch(g, gate, xg, gen)
+    well_switch(g, gate, side, away)
 
 
 def decision(g):
@@ -308,9 +334,10 @@ def decision(g):
     g.pbody = "vmax"
     g.inv("cmpb", "cmp", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 1.68, 0.35))
     g.pbody = None
-    g.nor2("ep", "xe", "togb", v, note="below pg: the edge itself toggles")
-    g.nor2("runb", "lo", "ep", v, note="run = lo or the edge below pg")
+    g.inv("runb", "lo", v, note="run = lo: the accepted decision toggles (below pg the slave "
+          "follows clk instead)")
     g.inv("run", "runb", v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 0.84, 0.35))
+    g.inv("ck2", "ckb", v, note="clk again: below pg the slave follows clk, two gates from the pin")
 
     s.section("phase register (vg): master-slave toggle, reset to side A while not ready")
     g.inv("fa", "b", v, ("nfet_01v8_lvt", 2.52, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
@@ -324,14 +351,18 @@ def decision(g):
     g.tgate("ma", "b", "run", "runb", v, "slave takes the master while run is high: b toggles")
     g.tgate("mc", "c", "run", "runb", v)
     g.weak_pair("b", "c", v, "slave: b = side A")
+    g.tgate("ck2", "b", "fol", "togb", v, "below pg (fol): the slave follows clk, no edge "
+            "detector or run pulse in the path")
+    g.tgate("ckb", "c", "fol", "togb", v)
     g.m("n", "c", "rdyb", "vss", "vss", T_N, "reset: side A while not ready")
 
     s.section("plate latch (vg): takes the side only while both gate drivers pull high")
-    g.nor2("en", "ga_xg", "gb_xg", v, note="both gate drivers' PMOS on: the plates may move; "
-           "the 4 pF gate rises through one 200 um driver while the plate waits three gates")
-    g.inv("enb", "en", v)
-    g.tgate("fc", "P", "en", "enb", v, "P = side", T2_N, T2_P)
-    g.tgate("fa", "Pc", "en", "enb", v, "", T2_N, T2_P)
+    g.nor2("en", "ga_xg", "gb_xg", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 2.52, 0.35),
+           note="both gate drivers' PMOS on: the plates may move; the 4 pF gate rises through "
+           "one 120 um driver while the plate waits three gates")
+    g.inv("enb", "en", v, ("nfet_01v8_lvt", 1.68, 0.35), ("pfet_01v8_lvt", 1.68, 0.35))
+    g.tgate("fc", "P", "en", "enb", v, "P = side", T4_N, T4_P)
+    g.tgate("fa", "Pc", "en", "enb", v, "", T4_N, T4_P)
     g.weak_pair("P", "Pc", v, "plate latch: pa from P, pb from Pc, equal chains")
 
 
@@ -344,8 +375,10 @@ def control(g):
     g.nand2("rf", "runb", "rfb", v, ("nfet_01v8_lvt", 0.84, 1.0), S_P,
             note="run flag: set by run (a pulse), held until the next decision opens")
     g.nand3("rfb", "rf", "r1", "r2", v, ("nfet_01v8_lvt", 0.84, 1.0), S_P)
-    g.nor3("clrb", "rf", "pdi", "clrr", v, S_N, S2_P, note="count cleared by pd, by the run flag, "
-           "and once at ready")
+    g.nor2("pdfb", "pdi", "fol", v, S_N, S2_P, note="pd, or below pg once ready (no run pulses there)")
+    g.inv("pdf", "pdfb", v, S_N, S_P)
+    g.nor3("clrb", "rf", "pdf", "clrr", v, S_N, S2_P, note="count cleared by pd, below pg, by the "
+           "run flag, and once at ready")
     g.inv("clr", "clrb", v, S_N, S_P)
     q0, q0b = counter_ff(g, "c0", "q1", "m", "clr", "clrb", "c0 toggles on each rising copy of clk")
     g.nor2("k1", q0, "idle", v, S_N, S2_P, note="c1 clock: c0 falling, stopped in the idle rate")
@@ -355,21 +388,28 @@ def control(g):
     q3, q3b = counter_ff(g, "c3", q2b, q2, "clr", "clrb", "c3: 16 edges without a run")
 
     s.section("ready latch and exit decodes (vin)")
-    g.nand4("setb", [q3, q2, q1, q0], v, S_N, [S_P] * 4, note="count 15 (7.5 us): ready")
+    g.nand4("setb", [q2, q1, q0, "ramp"], v, S_N, [S_P] * 4,
+            note="count 7 while the exit runs: ready (count 6 to 7 moves c0 only: no glitch); "
+            "ramp ends it, so a later count 7 of holds does not clear the count again")
     g.nand2("rl", "setb", "rn", v, S_N, S_P, note="ready latch, reset by pd")
     g.nand2("rn", "rl", "pdb", v, S_N, S_P)
-    g.inv("rdyb", "rl", v, S_N, ("pfet_01v8_lvt", 0.84, 1.0))
-    g.inv("rdy", "rdyb", v, ("nfet_01v8_lvt", 0.84, 1.0), ("pfet_01v8_lvt", 0.84, 1.0))
+    g.inv("rdyb", "rl", v, ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 0.84, 1.0),
+          "rdy and rdyb load about 0.4 pF (the drivers' gating): at L 1 they took 500 ns at ss 0 C")
+    g.inv("rdy", "rdyb", v, ("nfet_01v8_lvt", 0.84, 1.0), ("pfet_01v8_lvt", 2.0, 0.5))
     g.nor2("clrr", "setb", "rdyb", v, S_N, S2_P, note="clears the count once at ready (self-ending)")
-    g.nand4("g12b", [q3, q2, q1, "pdb"], v, S_N, [S_P] * 4,
-            note="count 14 (7 us): the grounds open, after the slowest ramp (ff 70 C, R high)")
+    g.nand3("g12b", q2, q1, "pdb", v, note="count 6: the grounds open (both plates below 50 mV at "
+            "ff 70 C 0.8 V, R high); held through count 7 until ready")
     g.nand2("pdgb", "rdyb", "g12b", v, S_N, S_P)
     g.inv("pdg", "pdgb", v, ("nfet_01v8_lvt", 1.0, 0.5), ("pfet_01v8_lvt", 1.0, 0.5),
           "pump grounds: high in pd and through the ramp")
     g.nor2("ramp", "pdi", "rdy", v, S_N, S2_P, note="exit ramp on from pd falling to ready")
-    g.nand3("g12", q3, q2, "pdb", v, note="count 12 (6 us): the ramp has done its work")
-    g.nor2("hold", "g12", "rdy", v, S_N, S2_P, note="plate clamps on from count 12 to ready: the "
-           "off driver PMOS's 0.6 uA at ff 70 C 0.8 V would hold a plate 50 to 70 mV up the ramp R")
+    g.nand2("t3", q1, q0, v, S_N, S_P, note="count 3 on: the second ramp resistor (the first has "
+            "taken the plates below 0.5 V at ff 0.8 V, so the pair stays within 15 uA)")
+    g.nand2("g3", "t3", q2b, v, S_N, S_P)
+    g.inv("g3b", "g3", v, S_N, S_P)
+    g.nor2("ramp2", "g3b", "rdy", v, S_N, S2_P)
+    g.nor2("t5", q0, q1, v, S_N, S2_P, note="count 5 on: the clamps finish the tail")
+    g.nor3("hold", q2b, "t5", "rdy", v, S_N, S2_P)
 
     s.section("idle rate and decision enable (vin)")
     g.nand2("idleb", q3, "rdy", v, S_N, S_P, note="idle: 16 edges without run (c3)")
@@ -378,7 +418,8 @@ def control(g):
     g.nand2("allow", "idle", "na", v, S_N, S_P)
     g.nand3("deb", "pg", "rdy", "allow", v, note="decision enabled: pg, ready, allowed")
     g.inv("pgb", "pg", v, S_N, S_P)
-    g.nand2("togb", "pgb", "rdy", v, S_N, S_P, note="below pg: toggle on every edge")
+    g.nand2("togb", "pgb", "rdy", v, S_N, S_P, note="below pg: the phases follow clk")
+    g.inv("fol", "togb", v, S_N, S_P)
 
 
 def main(path):
@@ -414,8 +455,8 @@ def main(path):
     control(g)
     plate_driver(g, "pa", "P", "Pc", "pb", "fa")
     plate_driver(g, "pb", "Pc", "P", "pa", "fc")
-    gate_driver(g, "ga", "fc", "pa", "gb")
-    gate_driver(g, "gb", "fa", "pb", "ga")
+    gate_driver(g, "ga", "fc", "fa", "pa", "gb")
+    gate_driver(g, "gb", "fa", "fc", "pb", "ga")
     sheet.write(path)
     print(f"{path}: {g.count + 4} MOS")
 
