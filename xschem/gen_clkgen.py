@@ -30,8 +30,8 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  NAND2 pw (latch, rdy)          N 8 P 14 (vmax well)       300 fF  17.4 ns   57 nA
  NAND2 xp (pw, rdy)             N 40 stack P 20            1.1 pF  43.8 ns   81 nA
  NOR2 xn (pw, rdyb)             P 40 stack (body vin) N 12 0.5 pF  ~30 ns  ~0.4 uA
- plate driver P 300/0.4 (well switched vin / vmax), N 200/0.35: 31 pF, 10-90 %
-   about 80 ns at ss 0 C 0.6 V; Ion >= 300 uA each, off-P 2.9 nA/um at ff 0.8 V
+ plate driver P 300/0.4 (well switched vin / vmax), N 140/0.35: 31 pF, 10-90 %
+   about 100 ns at ss 0 C 0.6 V; Ion >= 300 uA / 230 uA, off-P 2.9 nA/um at ff 0.8 V
  NOR2 S + INV S won/woff (plate drivers: side request and ready), shifter
    (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax buffers, 2 P 16/1 well
    switches: per driver, plate and gate
@@ -87,8 +87,9 @@ K1_P = ("pfet_01v8_lvt", 0.42, 1.0)
 # ---- plate and gate drivers -------------------------------------------------
 DRV_P = (300, 15, 0.4)      # W, nf, L: ~1.06 uA/um at ss 0 C 0.6 V with the well at vin: >= 300 uA;
                             # off with the well at vmax 1.2 V: 2.9 nA/um at ff 70 C 0.8 V
-DRV_N = (200, 10, 0.35)     # ~1.65 uA/um at ss: 330 uA; 0.016 nA/um off (140 um: the falling
-                            # plate 30 ns behind the rising one at ss 0 C once pw's PMOS sat at vin)
+DRV_N = (140, 7, 0.35)      # ~1.65 uA/um at ss: 230 uA; 0.016 nA/um off. The falling plate still
+                            # leads the rising one by 30 ns at ss 0 C (38 ns at 200 um): the
+                            # rising edge (P driver, its well switch) sets the skew
 GDRV_P = (120, 6, 0.4)      # gate-phase pull-up, well on vmax: ~60 uA at ss, 0.9 nA/um off at ff 0.6 V
 GDRV_N = (80, 4, 0.35)      # the make: 4 pF down in ~12 ns at ss 0 C (40 um took 22 ns)
 RAMP_L = 15.0               # res_xhigh_po_0p69 length: about 54 kOhm: <= 15 uA at ss 0.6 V (R low) and ff 0.8 V (L 14 gave 15.4 uA)
