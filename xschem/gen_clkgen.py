@@ -29,15 +29,17 @@ state (vmax at 1.2 V). Both from scratch decks of each gate alone
  -- vin, pre-driver PMOS in the vmax well (0.6 V reverse while vout is up) -----
  NAND2 pw (latch, rdy)          N 8 P 14 (vmax well)       300 fF  17.4 ns   57 nA
  NAND2 xp (pw, rdy)             N 40 stack P 20            1.1 pF  43.8 ns   81 nA
- NOR2 xn (pw, rdyb)             P 40 stack (body vin) N 12 0.5 pF  ~30 ns  ~0.4 uA
+ NOR2 xn (pw, rdyb)             P 52/0.5 stack (body vin) N 12  ~30 ns  ~0.1 uA
  plate driver P 300/0.4 (well switched vin / vmax), N 140/0.35: 31 pF, 10-90 %
    about 100 ns at ss 0 C 0.6 V; Ion >= 300 uA / 230 uA, off-P 2.9 nA/um at ff 0.8 V
  NOR2 S + INV S won/woff (plate drivers: side request and ready), shifter
    (2 N 4/.35, 2 P .42/4 on vmax), 2 INV vmax buffers, 2 P 16/1 well
    switches: per driver, plate and gate
- NAND3 gen (own plate, side, ok) N 10 stack, PMOS body vin  180 fF  ~35 ns  ~0.1 uA
-   ok = other gate high and rdy (NAND2 S, INV S), settled before the make
- NOR2 xg (gen, pd)              P 36 stack (body vin) N 16 0.9 pF  ~10 ns  ~0.4 uA
+ NAND3 gen (own plate sensed near 70 % of vin by a skewed INV pair, side, ok)
+   N 8 stack, P 8/0.5 (side), body vin
+   ok = other gate high, rdy and the twin plate below ~25 % of vin (skewed INV,
+   NAND3, INV)
+ NOR2 xg (gen, pd)              P 48/0.5 stack (body vin) N 16  ~10 ns  ~0.1 uA
  gate driver P 120/0.4 (well switched on the side: to vin as the side leaves,
    ahead of the break), N 80/0.35: 4 pF
  -- vin, off the decision path -------------------------------------------------
@@ -215,7 +217,7 @@ def counter_ff(g, name, ck, ckb, clr, clrb, note=""):
     return sx, so
 
 
-def well_switch(g, side, off, on):
+def well_switch(g, side, off, on, vin_l=1.0):
     """Driver n-well: at vin while the driver PMOS conducts, at vmax when off.
 
     The shifter reads the side request (the phase register, ahead of the
@@ -226,9 +228,9 @@ def well_switch(g, side, off, on):
     """
     s = g.sheet
     nw, y, yb = f"nw_{side}", f"y_{side}", f"yb_{side}"
-    g.m("n", yb, off, "vss", "vss", ("nfet_01v8_lvt", 4.0, 0.35),
+    g.m("n", yb, off, "vss", "vss", ("nfet_01v8_lvt", 6.0, 0.35),
         "shifter to vmax: y high (vmax) while the driver is off; ~7 uA at ss")
-    g.m("n", y, on, "vss", "vss", ("nfet_01v8_lvt", 4.0, 0.35))
+    g.m("n", y, on, "vss", "vss", ("nfet_01v8_lvt", 6.0, 0.35))
     g.m("p", yb, y, "vmax", "vmax", ("pfet_01v8_lvt", 0.42, 4.0),
         "cross-coupled, no static path; L 4: about 1 uA at Vgs -1.2 V, loses to the NMOS")
     g.m("p", y, yb, "vmax", "vmax", ("pfet_01v8_lvt", 0.42, 4.0))
@@ -238,7 +240,7 @@ def well_switch(g, side, off, on):
     g.inv(ybo, y, "vmax", ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 2.0, 0.5))
     g.m("p", nw, ybo, "vmax", "vmax", ("pfet_01v8_lvt", 16.0, 1.0),
         "off: well to vmax, 0.6 V reverse at vin 0.6 V: the off driver leaks 10x less")
-    g.m("p", nw, yo, "vin", "vmax", ("pfet_01v8_lvt", 16.0, 1.0),
+    g.m("p", nw, yo, "vin", "vmax", ("pfet_01v8_lvt", 16.0, vin_l),
         "driving: well to vin (zero bias, full drive); L 1: 10 nA from vmax when off")
     s.diode(f"DW{side.upper()}", "model__parasitic__diode_pd2nw", "vss", nw, 600, 120,
             "driver n-well to substrate (p-diffusion card stands in)")
@@ -254,14 +256,14 @@ def plate_driver(g, side, latch, twin, other, request):
     s, v = g.sheet, "vin"
     pw, xp, xn = (f"{side}_{t}" for t in ("pw", "xp", "xn"))
     s.section(f"plate driver {side}: from the plate latch through equal chains")
-    g.nand2(pw, twin, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 8.0, 0.35),
+    g.nand2(pw, twin, "rdy", v, ("nfet_01v8_lvt", 8.0, 0.35), ("pfet_01v8_lvt", 10.0, 0.5),
             pb=S_P, note="pw = own latch node or not ready; PMOS body at vin: the rising plate's "
             "path (in the vmax well at 14 um it lagged the falling plate)")
     g.pbody = "vmax"    # xp's PMOS in the vmax well: 0.6 V reverse while vout is up
     g.nand2(xp, pw, "rdy", v, ("nfet_01v8_lvt", 40.0, 0.35), ("pfet_01v8_lvt", 20.0, 0.35),
             pb=S_P, note="PMOS driver gate: low to lift the plate")
     g.pbody = None
-    g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 40.0, 0.35),
+    g.nor2(xn, pw, "rdyb", v, ("nfet_01v8_lvt", 12.0, 0.35), ("pfet_01v8_lvt", 52.0, 0.5),
            nb=S_N, note="NMOS driver gate: stacked pull-up, off in pd; body at vin: the falling "
            "plate's edge (in the vmax well it lagged the rising plate by 26 ns at ss 0 C)")
     w, nf, l = DRV_P
@@ -271,9 +273,11 @@ def plate_driver(g, side, latch, twin, other, request):
     s.mos(f"MD{side.upper()}N", "nfet_01v8_lvt", side, xn, "vss", "vss", w, l, nf,
           "330 uA at ss 0 C 0.6 V; 3 nA off at ff 70 C")
     on, off = f"{side}_won", f"{side}_woff"
-    g.nor2(on, request, "rdyb", v, S_N, S2_P,
-           note="well to vin from the side request, ahead of the plate latch; off while not ready; L 1")
-    g.inv(off, on, v, S_N, S_P)
+    g.nor2(on, request, "rdyb", v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 1.68, 0.35),
+           note="well to vin from the side request, ahead of the plate latch; off while not ready; "
+           "L 0.35: at L 1 with the switch at L 1 the well reached vin after the driver had turned on "
+           "(the rising plate 30 ns behind the falling one at ss 0 C)")
+    g.inv(off, on, v, ("nfet_01v8_lvt", 0.84, 0.35), ("pfet_01v8_lvt", 0.84, 0.5))
     well_switch(g, side, off, on)
     s.section(f"plate {side}: exit ramp and power-down park")
     s.res(f"RR{side.upper()}", side, f"{side}_r", "vss", 0.69, RAMP_L,
@@ -289,7 +293,7 @@ def plate_driver(g, side, latch, twin, other, request):
         "clamp from count 5 to ready: ~10 kOhm at ff, ~10 uA from the 0.1 V tail at ff 0.8 V")
 
 
-def gate_driver(g, gate, side, away, plate, other):
+def gate_driver(g, gate, side, away, plate, twin, other):
     """gen = NAND3(own plate high, side, ok), ok = other gate high and rdy: gate low to conduct.
 
     The plate arrives last (the make): its NMOS sits nearest the output of a
@@ -299,17 +303,29 @@ def gate_driver(g, gate, side, away, plate, other):
     s, v = g.sheet, "vin"
     gen, xg, ok, okb = f"{gate}_gen", f"{gate}_xg", f"{gate}_ok", f"{gate}_okb"
     s.section(f"gate phase {gate}: break before make")
-    g.nand2(okb, other, "rdy", v, S_N, S_P, note="the other gate high and ready: settled before the make")
-    g.inv(ok, okb, v, S_N, S_P)
-    g.m("p", gen, plate, v, v, F_P, "gen low only with the own plate high, on the own side, ok")
-    g.m("p", gen, side, v, v, ("pfet_01v8_lvt", 6.0, 0.35), "the break: side leaves, gen rises")
+    low = f"{gate}_tl"
+    g.inv(low, twin, v, ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 0.84, 1.0),
+          "twin plate low: strong NMOS, weak PMOS: high only below about 25 % of vin (the make "
+          "waits for both plates: with the own plate alone it came 4 to 7 ns before the falling "
+          "plate's 10 % at ff 70 C)")
+    g.nand3(okb, other, "rdy", low, v, ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 0.84, 0.35),
+            note="the other gate high, ready, the twin plate low")
+    g.inv(ok, okb, v, ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 1.0, 0.35))
+    sense1, sense = f"{gate}_ps1", f"{gate}_ps"
+    g.inv(sense1, plate, v, ("nfet_01v8_lvt", 0.42, 1.0), ("pfet_01v8_lvt", 4.0, 0.5),
+          "plate sense for the make: strong PMOS, weak NMOS: switches near 70 % of vin (at the "
+          "NAND's own threshold the make came 3 to 7 ns before the plate's 90 % at tt and ff)")
+    g.inv(sense, sense1, v)
+    g.m("p", gen, sense, v, v, F_P, "gen low only with the own plate high, on the own side, ok")
+    g.m("p", gen, side, v, v, ("pfet_01v8_lvt", 8.0, 0.5), "the break: side leaves, gen rises")
     g.m("p", gen, ok, v, v, F_P)
-    g.m("n", gen, plate, f"{gen}_n1", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
-    g.m("n", f"{gen}_n1", side, f"{gen}_n2", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
-    g.m("n", f"{gen}_n2", ok, "vss", "vss", ("nfet_01v8_lvt", 10.0, 0.35))
-    g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 36.0, 0.35),
+    g.m("n", gen, sense, f"{gen}_n1", "vss", ("nfet_01v8_lvt", 8.0, 0.35))
+    g.m("n", f"{gen}_n1", side, f"{gen}_n2", "vss", ("nfet_01v8_lvt", 8.0, 0.35))
+    g.m("n", f"{gen}_n2", ok, "vss", "vss", ("nfet_01v8_lvt", 8.0, 0.35))
+    g.nor2(xg, gen, "pdi", v, ("nfet_01v8_lvt", 16.0, 0.35), ("pfet_01v8_lvt", 48.0, 0.5),
            nb=S_N, note="pre-driver; pd forces the gate high with the pull-up stack off; pull-up "
-           "body at vin: in the vmax well it took 62 ns to make at ss 0 C")
+           "body at vin (in the vmax well it took 62 ns to make at ss 0 C), L 0.5 for its leakage "
+           "(at L 0.35 with vin body clkgen held 6.8 uA at ff 70 C)")
     w, nf, l = GDRV_P
     s.mos(f"MG{gate.upper()}P", "pfet_01v8_lvt", gate, xg, "vin", f"nw_{gate}", w, l, nf,
           "break: 4 pF up in ~10 ns at ss; well switched: leaks 0.9 nA/um when low")
@@ -456,8 +472,8 @@ def main(path):
     control(g)
     plate_driver(g, "pa", "P", "Pc", "pb", "fa")
     plate_driver(g, "pb", "Pc", "P", "pa", "fc")
-    gate_driver(g, "ga", "fc", "fa", "pa", "gb")
-    gate_driver(g, "gb", "fa", "fc", "pb", "ga")
+    gate_driver(g, "ga", "fc", "fa", "pa", "pb", "gb")
+    gate_driver(g, "gb", "fa", "fc", "pb", "pa", "ga")
     sheet.write(path)
     print(f"{path}: {g.count + 4} MOS")
 
