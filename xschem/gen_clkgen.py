@@ -304,7 +304,7 @@ def gate_driver(g, gate, side, away, plate, twin, other):
     gen, xg, ok, okb = f"{gate}_gen", f"{gate}_xg", f"{gate}_ok", f"{gate}_okb"
     s.section(f"gate phase {gate}: break before make")
     low = f"{gate}_tl"
-    g.inv(low, twin, v, ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 0.84, 1.0),
+    g.inv(low, twin, v, ("nfet_01v8_lvt", 2.0, 0.35), ("pfet_01v8_lvt", 0.42, 0.35),
           "twin plate low: strong NMOS, weak PMOS: high only below about 25 % of vin (the make "
           "waits for both plates: with the own plate alone it came 4 to 7 ns before the falling "
           "plate's 10 % at ff 70 C)")
@@ -312,8 +312,9 @@ def gate_driver(g, gate, side, away, plate, twin, other):
             note="the other gate high, ready, the twin plate low")
     g.inv(ok, okb, v, ("nfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 1.0, 0.35))
     sense1, sense = f"{gate}_ps1", f"{gate}_ps"
-    g.inv(sense1, plate, v, ("nfet_01v8_lvt", 0.42, 1.0), ("pfet_01v8_lvt", 4.0, 0.5),
-          "plate sense for the make: strong PMOS, weak NMOS: switches near 70 % of vin (at the "
+    g.inv(sense1, plate, v, ("nfet_01v8_lvt", 0.42, 0.35), ("pfet_01v8_lvt", 4.0, 0.5),
+          "plate sense for the make: strong PMOS, weak NMOS (L 0.35: at L 1 it added 40 ns at ss 0 C): "
+          "switches near 70 % of vin (at the "
           "NAND's own threshold the make came 3 to 7 ns before the plate's 90 % at tt and ff)")
     g.inv(sense, sense1, v)
     g.m("p", gen, sense, v, v, F_P, "gen low only with the own plate high, on the own side, ok")
