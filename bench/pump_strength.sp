@@ -140,6 +140,10 @@ let vjx = v(xdut.v1) - v(xdut.nw1a)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pw1) - v(xdut.g1a)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = v(xdut.g1a) - v(xdut.ng1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = v(xdut.dnw2) - v(xdut.ng1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(vin)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.g1a)
@@ -157,6 +161,8 @@ let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.v1) - v(xdut.nw1b)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pw1) - v(xdut.g1b)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = v(xdut.g1b) - v(xdut.ng1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.g1b)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
@@ -230,6 +236,8 @@ let vjx = v(xdut.pw1) - v(xdut.dnw1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.dnw1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = 0 - v(xdut.ng1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pgt2a) - v(xdut.dnw2)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.nw2a)
@@ -271,6 +279,11 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.pw1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.pw1))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.g1a))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.ng1))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.g1b))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.ng1))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.ng1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.pdb) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(vin) - 0)))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.pdb))))
@@ -325,6 +338,8 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2a) - v(xdut.v1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2a) - v(xdut.pw2))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(xdut.v1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(xdut.pw2))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.g2a))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.pw2))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2a) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2a) - v(xdut.pdb))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2a) - 0)))
@@ -347,6 +362,8 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.nw2b) - v(xdut.t2b))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(vp))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(xdut.nw2b))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.nw2b) - v(vp))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.g2b))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.pw2))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - v(xdut.pdb))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g2b) - 0)))
