@@ -118,7 +118,7 @@ let vjx = v(xdut.pw1) - v(xdut.g1a)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.g1a) - v(xdut.ng1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
-let vjx = v(xdut.dnw2) - v(xdut.ng1)
+let vjx = v(xdut.vh1) - v(xdut.ng1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(vin)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
@@ -151,6 +151,10 @@ let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(vin) - v(xdut.dnw1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.v1) - v(xdut.dnw1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = v(xdut.v1) - v(xdut.vh1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = v(vout) - v(xdut.vh1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pw2) - v(xdut.t2a)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
@@ -214,6 +218,8 @@ let vjx = 0 - v(xdut.dnw1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.ng1)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
+let vjx = 0 - v(xdut.vh1)
+let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = v(xdut.pgt2a) - v(xdut.dnw2)
 let vjvec = (vjvec + vjx + abs(vjvec - vjx))/2
 let vjx = 0 - v(xdut.nw2a)
@@ -255,11 +261,11 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.pw1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.pw1))))
-let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.g1a))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.vh1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.ng1))))
-let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.g1b))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.vh1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1b) - v(xdut.ng1))))
-let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.ng1))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.ng1) - v(xdut.vh1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.pdb) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(vin) - 0)))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.g1a) - v(xdut.pdb))))
@@ -297,6 +303,9 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.t1b) - 0)))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw1) - v(xdut.v1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw1) - v(vin))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.v1) - v(vin))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.vh1) - v(vout))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.v1) - v(xdut.vh1))))
+let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.v1) - v(vout))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.t2a) - v(xdut.t2b))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.t2a) - v(xdut.v1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.pw2) - v(xdut.t2a))))
@@ -358,7 +367,6 @@ let vox_max_v = max(vox_max_v, vecmax(abs(v(pdp) - v(xdut.pgt2b))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.pgt2b) - 0)))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(vout))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.dnw2) - v(xdut.v1))))
-let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.v1) - v(vout))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(pdp) - v(xdut.v1))))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.v1) - 0)))
 let vox_max_v = max(vox_max_v, vecmax(abs(v(xdut.pgv1) - v(xdut.v1))))

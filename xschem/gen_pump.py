@@ -52,6 +52,9 @@ CLAMP = (8, 0.35, 1)       # stage-2 gate-plate floor at exit
 LIFT = (0.42, 1.0, 1)      # stage-1 gate-plate lift to max(v1, vout): only sets a level
                            # that the gate phase already makes, so minimum size
 SEED = (0.42, 1.0, 1)      # stage-2 gate-plate restore from stage 1's gate plates
+LIFT_RAIL = "vh1"          # the lifts' own rail, max(v1, vout) by a selector pair: on the
+                           # stage-2 tub (dnw2) the gate plates' excess lifted the tub and
+                           # the stage-2 n-wells, and the output charge fell 13 %
 NGSEL = (1, 1.0, 1)        # n-well of the lifts: max of the two stage-1 gate plates
 BOUNDW = (4, 0.35, 1)      # bound-well devices of the stage-2 grounds
 INV = (2, 0.5, 1)       # pd inverter NMOS, standard Vt: picoamps while running
@@ -137,8 +140,8 @@ def half(block, k, side, low, high):
               note("restores the gate plate to the stage input while the twin gate plate is "
                    "up; 0.42/1 drains a few mV in a dead time, when both are up"))
     if k == "1":
-        block.mos(f"MU{k}{up}", "pfet_01v8_lvt", gate, gate_twin, "dnw2", "ng1", *LIFT,
-                  note=note("lifts the gate plate to max(v1, vout) while the twin gate plate "
+        block.mos(f"MU{k}{up}", "pfet_01v8_lvt", gate, gate_twin, LIFT_RAIL, "ng1", *LIFT,
+                  note=note("lifts the gate plate to vh1 = max(v1, vout) while the twin gate plate "
                             "is on: with MR a latch on the two gate plates (vin / max(v1, "
                             "vout)), so both levels are set from any charge, in holds too; "
                             "off in the dead time, when both gate plates are up"))
@@ -214,6 +217,13 @@ def stage(block, k, low, high):
         block.mos("SG1B", "pfet_01v8_lvt", "ng1", "g1a", "g1b", "ng1", *NGSEL, note="mirror of A")
         block.diode("DNG1", "model__parasitic__diode_pd2nw", "vss", "ng1", NG_AREA, NG_PERIM,
                     "n-well of the lifts to substrate; area estimated")
+        block.mos("SH1A", "pfet_01v8_lvt", LIFT_RAIL, "vout", "v1", LIFT_RAIL, *NGSEL,
+                  note="rail of the lifts: max(v1, vout); the gate plates may lift it above "
+                       "both (2 vin at 0.8 V), where it only bleeds")
+        block.mos("SH1B", "pfet_01v8_lvt", LIFT_RAIL, "v1", "vout", LIFT_RAIL, *NGSEL,
+                  note="mirror of A")
+        block.diode("DNH1", "model__parasitic__diode_pd2nw", "vss", LIFT_RAIL, NG_AREA,
+                    NG_PERIM, "n-well of the rail's selectors to substrate; area estimated")
     if k == "2":
         ground(block, k, "v1", tub, "V1", "grounds v1 in power-down")
 
