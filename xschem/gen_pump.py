@@ -249,7 +249,10 @@ def build():
     sheet.ports([("vin", "io"), ("vout", "io"), ("vss", "io"), ("pa", "in"), ("pb", "in"),
                  ("ga", "in"), ("gb", "in"), ("pd", "in")])
     sheet.text("Transfer PMOS gated from gate plates on ga/gb (break-before-make around every "
-               "plate edge), restored to the stage input only. NMOS restores cross-coupled to "
+               "plate edge). Stage 1's gate plates form a latch between vin (MR) and vh1 = "
+               "max(v1, vout) (MU), so both levels are set from any charge, in holds too; "
+               "stage 2's are restored to v1 by MR (twin gate plate) and MS (stage 1's twin "
+               "gate plate, which is high whenever that side's gate phase is low). NMOS restores cross-coupled to "
                "the twin flying plate, each stage's p-well on the lower of its two plates. "
                "PMOS n-wells kicked down by the gate plate while on, returned to the source "
                "while off, bounded by the plate. Power-down (pd): every flying top plate and "
