@@ -55,6 +55,8 @@ SEED = (0.42, 1.0, 1)      # stage-2 gate-plate restore from stage 1's gate plat
 LIFT_RAIL = "vh1"          # the lifts' own rail, max(v1, vout) by a selector pair: on the
                            # stage-2 tub (dnw2) the gate plates' excess lifted the tub and
                            # the stage-2 n-wells, and the output charge fell 13 %
+HSEL = (1, 1.0, 1)         # vh1's selectors: at 0.42/4 vh1 stayed higher but the stage-1
+                           # plate-to-n-well junction rose (594 against 571 mV, fast_hot 0.8 V)
 NGSEL = (1, 1.0, 1)        # n-well of the lifts: max of the two stage-1 gate plates
 BOUNDW = (4, 0.35, 1)      # bound-well devices of the stage-2 grounds
 INV = (2, 0.5, 1)       # pd inverter NMOS, standard Vt: picoamps while running
@@ -217,10 +219,10 @@ def stage(block, k, low, high):
         block.mos("SG1B", "pfet_01v8_lvt", "ng1", "g1a", "g1b", "ng1", *NGSEL, note="mirror of A")
         block.diode("DNG1", "model__parasitic__diode_pd2nw", "vss", "ng1", NG_AREA, NG_PERIM,
                     "n-well of the lifts to substrate; area estimated")
-        block.mos("SH1A", "pfet_01v8_lvt", LIFT_RAIL, "vout", "v1", LIFT_RAIL, *NGSEL,
+        block.mos("SH1A", "pfet_01v8_lvt", LIFT_RAIL, "vout", "v1", LIFT_RAIL, *HSEL,
                   note="rail of the lifts: max(v1, vout); the gate plates may lift it above "
                        "both (2 vin at 0.8 V), where it only bleeds")
-        block.mos("SH1B", "pfet_01v8_lvt", LIFT_RAIL, "v1", "vout", LIFT_RAIL, *NGSEL,
+        block.mos("SH1B", "pfet_01v8_lvt", LIFT_RAIL, "v1", "vout", LIFT_RAIL, *HSEL,
                   note="mirror of A")
         block.diode("DNH1", "model__parasitic__diode_pd2nw", "vss", LIFT_RAIL, NG_AREA,
                     NG_PERIM, "n-well of the rail's selectors to substrate; area estimated")
