@@ -59,13 +59,20 @@ The table below gives every row of `signoff/sunlift.toml`, locked and project ro
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
 from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of this design on
-2026-12-25 (the spec check took 30 min on 8 cores; verdict SIGNOFF OPEN, every miss on the pending
-list). Transistor figures are from the schematic: transistor netlists from
+2026-12-26 (the spec check took 27 min on 8 cores shared with other simulations; verdict SIGNOFF OPEN,
+every miss on the pending list). Transistor figures are from the schematic: transistor netlists from
 xschem, estimated wire loads and estimated junction areas. The rows `model_wake_time`, `burst_vout_low`
 and `burst_vout_high` are figures of the real-number model, and `model_wake` compares the model with the
 schematic; the table's source column names the netlists the model was fitted to. Rows that are missed
-stand in `signoff/pending` with their reason; `startup` gave no figure (the slow_cold 0.8 V wake run
-timed out).
+stand in `signoff/pending` with their reason. `startup`, `exit_junction` and `exit_top_plate` gave no
+figure because the slow_cold 0.8 V wake run timed out; the other five wake runs of that run read a
+largest pump junction of 576 to 757 mV and a lowest top plate of -0.576 to -0.757 V over the power-down
+exit (review D2, G4). Every whole-macro bench fails when vout at its first point is not its deck's start
+level within 50 mV; the regulation bench also prints the input current and the output's own drain over
+the holds between toggles. In this run, at fast_hot 0.6 V (the efficiency row; one hold of a whole
+period in the window) the input drew 7.77 uA and vout lost 3.50 uA beyond the load while the phases were
+held, and at fast_hot 0.8 V 13.8 uA and 2.00 uA (twelve holds): the held clock generator and the held
+pump's back-current of review D1, which set the 26.1 % at fast_hot.
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -122,6 +129,8 @@ timed out).
 | pump_switch_junction | <= 300 | mV | 556.3 | 438.6 | 645.4 | -345 | schematic |
 | pump_oxide | <= 1.95 | V | 0.5563 | 0.507 | 0.6454 | +1.3 | schematic |
 | pump_hold_current | <= 300 | nA | 34.34 | 0.3214 | 3906 | -3.61e+03 | schematic |
+| exit_junction | <= 300 | mV |  |  |  | no figure |  |
+| exit_top_plate | >= -0.1 | V |  |  |  | no figure |  |
 | restart_charged | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
 | restart_pd_pulse | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
 | restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
@@ -212,9 +221,10 @@ is plotted in `doc/burst_model.png`.
 
 ## 6. Run times
 
-`.ci/run` in a fresh clone of this design took 2274 s on 8 cores (the spec check 1816 s, the fault
-runs 425 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`); an
-earlier run of the same circuit with other simulations sharing the cores took 3093 s. In the earlier whole run of the same circuit, one ngspice thread a run and eight
+`.ci/run` in a fresh clone of this design (2026-12-26, with an empty HOME and two other simulations of
+one to two threads sharing the 8 cores for part of it) took 2033 s (the spec check 1625 s, the fault
+runs 368 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`); the
+same circuit took 2274 s and 3093 s in earlier runs. In an earlier whole run of the same circuit, one ngspice thread a run and eight
 at a time, the regulation runs took 87 to 292 s each (each ending 40 us after the output first reaches
 1.15 V), the duty-limit regulation runs about 300 s, idle 237 s, wake 150 to 320 s with one wake run
 (slow_cold 0.8 V) past its 15-minute limit, the restart runs 150 to 170 s, the load step 64 to 117 s,
