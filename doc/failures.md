@@ -342,4 +342,6 @@ extracted pump_current_1v15 23.10 / 10.03 / 37.75 uA at tt / slow_cold / fast_ho
 | 100 DRC errors (LU.2.1) with 20 um NMOS fingers | n-diffusion in a tub more than 15 um from a p-tap | A second tap strip above the drain bars of rows taller than 14 um |
 | 72 metal2 spacing errors at the 2 um kick MIM | Its two stubs were 0.5 um apart | Kick bottom plate at least 3 um wide |
 | Extracted 9.85 uA at slow_cold against 10.10 uA on the schematic | Stage-2 gate-plate and top-plate wiring to quiet nets | Stage-2 gate-plate devices nearest the crossovers, restore in its own small tub, tracks ordered by cost: 10.03 uA |
+| DRC errors (tap spacing to n-well) with a 3 um gap before the restore tub | The floor devices' p-tap sat 0.13 um from the tub's n-well | The tub gap used before every tub |
+| Track pitch 3 um gave 9.82 against 9.85 uA extracted at slow_cold | More fringe capacitance to the substrate | Pitch kept at 2 um |
 | Extracted current inflated by about 0.47 uA at slow_cold | Magic counts the metal4-to-metal3 overlap under each MIM (677 fF a flying MIM) besides the MIM device; the first layout's figures carried the same | Open: 9.56 uA without it; about 92 um flying MIMs would be needed |
