@@ -26,6 +26,8 @@ The worst case over the corners is in section 7.
   corner and over eight mismatch samples a corner.
 - 52.2 % efficiency at 5 uA counting every block's input current and the clock and reference sources.
 - 950 nA input current enabled at no load, with an idle rate of one decision every fourth clock edge.
+  The figure is the mean over one toggle cycle of the output's limit cycle in the 100 us record of the
+  bench `idle`, and it moves with that limit cycle, whose cycles differ widely at no load.
 - Power-down input current 29 nA at 0.8 V and 70 C with the clock running (135 nA at fast_hot).
 - Wake-up from power-down in 27.7 us at 5 uA (47.9 us at slow_cold).
 - No analog bias circuit and no oscillator. The comparator is dynamic, the divider draws about 50 nA, and
@@ -350,7 +352,7 @@ compares the model's wake-up with the transistors'. At tt and 0.6 V the model wa
 against 27.68 us on the transistors (1.8 %, row model_wake). It wakes 15.3 % early at slow_cold and
 27.0 % early at fast_hot, where the transistors' output wanders after the ramp, so it is not a
 substitute for the transistors at those corners. Its enabled no-load input current is 1153 nA against
-950.5 nA on the transistors.
+950.5 nA on the transistors over one toggle cycle of the bench `idle`.
 
 ## 11. Unmet and unbuilt items
 
