@@ -27,7 +27,7 @@ PX = ("pfet_01v8_lvt", 6.0, 0.35)       # second pre-driver PMOS
 NG = ("nfet_01v8_lvt", 1.0, 0.35)       # driver-input NOR NMOS
 CN = ("nfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer NMOS
 CP = ("pfet_01v8_lvt", 1.68, 0.35)      # cmp line buffer PMOS
-NW = ("nfet_01v8_lvt", 1.68, 0.35)      # four-high NMOS stack
+NW = ("nfet_01v8_lvt", 1.68, 0.35)      # three-high NMOS stack
 PG = ("pfet_01v8_lvt", 2.0, 0.5)        # driver-input NOR PMOS, off in power-down: L 0.5 and the stack for leakage
 HEADER = ("pfet_01v8_lvt", 40, 1.0)     # pd-gated header of the logic supply
 DRV_P = (80, 8, 0.35)                   # plate driver PMOS W, nf, L
@@ -61,13 +61,13 @@ class Gates:
         self._m("n", out, a, mid, "vss")
         self._m("n", mid, b, "vss", "vss")
 
-    def nand3(self, out, a, b, c, vdd, note=""):
+    def nand3(self, out, a, b, c, vdd, note="", n=None):
         self._m("p", out, a, vdd, vdd, note=note)
         self._m("p", out, b, vdd, vdd)
         self._m("p", out, c, vdd, vdd)
-        self._m("n", out, a, f"{out}_n1", "vss")
-        self._m("n", f"{out}_n1", b, f"{out}_n2", "vss")
-        self._m("n", f"{out}_n2", c, "vss", "vss")
+        self._m("n", out, a, f"{out}_n1", "vss", n)
+        self._m("n", f"{out}_n1", b, f"{out}_n2", "vss", n)
+        self._m("n", f"{out}_n2", c, "vss", "vss", n)
 
     def nand4(self, out, a, b, c, d, vdd, note="", n=None):
         self._m("p", out, a, vdd, vdd, note=note)
@@ -195,10 +195,8 @@ def control(gates):
     s.section("RUN: set by a low result or by an edge that finds the decision open")
     g.oai21("runs", "lo", "p", "arm", v, "set: arm and (lo or P)")
     g.nand2("run", "runs", "runr", v)
-    g.nand2("runr", "run", "runc", v)
-    g.inv("armn", "arm", v)
-    g.nand2("runc", "open", "armn", v, "cleared once a decision is owed and ARM is truly low, "
-            "so a late result can never set RUN twice")
+    g.nand2("runr", "run", "phn", v, "cleared once the phase flip-flop has toggled: RUN is a "
+            "pulse that the flip-flop itself ends, so the next decision never waits on it")
     g.inv("rcb", "run", v, note="buffered not-RUN for the latches and the counter clear")
     g.inv("rc", "rcb", v)
 
@@ -213,8 +211,9 @@ def control(gates):
     idle_rate(gates)
 
     s.section("ARM: the decision is open; opens only once both result lines are low")
-    g.nand4("arms", "open", "hb", "lb", "rcb", v, "opens with RUN cleared and both result "
-            "lines low: a late result from a timed-out decision is ignored; a wide stack", NW)
+    g.nand3("arms", "open", "hb", "lb", v, "opens with both result lines low, so a late result "
+            "from a timed-out decision is ignored; it need not wait for RUN, which the phase "
+            "flip-flop ends on its own; a wide stack", NW)
     g.nor2("armr", "hi", "run", v, "cleared by a high result or by RUN")
     g.nand2("arm", "arms", "armb", v)
     g.nand2("armb", "arm", "armr", v)
@@ -225,7 +224,9 @@ def control(gates):
     g.inv("cmpb", "cmp", v, CN, CP)
 
     s.section("phase flip-flop: toggles on each rising RUN")
-    return toggle_ff(gates, "ph", "run")
+    q, d = toggle_ff(gates, "ph", "run")
+    g.aoi22("phn", q, "ph_mf", d, "ph_mb", v, "low once q has taken the master's value: the toggle is done")
+    return q, d
 
 
 def driver(gates, phase, q):
