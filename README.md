@@ -50,7 +50,9 @@ The macro ports are listed in the following table.
 Each clock edge opens one decision. clkgen raises `cmp`, the comparator answers on `hi` (fb above
 vref: hold) or `lo` (run), and clkgen toggles the phase pair on `lo` and holds it on `hi`. An edge
 that finds the decision still open toggles the phases there and ignores the late result; the next
-decision opens only after both result lines have been seen low. The comparator's SR latch is cleared
+decision opens only after both result lines have been seen low. The phase flip-flop ends each toggle
+request itself, so the decision after a toggle or a time-out opens as early as after a hold and one
+late result cannot make the next one late. The comparator's SR latch is cleared
 by the StrongARM's precharge, so no result outlives its decision. `pa` and `pb` are exact complements
 with simultaneous edges, because dead time makes the cross-coupled PMOS conduct backwards.
 

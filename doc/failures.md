@@ -59,7 +59,7 @@ last tolerates it but is too weak at slow_cold. Their failures are kept here bec
 | Decisions missed after the idle counters were added | Their clear inputs loaded RUN and slowed it past window K | The clear is buffered from RUN |
 | No decision after a timed-out edge when window K was short | The OPEN latch, loaded by three gates, was left half set by a 4 ns K pulse | RUN is cleared only once a decision is owed and ARM is low, ARM opens only with RUN low, and window E spans 14 stages |
 | Start-up stalled near 0.87 V at slow_cold | RUN was cleared within window P after a timeout, so the phase flip-flop saw a pulse of a few gate delays | RUN is cleared only after OPEN is set in window K |
-| Ripple 73.0 mV at slow_cold, 0.6 V and 5 uA over a steady 20 us window (bench regulation_load, from a precharged output), against 60 mV, where the regulation row's window read 50.9 mV | At ss 0 C a time-out toggle lands up to 173 ns after its edge and the next decision opens only after it, so a 70 ns decision answers just after the following edge, which times out and toggles again. 35 of the 51 toggles in the window followed a hi result, and the output climbed for up to 2 us past its threshold | Open: the time-out path must be shortened (pending clkgen_timeout_delay); the datasheet states the figure |
+| Ripple 73.0 mV at slow_cold, 0.6 V and 5 uA over a steady 20 us window (bench regulation_load, from a precharged output), against 60 mV, where the regulation row's window read 50.9 mV | At ss 0 C a time-out toggle lands up to 173 ns after its edge and the next decision opens only after it, so a 70 ns decision answers just after the following edge, which times out and toggles again. 35 of the 51 toggles in the window followed a hi result, and the output climbed for up to 2 us past its threshold | RUN is ended by the phase flip-flop and ARM no longer waits for it, so the decision after a toggle opens as soon as after a hold (section 2.5) |
 
 
 ### 2.1 Clock generator rewrite (not adopted)
@@ -153,6 +153,25 @@ that the landed circuit meets.
 | Ripple at fast_hot 0.8 V swings between 53.5 and 67.4 mV from one netlist to the next | Each toggle lifts the output about 50 mV (a peak 100 ns after the toggle), and the output then falls about 35 mV/us (the 5 uA load and about 2 uA back into the held pump), so the loop settles into one toggle every sixth clock edge; a decision one edge early or late adds 6 to 9 mV at either end of the window, and where the window catches that is set by small timing changes anywhere in the loop | Open: the step at 0.8 V must come down, or the held pump's back-current (review D1), before the fast_hot ripple has a margin that survives a change |
 | In the R C exit runs at fast_hot 0.8 V the loop first toggled at an output of 1.230 V, and that level fell to 1.206 V over 30 us | The divider's compensation MIMs are equal, but the xhigh poly's own capacitance to substrate (half a segment's at each end, in the kit's model) slows the top half: just after a step the ratio is low (`div_ratio` prints step_ratio 0.480 against 0.499 at DC at tt in the recorded CI run; 0.486 1 us after a step in a divider-only deck) and settles with the divider's R C, about 12 us | A top MIM of 22.6 um against 22 um brings the ratio 1 us after a step within 0.6 % of DC at every corner (divider-only deck) and removed the drift. Run through a whole sign-off run on the landed circuit, it moved the ripple to 44.3 / 55.9 / 58.0 / 53.5 mV (tt, slow_cold, fast_hot at 0.6 V; fast_hot 0.8 V) from 30.5 / 50.9 / 49.3 / 54.2 mV, wake to 47.1 us at slow_cold and 25.8 us at fast_hot, and the idle run then held a single toggle burst in its 100 us, so iq_enabled could not be measured; with a 160 us record (a `signoff sim` run of idle at tt 0.6 V) it read 1056 nA over three toggle cycles (950.5 nA landed). Not adopted: every locked row is met, but the ripple margins came out smaller, the idle bench and the datasheet's runs would have to be redone, and the gain shows in no row |
 
+### 2.5 Loop held open by late decisions at slow_cold
+
+At slow_cold and 0.6 V a run of time-outs could hold the loop open, with the pump toggling on every
+clock edge until the output reached its open-loop level. Over 24 mismatch samples of the bench
+`regulation` (row vout_mean_mismatch_cold, `signoff sim` of the landed circuit) the mean output read
+1.281 V in sample 9 and 1.395 V in sample 19 against 1.275 V, and five other samples read a ripple of
+86 to 119 mV. The steady ripple of 73.0 mV at slow_cold (the row of section 2 above) came from the same
+runs of time-outs. The mend and the attempts on the way are listed below (schematic; the internal
+timings are from a copy of `regulation_load` that saves the control's nodes, nominal slow_cold 0.6 V
+unless a sample is named).
+
+| failure | cause | fix |
+|---|---|---|
+| Runs of time-outs: the mean output left the band in 2 of 24 mismatch samples and the pump ran on every edge for up to 2 us in the nominal run | RUN, set by lo or by an edge that found the decision open, was cleared only once OPEN was set in window K, and ARM opened only after that clear. The decision after a toggle therefore opened up to 191 ns after its edge, against 117 to 141 ns after a hold, and in the runs of time-outs it answered 237 to 270 ns after its edge, around the next edge. That edge timed out, ignored the late hi and made the following decision late again | RUN is ended by the phase flip-flop itself, once its output has taken the master's value (an XOR of the two clears the RUN latch), and ARM no longer waits for RUN. Every decision opens 110 to 121 ns after its edge, with or without a toggle before it, and answers 175 to 217 ns after it |
+| A grace of three chain stages before the time-out check (a check window from stage 3 to stage 6 of the edge chain) left the runs of time-outs in place | Window E forces cmp low at the edge and so resets the comparator: a decision still running at the edge cannot answer inside the grace. The check moved only from about 35 to 50 ns after the edge | Not adopted |
+| With RUN ended by the flip-flop but ARM still waiting for it, sample 8 ran open from 61 to 70 us (up to 1.308 V, ripple 130 mV, mean 1.236 V) | A time-out sets RUN in window P, and the RUN pulse lasts about 75 ns at ss 0 C, past window K, so the decision after a time-out still opened about 170 ns after its edge | ARM opens without waiting for RUN: a new decision's result comes at least 60 ns after it opens, long after the RUN pulse has ended. Sample 8 then read a ripple of 20.1 mV with no time-out |
+| The new control read a ripple of 61.6 and 66.0 mV at fast_hot 0.6 and 0.8 V (49.3 and 54.2 mV on the landed circuit) | Not the control: decisions were lost in the simulation (section 4) | The sign-off configuration sets ngspice's chgtol to 1e-15 C. The ripple at fast_hot 0.8 V is then 57.5 mV with the new control and 57.7 mV with the landed one (chgtol 1e-16 in a copy of the deck) |
+| `clkgen_timing` counts one toggle error at slow_cold (0 on the landed circuit) | The power-down exit at the start of its first segment toggles twice (review D2, the double toggle already listed). The count's window starts at the shortest edge-to-toggle delay, 23 ns now against 38 ns, so the exit's first toggle at 1.142 us falls inside it, where the landed circuit's at 1.108 us fell outside | Open with the exit (pending clkgen_toggles) |
+
 ## 3. Comparator
 
 | failure | cause | fix |
@@ -180,6 +199,7 @@ that the landed circuit meets.
 | Idle current read from start-up toggles (26 uA) | The flying capacitors started empty, and at the idle rate the record held one toggle cycle | Pump rails precharged, a 100 us record, and a window from the first toggle of one burst to the first of a later one |
 | The datasheet plots found no 5 uA, 0.6 V run although it had run | The load read from the command (5u) was compared exactly with 5e-6 | Loads and inputs are matched with a tolerance |
 | With the drawn pump's top-plate and v1 wiring in the top (0.22 to 0.23 pF a top plate, 0.42 pF on v1), the wake run at tt 0.6 V stopped at 5.08 us with "timestep too small" on v1, and iq_enabled read 1661 nA against 950.5 nA (.ci/run in a fresh clone); with the extraction's whole 0.85 pF a top plate taken to ground, wake at slow_cold 0.6 V was 54.5 us and ripple at fast_hot 0.8 V 64.3 mV (single runs) | 0.62 pF of each top plate's 0.85 pF is Magic's metal4-to-metal3 overlap under the plate's own MIM, which the kit's MIM model already counts; the stop is at the power-down exit of review D2, where both plates fall at once; the idle figure was not analysed | The wiring less that overlap is the estimate; it is not in the landed top (pending top_wiring) |
+| The ripple at fast_hot moved by up to 12 mV with small changes to the clock generator, and edges at fast_hot 0.8 V passed with no decision | At ngspice's default chgtol (1e-14 C) a time step of 2.6 ns crossed the whole edge-window chain at a clock edge: c1, e6 and e14 switched in one step, so windows P, K and E never formed and that edge opened no decision (28 of 183 edges in a regulation run at fast_hot 0.8 V, 0 at slow_cold). The chain's nodes hold about 1 fC, below the default tolerance | `[spice] options = "chgtol=1e-15"` in `signoff/sunlift.toml`: no edge lost (0 of 170), at about 1.4 times the run time at fast_hot |
 | The restart after a 5 us power-down pulse was judged unsettled at slow_cold | The output was back at 1.22 V 28 us after the pulse, but the 50 us record ended before its 10 us mean had settled | The bench runs to 65 us |
 
 ## 5. Pump layout
