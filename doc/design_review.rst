@@ -225,6 +225,12 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Every whole-macro bench now fails when vout at its first point is not the deck's .ic level within 50 mV (scripts/measure.py), and the regulation bench prints the input and output currents over the holds. The drawn pump's top-plate and v1 wiring (0.22 to 0.23 pF a top plate and 0.42 pF on v1, the extraction less Magic's overlap under each plate's own MIM) was put in the top and run through a whole sign-off run (.ci/run in a fresh clone): the landed circuit's wake run at tt 0.6 V then stopped with "timestep too small" on v1 at the power-down exit of review D2 (so wake, startup and model_wake at tt gave no figure) and iq_enabled read 1661 nA; single runs gave wake 48.4 us at slow_cold 0.6 V and ripple 57.0 mV at fast_hot 0.8 V. The wiring is therefore not in the landed top. The pump benches through the clock generator's drivers and the junction rows a mode were built for the revision-3 design (doc/failures.md 7) and are not in the landed benches.
      - ``regulation``, ``idle``, ``wake`` and the other whole-macro benches
      - Partly mended: the start check and the held currents landed; the wiring and the pump benches through the drivers open (``signoff/pending`` top_wiring, pump_drive_benches).
+   * - H1
+     - Over mismatch at slow_cold 0.6 V late decisions after each toggle held the loop open (sample 19: 1.395 V).
+     - High
+     - The phase flip-flop ends RUN; ARM no longer waits for it.
+     - ``vout_mean_mismatch_cold``, 24 samples
+     - Met: see README.
 
 2. Sources
 ----------
