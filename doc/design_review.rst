@@ -25,7 +25,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Self-timed control: a result line ends the decision; none by the next edge counts as run.
      - ``clkgen_timing`` (early, late, absent); ``regulation`` ripple at fast_hot 0.8 V
-     - Met: 0 toggle errors at every corner; ripple at fast_hot 0.8 V 54.2 mV (limit 60). Open: one double toggle and a 172 ns time-out delay at slow_cold. The 54.2 mV is one toggle every sixth edge held steady through the window; the variants of doc/failures.md 2.4 read 53.5 to 67.4 mV there, a decision one edge early or late adding 6 to 9 mV at either end, so this row has no margin against change.
+     - Met: ripple at fast_hot 0.8 V 57.5 mV (limit 60), one toggle every sixth edge. Open at slow_cold: one toggle error and one double toggle, both from the power-down exit at the start of the bench (D2), and a 174 ns time-out delay. The earlier 54.2 mV there, and the 53.5 to 67.4 mV of the variants in doc/failures.md 2.4, came from runs in which the simulator lost decisions at fast_hot (doc/failures.md, section 4); at chgtol 1e-15 the previous and the present control read 57.7 and 57.5 mV, and the eight mismatch samples of ``vout_mean_mismatch`` at fast_hot 0.8 V read 57.5 to 65.1 mV (no ripple row runs mismatch).
    * - R2
      - Kickback through the 100 kOhm reference source shifts vref by tens of mV.
      - High
@@ -49,43 +49,43 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Decision state in the vin domain; hi cannot assert below about 1.0 V; the SR latch is cleared every decision.
      - ``comp_supply``; ``wake``; ``wake_charged``, ``wake_pd_pulse``, ``wake_clock_pause`` at slow_cold
-     - Met: hi floor 1.004 to 1.072 V over corners and mismatch; wake at every corner at 0.6 V; restarts from a charged output, after a 5 us power-down pulse and after a 20 us clock pause at slow_cold. Open: the slow_cold 0.8 V wake run timed out (D2).
+     - Met: hi floor 1.004 to 1.072 V over corners and mismatch; wake at every corner at 0.6 V; restarts from a charged output, after a 5 us power-down pulse and after a 20 us clock pause at slow_cold. Open: the tt and slow_cold 0.8 V wake runs timed out (D2).
    * - R6
      - A ratioed vin-to-vout shifter burns the idle budget.
      - Medium
      - Cross-coupled shifters with no static path.
      - ``idle``
-     - Met: 950 nA at tt 0.6 V (limit 1300).
+     - Met: 1125 nA at tt 0.6 V over two toggle cycles of the idle run (limit 1300).
    * - B1
      - The wake-up budget left out the 5 uA load.
      - High
      - Pump floor of 10 uA at 1.15 V and 13 uA mean at slow_cold.
      - ``pump_strength`` at every corner; ``wake``
-     - Met 10.13 uA at 1.15 V at slow_cold; open: mean 12.0 uA against 13. Wake 47.9 us at slow_cold (limit 50).
+     - Met 10.12 uA at 1.15 V at slow_cold; open: mean 12.0 uA against 13. Wake 45.3 us at slow_cold (limit 50).
    * - B2
      - clkgen timing and its power-down leakage could not both hold.
      - High
      - lvt logic behind a pd-gated header; plate drivers with forward body bias.
      - ``clkgen_timing``; ``powerdown`` at fast_hot
-     - Power-down met (135.5 nA); clkgen timing open at slow_cold (skew 85 ns).
+     - Power-down met (135.2 nA); clkgen timing open at slow_cold (skew 51.2 ns).
    * - B3
      - A decision on every edge costs more than the idle limit allows.
      - Medium
      - Idle rate of one decision in four edges after 16 holds.
      - ``idle``; ``load_step`` at slow_cold and fast_hot
-     - Met: idle 950 nA at tt; load step out of the idle rate stays within 1.174 to 1.257 V at slow_cold and fast_hot.
+     - Met: idle 1125 nA at tt; load step out of the idle rate stays within 1.192 to 1.239 V at slow_cold and fast_hot. The idle rate opens every second edge at tt and slow_cold, where a glitch of the edge counter's decode adds a decision (pending idle_rate_decode).
    * - B4
      - The CI time budget was spent before any block bench.
      - Medium
      - Regulation runs end 40 us after the output reaches its band.
      - the CI run (README, section 5)
-     - Open: the whole run took 27 min on 8 cores next to other work; whole-macro runs 1.5 to 6 min, the slow_cold 0.8 V wake run more than 15.
+     - Open: the spec check took 55 min on 8 cores, shared for 45 minutes with the datasheet sweeps; whole-macro runs 3.5 to 10 min, the tt and slow_cold 0.8 V wake runs more than 15.
    * - C1
      - A decision that finishes just after the next edge toggles the pump twice.
      - High
      - One toggle at a time-out; the next decision opens only after both result lines were seen low.
      - ``clkgen_timing`` at every corner
-     - Met: 0 toggle errors at every corner; one double toggle at slow_cold, open.
+     - Met at tt and fast_hot. At slow_cold one toggle error and one double toggle, both from the power-down exit at the start of ``clkgen_timing`` (D2), open.
    * - C2
      - done reaches clkgen before hi has passed its latch, so clkgen can take the wrong decision.
      - High
@@ -103,31 +103,31 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Planned: held PMOS gates from auxiliary capacitors, drivers' wells reverse-biased, lvt only on the decision path. Built in a pump variant (230 nA held) and a clkgen rewrite (1.7 to 5 uA), neither adopted (doc/failures.md, 1.1 and 2.1).
      - ``clkgen_hold_current``, ``clkgen_hold_current_hot``, ``clkgen_driver_ioff_p``, ``pump_hold_current``, ``efficiency``
-     - Open: clkgen holds 691 nA (tt) and 10.5 uA (fast_hot), of which the off driver PMOS leak 3.34 uA (``clkgen_drivers`` at fast_hot 0.8 V, a ``signoff sim`` run); the pump returns 3.9 uA at fast_hot; efficiency 26.1 % at fast_hot 0.6 V.
+     - Open: clkgen holds 661 nA (tt) and 10.4 uA (fast_hot), of which the off driver PMOS leak 3.34 uA (``clkgen_drivers`` at fast_hot 0.8 V, a ``signoff sim`` run); the pump returns 3.9 uA at fast_hot; efficiency 26.2 % at fast_hot 0.6 V.
    * - D2
      - Power-down exit drives both plates low at once and every top plate below ground; the simulator stalled at slow_cold 0.8 V.
      - High
      - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, then in the present clkgen and pump (pdg from a clk-edge count, four top-plate grounds); neither adopted.
      - ``wake`` and ``startup`` at every corner and both vin ends; ``pd_exit`` (second build)
-     - Open: 5 of 6 start-up runs pass; slow_cold 0.8 V timed out after 15 minutes. The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2); with the faster decision path added, all six started in a whole sign-off run, but the ripple at fast_hot 0.8 V rose to 67.4 mV and the enabled current to 1618 nA; an exit delayed by an R C, the drivers pulling the plates low, took the top plates to -299 mV at fast_hot 0.8 V (doc/failures.md, 2.4).
+     - Open: 4 of 6 start-up runs pass; tt and slow_cold 0.8 V timed out after 15 minutes (tt 0.8 V finished before the benches' chgtol of 1e-15). The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2); with the faster decision path added, all six started in a whole sign-off run, but the ripple at fast_hot 0.8 V rose to 67.4 mV and the enabled current to 1618 nA; an exit delayed by an R C, the drivers pulling the plates low, took the top plates to -299 mV at fast_hot 0.8 V (doc/failures.md, 2.4).
    * - D3
      - No SR latch; a slow_cold mismatch sample said lo on every decision (vout 1.324 V).
      - High
      - SR latch after the StrongARM, cleared by its precharge; results pass only after regeneration.
      - ``comp_*`` rows at every corner with mismatch samples; ``vout_mean_mismatch``
-     - Met: the worst mismatch sample of each corner at 1.221 / 1.257 / 1.234 V (tt / slow_cold / fast_hot, 8 samples a corner); offset sigma at most 4.1 mV; fresh results on alternating decisions at every corner.
+     - Met: the worst mismatch sample of each corner at 1.220 / 1.211 / 1.232 V (tt / slow_cold / fast_hot, 8 samples a corner) and 1.198 to 1.217 V over 24 samples at slow_cold; offset sigma at most 3.8 mV; fresh results on alternating decisions at every corner.
    * - D4
      - Silent holds at fast_hot 0.6 V gave 69.7 mV of ripple.
      - Medium
      - Traced in the clkgen rewrite: an owed decision that never opened left no trace; an owed decision found at an edge counts as run there. The first-cut clkgen is kept.
      - ``ripple`` at fast_hot
-     - Met in the macro's regulation: ripple 54.2 mV at fast_hot (was 69.7 mV).
+     - Met in the macro's regulation: ripple 57.5 mV at fast_hot 0.8 V (was 69.7 mV).
    * - D5
      - CI took 24.8 min, whole-macro runs 150 to 380 s.
      - Medium
      - Regulation runs stop 40 us after the band is reached; block rows at every corner added.
      - the CI run
-     - Open: ``.ci/run`` in a fresh clone took 2274 s (spec 1816 s, faults 425 s) with the model, burst, steady-ripple and driver benches; see B4.
+     - Open: ``.ci/run`` in a fresh clone took 3728 s (spec 3320 s, faults 376 s) with 24 mismatch samples at slow_cold and the benches at chgtol 1e-15; see B4.
    * - D6
      - The NMOS switches had no body bias.
      - Medium
@@ -175,19 +175,19 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Medium
      - Skipped edges are scheduled holds (first-cut clkgen: its idle rate counts only due decisions).
      - ``idle``, ``load_step``
-     - Met: idle 950 nA at tt; the load step recovers at slow_cold and fast_hot.
+     - Met: idle 1125 nA at tt; the load step recovers at slow_cold and fast_hot.
    * - E4
      - No power-down parking gave empty capacitors, a rising first edge and 150 nA together.
      - High
      - Parking high with grounded plates and a slow exit ramp (built in the variants, not adopted).
      - ``powerdown`` at fast_hot; ``wake``
-     - Met for the current (135.5 nA; 149.1 nA with the second exit build); the exit sequence is open (D2).
+     - Met for the current (135.2 nA; 149.1 nA with the second exit build); the exit sequence is open (D2).
    * - E5
      - The static and timing budgets could not both hold with the first cut's gate count.
      - High
      - A gate-list rewrite (449 transistors, not adopted).
      - ``clkgen_hold_current``; ``clkgen_timing`` at slow_cold
-     - Open: 691 nA held at tt; the rewrite (449 transistors) did not work at every corner.
+     - Open: 661 nA held at tt; the rewrite (449 transistors) did not work at every corner.
    * - F1
      - After start-up the loop's threshold settles over about 30 us: at fast_hot 0.8 V the first toggles came at an output of 1.230 V, falling to 1.206 V.
      - Medium
@@ -218,7 +218,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Exit sequence counted on clk edges with pdg for the pump's grounds on every top plate and v1 (doc/failures.md 7.2, 7.3); in the whole macro at slow_cold 0.6 V every top plate stayed at or above -33 mV and every pump junction within 32 mV over the exit; the exit takes 7.6 to 9.0 us; not adopted. The landed benches now read the exit's junctions and top plates in the macro (rows exit_junction, exit_top_plate on ``wake``).
      - ``wake`` at every corner and both ends of the input (exit_junction, exit_top_plate)
-     - Open on the landed circuit (top plates to -0.75 V, review D2).
+     - Open on the landed circuit (top plates to -0.74 V, review D2).
    * - G5
      - Benches that flatter: pump benches on ideal complements, one junction maximum over every mode, steady-state benches whose dropped .ic goes unnoticed, no top-plate or v1 wiring in the top.
      - Medium
@@ -230,12 +230,12 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - The phase flip-flop ends RUN; ARM no longer waits for it.
      - ``vout_mean_mismatch_cold``, 24 samples
-     - Met: see README.
+     - Met: 24 samples from 1.198 to 1.217 V.
 
 2. Sources
 ----------
 
 Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
 plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
-plan; F1 was found while running the variants of doc/failures.md 2.4, and G1 to G5 come from the review of the circuit over corners. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-25
+plan; F1 was found while running the variants of doc/failures.md 2.4, G1 to G5 come from the review of the circuit over corners, and H1 from mismatch runs at slow_cold. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-26
 recorded in the README, with mismatch where a row has samples.

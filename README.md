@@ -13,15 +13,17 @@ model, fitted by Python to block simulations, stands for the macro in system sim
 sensor node's burst load over milliseconds (section 5). The datasheet is `doc/datasheet.md`.
 
 Of the specification's locked rows, the macro (schematic) meets regulation at 5 uA at every corner and
-both ends of the input, the mean output over corners and mismatch, the enabled and power-down
-currents, the wake-up time and the model's agreement at typical; it misses the efficiency from 0.6 V at
-fast_hot (26.1 % against 40 %), the start-up from power-down at slow_cold 0.8 V (the run does not
-finish: at the power-down exit both plates fall at once and every top plate goes below ground), and
-the ripple over a steady window at slow_cold and fast_hot (row `ripple_steady`). Every row not met,
-and every part of the plan not yet built, is listed with its best figure in `signoff/pending`, which
-`make test` prints. The control of architecture revision 3 (a power-good, gate phases for the pump's
-held PMOS, a counted power-down exit) was built and run but is not in the macro; `doc/failures.md`
-section 7 keeps what it showed, and earlier variants are in its other sections.
+both ends of the input, the mean output over corners and mismatch, the ripple (in the window of the
+bench `regulation` and over a steady window), the enabled and power-down currents, the wake-up time
+and the model's agreement at typical; it misses the efficiency from 0.6 V at fast_hot (26.2 % against
+40 %) and the start-up from power-down at 0.8 V at tt and slow_cold (the runs do not finish: at the
+power-down exit both plates fall at once and every top plate goes below ground). The ripple rows run
+without mismatch, and over the eight mismatch samples at fast_hot and 0.8 V the ripple reads up to
+65.1 mV. Every row not met, and every part of the plan not yet built, is listed with its best figure
+in `signoff/pending`, which `make test` prints. The control of architecture revision 3 (a power-good,
+gate phases for the pump's held PMOS, a counted power-down exit) was built and run but is not in the
+macro; `doc/failures.md` section 7 keeps what it showed, and earlier variants are in its other
+sections.
 
 ## 1. Block diagram
 
@@ -62,50 +64,54 @@ The table below gives every row of `signoff/sunlift.toml`, locked and project ro
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
 from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of this design on
-2026-12-26 (the spec check took 27 min on 8 cores shared with other simulations; verdict SIGNOFF OPEN,
-every miss on the pending list). Transistor figures are from the schematic: transistor netlists from
-xschem, estimated wire loads and estimated junction areas. The rows `model_wake_time`, `burst_vout_low`
-and `burst_vout_high` are figures of the real-number model, and `model_wake` compares the model with the
-schematic; the table's source column names the netlists the model was fitted to. Rows that are missed
-stand in `signoff/pending` with their reason. `startup`, `exit_junction` and `exit_top_plate` gave no
-figure because the slow_cold 0.8 V wake run timed out; the other five wake runs of that run read a
-largest pump junction of 576 to 757 mV and a lowest top plate of -0.576 to -0.757 V over the power-down
-exit (review D2, G4). Every whole-macro bench fails when vout at its first point is not its deck's start
-level within 50 mV; the regulation bench also prints the input current and the output's own drain over
-the holds between toggles. In this run, at fast_hot 0.6 V (the efficiency row; one hold of a whole
-period in the window) the input drew 7.77 uA and vout lost 3.50 uA beyond the load while the phases were
-held, and at fast_hot 0.8 V 13.8 uA and 2.00 uA (twelve holds): the held clock generator and the held
-pump's back-current of review D1, which set the 26.1 % at fast_hot.
+2026-12-26 (the spec check took 55 min on 8 cores, shared for its first 45 minutes with the datasheet
+sweeps; verdict SIGNOFF OPEN, every miss on the pending list). Transistor figures are from the
+schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The rows
+`model_wake_time`, `burst_vout_low` and `burst_vout_high` are figures of the real-number model, and
+`model_wake` compares the model with the schematic; the table's source column names the netlists the
+model was fitted to. Rows that are missed stand in `signoff/pending` with their reason. `startup`,
+`exit_junction` and `exit_top_plate` gave no figure because the tt and slow_cold 0.8 V wake runs timed
+out; the other four wake runs read a largest pump junction of 575 to 742 mV and a lowest top plate of
+-0.569 to -0.742 V over the power-down exit (review D2, G4). Every whole-macro bench fails when vout at
+its first point is not its deck's start level within 50 mV; the regulation bench also prints the input
+current and the output's own drain over the holds between toggles. In this run, at fast_hot 0.6 V (the
+efficiency row) the pump toggled on every second edge and the phases never held for a whole clock
+period, and at fast_hot 0.8 V the input drew 13.8 uA and vout lost 2.03 uA beyond the load while the
+phases were held (twelve holds): the held clock generator and the held pump's back-current of review D1,
+which set the 26.2 % at fast_hot. Over the 24 mismatch samples of the row vout_mean_mismatch_cold at
+slow_cold and 0.6 V every sample regulated, with a mean output of 1.198 to 1.217 V and a ripple of 15.0
+to 23.7 mV in the bench's window.
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 1 | 1 = regulating | 1 |  |  | +0 | schematic |
 | function | >= 1 | 1 = regulating | 1 | 1 | 1 | +0 | schematic |
-| vout_mean | 1.125 to 1.275 | V | 1.22 | 1.216 | 1.23 | +0.0454 | schematic |
-| vout_mean_mismatch | 1.125 to 1.275 | V | 1.221 | 1.257 | 1.234 | +0.0185 | schematic |
-| ripple | <= 60 | mV pk-pk | 39.81 | 50.95 | 54.22 | +5.78 | schematic |
-| efficiency | >= 40 | % | 52.23 | 47.91 | 26.07 | -13.9 | schematic |
-| efficiency_typical_stretch (stretch) | >= 55 | % | 52.23 |  |  | -2.77 | schematic |
-| iq_enabled | <= 1300 | nA | 950.5 |  |  | +349 | schematic |
-| ipd | <= 150 | nA | 28.95 | 10.03 | 135.5 | +14.5 | schematic |
-| ipd_stretch (stretch) | <= 20 | nA | 4.169 | 2.814 | 14.55 | +5.45 | schematic |
-| wake | <= 50 | us | 27.68 | 47.91 | 30.89 | +2.09 | schematic |
+| vout_mean | 1.125 to 1.275 | V | 1.221 | 1.216 | 1.231 | +0.0439 | schematic |
+| vout_mean_mismatch | 1.125 to 1.275 | V | 1.22 | 1.211 | 1.232 | +0.0429 | schematic |
+| ripple | <= 60 | mV pk-pk | 40.6 | 32.09 | 57.5 | +2.5 | schematic |
+| efficiency | >= 40 | % | 52.28 | 48.84 | 26.23 | -13.8 | schematic |
+| efficiency_typical_stretch (stretch) | >= 55 | % | 52.28 |  |  | -2.72 | schematic |
+| iq_enabled | <= 1300 | nA | 1125 |  |  | +175 | schematic |
+| ipd | <= 150 | nA | 28.89 | 9.957 | 135.2 | +14.8 | schematic |
+| ipd_stretch (stretch) | <= 20 | nA | 3.993 | 2.654 | 14.33 | +5.67 | schematic |
+| wake | <= 50 | us | 26.99 | 45.32 | 21.61 | +4.68 | schematic |
 | startup | >= 1 | 1 = started |  |  |  | no figure |  |
-| model_wake | <= 15 | % | 1.768 |  |  | +13.2 | schematic |
-| ripple_steady | <= 60 | mV pk-pk | 39.6 | 72.98 | 60.63 | -13 | schematic |
+| model_wake | <= 15 | % | 1.251 |  |  | +13.7 | schematic |
+| vout_mean_mismatch_cold | 1.125 to 1.275 | V |  | 1.216 |  | +0.0585 | schematic |
+| ripple_steady | <= 60 | mV pk-pk | 39.44 | 30.55 | 52.68 | +7.32 | schematic |
 | function_duty35 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
 | function_duty65 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
 | div_ratio | 0.495 to 0.505 | V/V | 0.4988 | 0.4983 | 0.4992 | +0.00325 | schematic |
 | div_current | <= 60 | nA | 50.74 | 59.62 | 44.15 | +0.378 | schematic |
-| div_powerdown | <= 1 | nA | 0.04105 | 0.0702 | 0.06536 | +0.93 | schematic |
-| clamp_discharge | <= 20 | us | 1.567 | 10.21 | 0.6462 | +9.79 | schematic |
+| div_powerdown | <= 1 | nA | 0.04104 | 0.07019 | 0.06536 | +0.93 | schematic |
+| clamp_discharge | <= 20 | us | 1.568 | 10.21 | 0.6462 | +9.79 | schematic |
 | clamp_leakage | <= 1 | nA | 0.01261 | 0.002128 | 0.2538 | +0.746 | schematic |
-| clkgen_toggles | <= 0 | toggles | 0 | 0 | 0 | +0 | schematic |
+| clkgen_toggles | <= 0 | toggles | 0 | 1 | 0 | -1 | schematic |
 | clkgen_double_toggles | <= 0 | half periods | 0 | 1 | 0 | -1 | schematic |
-| clkgen_phase_skew | <= 10 | ns | 6.49 | 84.99 | 3.631 | -75 | schematic |
-| clkgen_timeout_delay | <= 100 | ns | 24.28 | 171.8 | 11.09 | -71.8 | schematic |
-| clkgen_hold_current | <= 300 | nA | 691 | 598.5 |  | -391 | schematic |
-| clkgen_hold_current_hot | <= 1500 | nA |  |  | 1.05e+04 | -9e+03 | schematic |
+| clkgen_phase_skew | <= 10 | ns | 6.242 | 51.18 | 4.047 | -41.2 | schematic |
+| clkgen_timeout_delay | <= 100 | ns | 24.27 | 173.7 | 11.25 | -73.7 | schematic |
+| clkgen_hold_current | <= 300 | nA | 661.4 | 541.5 |  | -361 | schematic |
+| clkgen_hold_current_hot | <= 1500 | nA |  |  | 1.044e+04 | -8.94e+03 | schematic |
 | clkgen_driver_ion | >= 300 | uA |  | 249.8 |  | -50.2 | schematic |
 | clkgen_driver_ion_n | >= 300 | uA |  | 265.9 |  | -34.1 | schematic |
 | clkgen_driver_ioff_n | <= 30 | nA |  |  | 2.401 | +27.6 | schematic |
@@ -113,35 +119,35 @@ pump's back-current of review D1, which set the 26.1 % at fast_hot.
 | comp_decision_time | <= 150 | ns | 23.81 | 68.64 | 12.9 | +81.4 | schematic |
 | comp_decision_time_mismatch | <= 150 | ns | 24.21 | 71.63 | 13.2 | +78.4 | schematic |
 | comp_reset_time | <= 15 | ns | 2.784 | 7.572 | 1.95 | +7.43 | schematic |
-| comp_charge | <= 80 | fC | 66.58 | 62.97 | 76.82 | +3.18 | schematic |
+| comp_charge | <= 80 | fC | 66.62 | 62.97 | 77.11 | +2.89 | schematic |
 | comp_wrong_line | <= 0.1 | V | 0.002172 | 0.006075 | 0.001652 | +0.0939 | schematic |
 | comp_fresh_results | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
-| comp_offset | <= 5 | mV | 3.882 | 3.723 | 4.075 | +0.925 | schematic |
-| comp_hi_floor | >= 0.95 | V | 1.014 | 1.053 | 1.004 | +0.0541 | schematic |
+| comp_offset | <= 5 | mV | 3.803 | 3.723 | 3.749 | +1.2 | schematic |
+| comp_hi_floor | >= 0.95 | V | 1.014 | 1.053 | 1.004 | +0.0542 | schematic |
 | comp_hi_floor_top | <= 1.1 | V | 1.051 | 1.072 | 1.033 | +0.0278 | schematic |
 | comp_supply_errors | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
 | comp_supply_errors_mismatch | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
 | comp_supply_misses | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
 | comp_both_lines | <= 0 | decisions | 0 | 0 | 0 | +0 | schematic |
-| comp_kickback | <= 1 | mV | 0.499 | 0.739 | 0.4453 | +0.261 | schematic |
-| pump_current_1v15 | >= 10 | uA | 20.24 | 10.13 | 31.33 | +0.131 | schematic |
-| pump_mean_current | >= 13 | uA | 22.93 | 12 | 35.18 | -1 | schematic |
-| pump_step | <= 40 | mV | 26.02 | 13.24 | 44.01 | -4.01 | schematic |
-| pump_charge_ratio | 3 to 3.26 | C/C | 3.223 | 3.472 | 3.328 | -0.212 | schematic |
-| pump_junction_forward | <= 300 | mV | 125.2 | 136.6 | 71.62 | +163 | schematic |
-| pump_switch_junction | <= 300 | mV | 556.3 | 438.6 | 645.4 | -345 | schematic |
-| pump_oxide | <= 1.95 | V | 0.5563 | 0.507 | 0.6454 | +1.3 | schematic |
-| pump_hold_current | <= 300 | nA | 34.34 | 0.3214 | 3906 | -3.61e+03 | schematic |
+| comp_kickback | <= 1 | mV | 0.4984 | 0.7389 | 0.4458 | +0.261 | schematic |
+| pump_current_1v15 | >= 10 | uA | 20.22 | 10.12 | 31.34 | +0.119 | schematic |
+| pump_mean_current | >= 13 | uA | 22.92 | 11.99 | 35.19 | -1.01 | schematic |
+| pump_step | <= 40 | mV | 26.02 | 13.24 | 44.02 | -4.02 | schematic |
+| pump_charge_ratio | 3 to 3.26 | C/C | 3.224 | 3.477 | 3.326 | -0.217 | schematic |
+| pump_junction_forward | <= 300 | mV | 125.3 | 137.9 | 71.79 | +162 | schematic |
+| pump_switch_junction | <= 300 | mV | 557.1 | 439 | 645.4 | -345 | schematic |
+| pump_oxide | <= 1.95 | V | 0.5571 | 0.507 | 0.6454 | +1.3 | schematic |
+| pump_hold_current | <= 300 | nA | 34.34 | 0.3213 | 3906 | -3.61e+03 | schematic |
 | exit_junction | <= 300 | mV |  |  |  | no figure |  |
 | exit_top_plate | >= -0.1 | V |  |  |  | no figure |  |
 | restart_charged | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
 | restart_pd_pulse | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
 | restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
-| load_step_low | >= 1.125 | V |  | 1.184 | 1.174 | +0.049 | schematic |
-| load_step_high | <= 1.275 | V |  | 1.257 | 1.23 | +0.0176 | schematic |
-| model_wake_time | <= 50 | us | 27.19 | 40.59 | 22.54 | +9.41 | schematic |
-| burst_vout_low | >= 1.125 | V | 1.188 |  |  | +0.0629 | schematic |
-| burst_vout_high | <= 1.275 | V | 1.219 |  |  | +0.056 | schematic |
+| load_step_low | >= 1.125 | V |  | 1.192 | 1.194 | +0.067 | schematic |
+| load_step_high | <= 1.275 | V |  | 1.239 | 1.218 | +0.0361 | schematic |
+| model_wake_time | <= 50 | us | 27.33 | 40.62 | 22.54 | +9.38 | schematic |
+| burst_vout_low | >= 1.125 | V | 1.193 |  |  | +0.0679 | schematic |
+| burst_vout_high | <= 1.275 | V | 1.219 |  |  | +0.0561 | schematic |
 
 The pump core's own configuration, `signoff/sunlift_pump.toml` (kind analog, the lock's three
 corners), ends in SIGNOFF PASS: zero errors in the kit's KLayout deck and Magic's full rules, an LVS
@@ -211,36 +217,38 @@ against vout (least squares, second order in the headroom), the comparator's tim
 clock generator's delays and currents, and the divider's and clamp's currents. It is the bench `model`
 of `signoff/sunlift.toml`. It then runs the model's wake-up in Icarus and the transistors' wake-up
 (`bench/wake.sp`) through the same netlists, and measures both with the same function of
-`scripts/measure.py`. The figures below are schematic against model, from the `signoff sim` runs of the
-bench at each corner at 0.6 V on this design.
+`scripts/measure.py`. The figures below are schematic against model, from the model bench's runs at
+each corner at 0.6 V in the `.ci/run` of section 2.
 
 | corner | model wake-up | transistor wake-up | difference |
 |---|---|---|---|
-| tt | 27.19 us | 27.68 us | 1.8 % (row `model_wake`, at most 15 %) |
-| slow_cold | 40.59 us | 47.91 us | 15.3 % |
-| fast_hot | 22.54 us | 30.89 us | 27.0 % |
+| tt | 27.33 us | 26.99 us | 1.3 % (row `model_wake`, at most 15 %) |
+| slow_cold | 40.62 us | 45.32 us | 10.4 % |
+| fast_hot | 22.54 us | 21.61 us | 4.3 % |
 
 `make burst` runs the model, fitted at tt and 0.6 V, for 60 ms with the sensor node's duty cycle
 (5 uA for 1 ms in every 10 ms, no load between). Over the last five periods the model's output stays
-between 1.188 and 1.219 V, its mean input current is 2.99 uA and its efficiency over whole periods is
-33.5 %; these are model figures (rows `burst_vout_low` and `burst_vout_high`). In the same run the
-transistors and the model simulated the burst's first 50 us: 4878 s and 1.6 s per simulated ms, a
-ratio of about 3000, most of the model's time there being the simulator's start-up. Over the whole
-60 ms the model took 0.76 s per simulated ms, about 6400 times faster than the transistors. The burst
+between 1.193 and 1.219 V, its mean input current is 3.23 uA and its efficiency over whole periods is
+31.2 %; these are model figures (rows `burst_vout_low` and `burst_vout_high`). In the same run the
+transistors and the model simulated the burst's first 50 us: 3455 s and 1.0 s per simulated ms, a
+ratio of about 3400, most of the model's time there being the simulator's start-up. Over the whole
+60 ms the model took 0.61 s per simulated ms, about 5600 times faster than the transistors. The burst
 is plotted in `doc/burst_model.png`.
 
 ## 6. Run times
 
-`.ci/run` in a fresh clone of this design (2026-12-26, with an empty HOME and two other simulations of
-one to two threads sharing the 8 cores for part of it) took 2033 s (the spec check 1625 s, the fault
-runs 368 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`); the
-same circuit took 2274 s and 3093 s in earlier runs. In an earlier whole run of the same circuit, one ngspice thread a run and eight
-at a time, the regulation runs took 87 to 292 s each (each ending 40 us after the output first reaches
-1.15 V), the duty-limit regulation runs about 300 s, idle 237 s, wake 150 to 320 s with one wake run
-(slow_cold 0.8 V) past its 15-minute limit, the restart runs 150 to 170 s, the load step 64 to 117 s,
-power-down 10 to 13 s, and the block benches 3 to 75 s. The model bench runs a transistor wake-up at
-each corner besides its block decks (219 to 361 s a corner), and the burst bench about 2 minutes. The
-plan allowed 1.5 min for a whole-macro run: the first-cut clock generator's 363 transistors set the time.
+`.ci/run` in a fresh clone of this design (2026-12-26, with an empty HOME, the datasheet sweeps of three
+runs at a time sharing the 8 cores for its first 45 minutes) took 3728 s (the spec check 3320 s, the
+fault runs 376 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`).
+In that run, one ngspice thread a run and eight at a time, the 47 regulation runs took 226 to 607 s each
+(each ending 40 us after the output first reaches 1.15 V), the duty-limit regulation runs about 250 s,
+idle 370 s, the wake runs up to 450 s with two (tt and slow_cold at 0.8 V) past their 15-minute limit,
+the restart runs 210 to 250 s, regulation_load 197 to 271 s, the load step about 150 s, power-down 12 to
+22 s, and the block benches up to 70 s. The model bench runs a transistor wake-up at each corner besides
+its block decks (macro wake 260 to 490 s), and the burst bench about 3 minutes. Sixteen of the
+regulation runs are the samples of vout_mean_mismatch_cold beyond the eight it shares with
+vout_mean_mismatch. The plan allowed 1.5 min for a whole-macro run: the clock generator's 363
+transistors set the time.
 
 ## 7. Documents
 
