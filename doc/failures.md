@@ -171,7 +171,7 @@ unless a sample is named).
 | With RUN ended by the flip-flop but ARM still waiting for it, sample 8 ran open from 61 to 70 us (up to 1.308 V, ripple 130 mV, mean 1.236 V) | A time-out sets RUN in window P, and the RUN pulse lasts about 75 ns at ss 0 C, past window K, so the decision after a time-out still opened about 170 ns after its edge | ARM opens without waiting for RUN: a new decision's result comes at least 60 ns after it opens, long after the RUN pulse has ended. Sample 8 then read a ripple of 20.1 mV with no time-out |
 | The new control read a ripple of 61.6 and 66.0 mV at fast_hot 0.6 and 0.8 V (49.3 and 54.2 mV on the landed circuit) | Not the control: decisions were lost in the simulation (section 4) | The sign-off configuration sets ngspice's chgtol to 1e-15 C. The ripple at fast_hot 0.8 V is then 57.5 mV with the new control and 57.7 mV with the landed one (chgtol 1e-16 in a copy of the deck) |
 | With chgtol 1e-15 the wake run at tt 0.6 V stopped with "timestep too small" on v1 at 5.08 us, the power-down exit of review D2 (the landed control stopped there too with that option), and the wake runs at tt and slow_cold 0.8 V did not finish in 15 minutes | Both plates fall at once at the exit and every top plate and v1 go 0.5 to 0.75 V below ground, a stiff point the tighter tolerance could not pass | `.option rshunt=1e12` in `bench/wake.sp` (1 TOhm from every node to ground, 1 pA a node at 1 V) carries the 0.6 V runs and fast_hot 0.8 V through; the tt and slow_cold 0.8 V runs stay open with the exit (pending startup). The shunts in every bench (as a sign-off option) stopped `regulation_load` at slow_cold 0.6 V at 0.89 us, again on v1, so they are in the wake bench alone. A 2 ns largest step let the tt 0.8 V run finish in 7 minutes outside CI (wake 17.5 us; 21.1 us with 1 ns), so the figure there depends on the step and is not adopted |
-| The model's fit read an idle rate of one decision every second clock edge at tt and slow_cold (every fourth at fast_hot), where the design means every fourth | The edge counter is a ripple counter: c1 toggles about 8 ns after c0 falls, and its decode cz = nor(c0, c1) glitches high between them, inside window K of that edge, so OPEN is set there too. The control before this one behaves the same in the same deck | Not mended under this change (pending idle_rate_decode); the model's fit takes the divide it measures |
+| The model's fit read an idle rate of one decision every second clock edge at tt and slow_cold (every fourth at fast_hot), where the design means every fourth | The edge counter is a ripple counter: c1 toggles about 8 ns after c0 falls, and its decode cz = nor(c0, c1) glitches high between them, inside window K of that edge, so OPEN is set there too. The control before this one behaves the same in the same deck | Not mended (pending idle_rate_decode); the model's fit takes the divide it measures |
 | `clkgen_timing` counts one toggle error at slow_cold (0 on the landed circuit) | The power-down exit at the start of its first segment toggles twice (review D2, the double toggle already listed). The count's window starts at the shortest edge-to-toggle delay, 23 ns now against 38 ns, so the exit's first toggle at 1.142 us falls inside it, where the landed circuit's at 1.108 us fell outside | Open with the exit (pending clkgen_toggles) |
 
 ## 3. Comparator
