@@ -231,11 +231,17 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - The phase flip-flop ends RUN; ARM no longer waits for it.
      - ``vout_mean_mismatch_cold``, 24 samples
      - Met: 24 samples from 1.198 to 1.217 V.
+   * - H2
+     - Documents called the ripple met, but with the drawn pump in the macro it fails 60 mV at fast_hot 0.8 V.
+     - Medium
+     - Documents say so.
+     - None: macro benches run the pump schematic.
+     - Open (pump_layout_in_macro).
 
 2. Sources
 ----------
 
 Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
 plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
-plan; F1 was found while running the variants of doc/failures.md 2.4, G1 to G5 come from the review of the circuit over corners, and H1 from mismatch runs at slow_cold. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-26
+plan; F1 was found while running the variants of doc/failures.md 2.4, G1 to G5 come from the review of the circuit over corners, H1 from mismatch runs at slow_cold, and H2 from a run of the macro on the drawn pump outside the project's benches. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-26
 recorded in the README, with mismatch where a row has samples.

@@ -13,17 +13,18 @@ model, fitted by Python to block simulations, stands for the macro in system sim
 sensor node's burst load over milliseconds (section 5). The datasheet is `doc/datasheet.md`.
 
 Of the specification's locked rows, the macro (schematic) meets regulation at 5 uA at every corner and
-both ends of the input, the mean output over corners and mismatch, the ripple (in the window of the
-bench `regulation` and over a steady window), the enabled and power-down currents, the wake-up time
-and the model's agreement at typical; it misses the efficiency from 0.6 V at fast_hot (26.2 % against
-40 %) and the start-up from power-down at 0.8 V at tt and slow_cold (the runs do not finish: at the
-power-down exit both plates fall at once and every top plate goes below ground). The ripple rows run
-without mismatch, and over the eight mismatch samples at fast_hot and 0.8 V the ripple reads up to
-65.1 mV. Every row not met, and every part of the plan not yet built, is listed with its best figure
-in `signoff/pending`, which `make test` prints. The control of architecture revision 3 (a power-good,
-gate phases for the pump's held PMOS, a counted power-down exit) was built and run but is not in the
-macro; `doc/failures.md` section 7 keeps what it showed, and earlier variants are in its other
-sections.
+both ends of the input, the mean output over corners and mismatch, the ripple on the pump schematic (in
+the window of the bench `regulation` and over a steady window), the enabled and power-down currents, the
+wake-up time and the model's agreement at typical; it misses the efficiency from 0.6 V at fast_hot (26.2
+% against 40 %) and the start-up from power-down at 0.8 V at tt and slow_cold (the runs do not finish:
+at the power-down exit both plates fall at once and every top plate goes below ground); with the drawn
+pump in place of its schematic, the ripple at fast_hot and 0.8 V fails the 60 mV limit (pending
+`pump_layout_in_macro`). The ripple rows run without mismatch, and over the eight mismatch samples at
+fast_hot and 0.8 V the ripple reads up to 65.1 mV. Every row not met, and every part of the plan not yet
+built, is listed with its best figure in `signoff/pending`, which `make test` prints. The control of
+architecture revision 3 (a power-good, gate phases for the pump's held PMOS, a counted power-down exit)
+was built and run but is not in the macro; `doc/failures.md` section 7 keeps what it showed, and earlier
+variants are in its other sections.
 
 ## 1. Block diagram
 

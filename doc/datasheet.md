@@ -205,14 +205,15 @@ within 2 % of its final value, is 27.0 us at tt, 45.3 us at slow_cold and 21.6 u
 started (15.8 us), but the row `startup` has no figure in the run above because the tt and slow_cold
 0.8 V wake runs did not finish in 15 minutes (section 10.3).
 
-The ripple rows are met both in the window of the bench `regulation`, which starts from a discharged
-output and measures 20 us after the output first reaches 1.15 V, and over a steady window (row
-ripple_steady, section 8). The largest figure is 57.5 mV at fast_hot and 0.8 V, where each toggle lifts
-the output by about 44 mV (row pump_step) and the loop settles into one toggle every sixth clock edge.
-The ripple rows run without mismatch. Over the eight mismatch samples of the row vout_mean_mismatch at
-fast_hot, which run at 0.8 V, the ripple in the same window reads 57.5 to 65.1 mV. Every figure here
-comes from runs at an ngspice chgtol of 1e-15 C. At the default tolerance the simulator lost some
-decisions at fast_hot (`doc/failures.md`, section 4).
+The ripple rows are met on the pump schematic, both in the window of the bench `regulation`, which
+starts from a discharged output and measures 20 us after the output first reaches 1.15 V, and over a
+steady window (row ripple_steady, section 8). The largest figure is 57.5 mV at fast_hot and 0.8 V; with
+the drawn pump in place of its schematic the ripple there fails the 60 mV limit (`signoff/pending`
+pump_layout_in_macro). At that corner each toggle lifts the output by about 44 mV (row pump_step) and
+the loop settles into one toggle every sixth clock edge. The ripple rows run without mismatch. Over the
+eight mismatch samples of the row vout_mean_mismatch at fast_hot, which run at 0.8 V, the ripple in the
+same window reads 57.5 to 65.1 mV. Every figure here comes from runs at an ngspice chgtol of 1e-15 C. At
+the default tolerance the simulator lost some decisions at fast_hot (`doc/failures.md`, section 4).
 
 ## 8. Typical performance
 
@@ -303,8 +304,9 @@ recorded in the README. The layout is shown below.
 
 The output needs 200 pF to ground, outside the macro. The ripple and the pump's step per toggle were
 simulated with 200 pF only. A toggle at fast_hot and 0.8 V moves the output by 44 mV (row pump_step), so
-a smaller capacitor gives a larger ripple and was not characterised. With 200 pF the largest ripple
-is 57.5 mV, at fast_hot and 0.8 V (section 7).
+a smaller capacitor gives a larger ripple and was not characterised. With 200 pF the largest ripple is
+57.5 mV, at fast_hot and 0.8 V, on the pump schematic; with the drawn pump in its place the ripple there
+fails the 60 mV limit (section 7).
 
 ### 10.2 Clock and reference
 
@@ -374,6 +376,7 @@ with their reason are listed again in the following table with their worst figur
 | pump input over output charge | 3.48 at slow_cold | 3 to 3.26 |
 | switch junction forward voltage | 645 mV at fast_hot | at most 300 mV |
 | pump current back from vout while holding | 3906 nA at fast_hot | at most 300 nA |
+| ripple with the drawn pump in the macro | fails at fast_hot, 0.8 V | at most 60 mV pk-pk |
 | largest pump junction and lowest top plate at the power-down exit | 742 mV and -0.742 V at fast_hot 0.8 V | at most 300 mV, at least -0.1 V |
 
 Besides these rows, the following parts are not built or not adopted: forward body bias on the NMOS
