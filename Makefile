@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS    := signoff/sunlift.toml signoff/sunlift_pump.toml
 SIMDIR     := build/signoff/sunlift.sim.regulation/spec/regulation/tt_vdd_0.6
 
-.PHONY: deps netlist layout extraction sim test unit signoff crossings datasheet model-lint burst clean
+.PHONY: deps netlist layout extraction sim test unit signoff crossings sweeps datasheet model-lint burst clean
 
 netlist: $(NETLISTS)
 
@@ -127,6 +127,10 @@ test: deps netlist layout unit signoff
 CROSSING_BENCHES := pump_strength clkgen_timing comp_timing div_ratio clamp_discharge
 crossings: netlist
 	scripts/crossings.sh $(CROSSING_BENCHES)
+
+# mismatch sweeps longer than CI allows (outside CI), recorded in doc/sweeps_runs.md
+sweeps: deps netlist
+	scripts/sweeps.sh
 
 # datasheet sweeps, plots and tables (outside CI); VALUES is a signoff run's
 # values table, by default the last `signoff run` of this configuration
