@@ -6,8 +6,8 @@ Sunlift design review
 
 The plan and the first whole circuit were reviewed by working concrete cases through them. The table
 below keeps each fault that held: its failing case, its severity, the fix taken (or the reason for
-none), the run that covers it and that run's result. Runs are rows of ``signoff/sunlift.toml`` or
-``signoff/sunlift_pump.toml``; results come from the ``signoff run`` recorded in the README
+none), the run that covers it and that run's result. Runs are rows of ``signoff/sunlift.toml``,
+``signoff/sunlift_pump.toml`` or ``bench/sweeps.toml``; results come from the ``signoff run`` recorded in the README
 (section 2) unless a line names another run, and say whether they are schematic or extracted.
 
 .. list-table::
@@ -229,8 +229,8 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Over mismatch at slow_cold 0.6 V late decisions after each toggle held the loop open (sample 19: 1.395 V).
      - High
      - The phase flip-flop ends RUN; ARM no longer waits for it.
-     - ``vout_mean_mismatch_cold``, 24 samples
-     - Met: 24 samples from 1.198 to 1.217 V.
+     - ``vout_mean_mismatch_cold``, 24 samples, outside CI (``make sweeps``)
+     - Met: 24 samples from 1.198 to 1.217 V (``doc/sweeps_runs.md``, 2026-12-27).
    * - H2
      - Documents called the ripple met, but with the drawn pump in the macro it fails 60 mV at fast_hot 0.8 V.
      - Medium

@@ -160,7 +160,7 @@ def where_text(entries):
 
 
 # command benches whose figures come from the real-number model
-MODEL_BENCHES = ("model", "burst")
+MODEL_BENCHES = ("model", "model_fit", "burst")
 
 
 def number(value):

@@ -145,6 +145,12 @@ name = "model_wake"
 figure = "model.wake_err_pct"
 max = 15
 unit = "%"
+
+[[spec]]
+name = "model_wake_time"
+figure = "model_fit.model_wake_us"
+max = 50
+unit = "us"
 """
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -190,6 +196,15 @@ def test_model_rows_say_they_come_from_the_model(tmp_path):
     ripple = [cell.strip() for cell in line_of(out.stdout, "ripple").split("|")]
     assert model[10] == "model, fitted to the schematic"
     assert ripple[10] == "schematic"
+
+
+def test_model_fit_rows_say_they_come_from_the_model(tmp_path):
+    values = HEADER + "model_wake_time,slow_cold vdd=0.6,40.6,us,schematic\nripple,tt,40,mV,schematic\n"
+    out = run_table(write(tmp_path, values, pending=""))
+    assert out.returncode == 0, out.stderr
+    model = [cell.strip() for cell in line_of(out.stdout, "model_wake_time").split("|")]
+    assert model[10] == "model, fitted to the schematic"
+    assert model[11] == "model_fit"
 
 
 def test_band_status_and_mismatch_typical(tmp_path):

@@ -64,9 +64,10 @@ with simultaneous edges, because dead time makes the cross-coupled PMOS conduct 
 The table below gives every row of `signoff/sunlift.toml`, locked and project rows alike: its limit, the
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
-from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of this design on
+from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of e296c69 on
 2026-12-26 (the spec check took 55 min on 8 cores, shared for its first 45 minutes with the datasheet
-sweeps; verdict SIGNOFF OPEN, every miss on the pending list). Transistor figures are from the
+sweeps; verdict SIGNOFF OPEN, every miss on the pending list). That run had the same circuit, benches
+and rows, and also the row vout_mean_mismatch_cold, which has since moved to `make sweeps` (below). Transistor figures are from the
 schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The rows
 `model_wake_time`, `burst_vout_low` and `burst_vout_high` are figures of the real-number model, and
 `model_wake` compares the model with the schematic; the table's source column names the netlists the
@@ -79,9 +80,14 @@ current and the output's own drain over the holds between toggles. In this run, 
 efficiency row) the pump toggled on every second edge and the phases never held for a whole clock
 period, and at fast_hot 0.8 V the input drew 13.8 uA and vout lost 2.03 uA beyond the load while the
 phases were held (twelve holds): the held clock generator and the held pump's back-current of review D1,
-which set the 26.2 % at fast_hot. Over the 24 mismatch samples of the row vout_mean_mismatch_cold at
-slow_cold and 0.6 V every sample regulated, with a mean output of 1.198 to 1.217 V and a ripple of 15.0
-to 23.7 mV in the bench's window.
+which set the 26.2 % at fast_hot.
+
+The row vout_mean_mismatch_cold (the mean output over 24 mismatch samples at slow_cold and 0.6 V, the
+covering run of review H1) runs outside CI, in `make sweeps` (`bench/sweeps.toml`, recorded in
+`doc/sweeps_runs.md`): with it in the sign-off, `.ci/run` did not finish within the 7200 s that CI
+allows. In its run of 2026-12-27 at commit 22c33df (schematic, 2645 s on 8 cores) every one of the 24
+samples regulated, with a mean output of 1.198 to 1.217 V and a ripple of 15.0 to 23.7 mV in the bench's
+window, the same figures as in the sign-off run of e296c69.
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -98,10 +104,19 @@ to 23.7 mV in the bench's window.
 | wake | <= 50 | us | 26.99 | 45.32 | 21.61 | +4.68 | schematic |
 | startup | >= 1 | 1 = started |  |  |  | no figure |  |
 | model_wake | <= 15 | % | 1.251 |  |  | +13.7 | schematic |
-| vout_mean_mismatch_cold | 1.125 to 1.275 | V |  | 1.216 |  | +0.0585 | schematic |
 | ripple_steady | <= 60 | mV pk-pk | 39.44 | 30.55 | 52.68 | +7.32 | schematic |
 | function_duty35 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
 | function_duty65 | >= 1 | 1 = regulating |  | 1 |  | +0 | schematic |
+| exit_junction | <= 300 | mV |  |  |  | no figure |  |
+| exit_top_plate | >= -0.1 | V |  |  |  | no figure |  |
+| restart_charged | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
+| restart_pd_pulse | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
+| restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
+| load_step_low | >= 1.125 | V |  | 1.192 | 1.194 | +0.067 | schematic |
+| load_step_high | <= 1.275 | V |  | 1.239 | 1.218 | +0.0361 | schematic |
+| model_wake_time | <= 50 | us | 27.33 | 40.62 | 22.54 | +9.38 | schematic |
+| burst_vout_low | >= 1.125 | V | 1.193 |  |  | +0.0679 | schematic |
+| burst_vout_high | <= 1.275 | V | 1.219 |  |  | +0.0561 | schematic |
 | div_ratio | 0.495 to 0.505 | V/V | 0.4988 | 0.4983 | 0.4992 | +0.00325 | schematic |
 | div_current | <= 60 | nA | 50.74 | 59.62 | 44.15 | +0.378 | schematic |
 | div_powerdown | <= 1 | nA | 0.04104 | 0.07019 | 0.06536 | +0.93 | schematic |
@@ -139,16 +154,6 @@ to 23.7 mV in the bench's window.
 | pump_switch_junction | <= 300 | mV | 557.1 | 439 | 645.4 | -345 | schematic |
 | pump_oxide | <= 1.95 | V | 0.5571 | 0.507 | 0.6454 | +1.3 | schematic |
 | pump_hold_current | <= 300 | nA | 34.34 | 0.3213 | 3906 | -3.61e+03 | schematic |
-| exit_junction | <= 300 | mV |  |  |  | no figure |  |
-| exit_top_plate | >= -0.1 | V |  |  |  | no figure |  |
-| restart_charged | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
-| restart_pd_pulse | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
-| restart_clock_pause | >= 1 | 1 = settled |  | 1 |  | +0 | schematic |
-| load_step_low | >= 1.125 | V |  | 1.192 | 1.194 | +0.067 | schematic |
-| load_step_high | <= 1.275 | V |  | 1.239 | 1.218 | +0.0361 | schematic |
-| model_wake_time | <= 50 | us | 27.33 | 40.62 | 22.54 | +9.38 | schematic |
-| burst_vout_low | >= 1.125 | V | 1.193 |  |  | +0.0679 | schematic |
-| burst_vout_high | <= 1.275 | V | 1.219 |  |  | +0.0561 | schematic |
 
 The pump core's own configuration, `signoff/sunlift_pump.toml` (kind analog, the lock's three
 corners), ends in SIGNOFF PASS: zero errors in the kit's KLayout deck and Magic's full rules, an LVS
@@ -172,6 +177,7 @@ Four planted faults, each a patch that signoff applies to a copy, are listed in 
     make test       # netlists, layout, unit tests, signoff run on both configurations, signoff/pending
     make layout     # the pump core in Magic (build/layout) and doc/sunlift_pump_layout.png
     make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+    make sweeps     # mismatch sweeps longer than CI allows, into doc/sweeps_runs.md
     make burst      # the model's burst load at typical 0.6 V, and the model against the transistors
     make datasheet  # the datasheet's sweeps and plots (about 40 minutes on three cores)
     make model-lint # Verilator lint of the model
@@ -218,8 +224,10 @@ against vout (least squares, second order in the headroom), the comparator's tim
 clock generator's delays and currents, and the divider's and clamp's currents. It is the bench `model`
 of `signoff/sunlift.toml`. It then runs the model's wake-up in Icarus and the transistors' wake-up
 (`bench/wake.sp`) through the same netlists, and measures both with the same function of
-`scripts/measure.py`. The figures below are schematic against model, from the model bench's runs at
-each corner at 0.6 V in the `.ci/run` of section 2.
+`scripts/measure.py`. The sign-off runs that bench at typical (row `model_wake`); at the other corners
+it runs the bench `model_fit`, the same fit and model wake-up without the transistors' run, since the
+bench `wake` runs that deck there. The figures below are schematic against model, from
+the model bench's runs at each corner at 0.6 V in the `.ci/run` of section 2.
 
 | corner | model wake-up | transistor wake-up | difference |
 |---|---|---|---|
@@ -258,5 +266,6 @@ transistors set the time.
 - `doc/datasheet.md`: the datasheet, with its plots `doc/datasheet_*.png` and `doc/burst_model.png` and
   the record of its sweeps, `doc/datasheet_runs.md` (`make datasheet`, `make burst`).
 - `doc/crossings.md`: the block benches at the crossings of the ranges (`make crossings`).
+- `doc/sweeps_runs.md`: the mismatch sweeps longer than CI allows (`make sweeps`).
 - `doc/startup_tt.png`: start-up at typical, 0.6 V, 5 uA (schematic, from `make sim` in a fresh clone of this design).
 - `doc/sunlift_pump_layout.png`: the drawn pump core (generated by `make layout`).
