@@ -79,7 +79,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - Medium
      - Regulation runs end 40 us after the output reaches its band.
      - the CI run (README, section 5)
-     - Open: the spec check took 55 min on 8 cores, shared for 45 minutes with the datasheet sweeps; whole-macro runs 3.5 to 10 min, the tt and slow_cold 0.8 V wake runs more than 15.
+     - Open: the spec check took 80 min on 8 cores (``.ci/run`` 5371 s, within CI's 7200 s); whole-macro runs 5 to 14 min, the tt and slow_cold 0.8 V wake runs more than 20.
    * - C1
      - A decision that finishes just after the next edge toggles the pump twice.
      - High
@@ -109,7 +109,7 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
      - High
      - Planned: parked phases, grounded plates, a slow exit ramp under pdg. Built in the clkgen rewrite and the pump variants, then in the present clkgen and pump (pdg from a clk-edge count, four top-plate grounds); neither adopted.
      - ``wake`` and ``startup`` at every corner and both vin ends; ``pd_exit`` (second build)
-     - Open: 4 of 6 start-up runs pass; tt and slow_cold 0.8 V timed out after 15 minutes (tt 0.8 V finished before the benches' chgtol of 1e-15). The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2); with the faster decision path added, all six started in a whole sign-off run, but the ripple at fast_hot 0.8 V rose to 67.4 mV and the enabled current to 1618 nA; an exit delayed by an R C, the drivers pulling the plates low, took the top plates to -299 mV at fast_hot 0.8 V (doc/failures.md, 2.4).
+     - Open: 4 of 6 start-up runs pass; tt and slow_cold 0.8 V timed out after 20 minutes (tt 0.8 V finished before the benches' chgtol of 1e-15). The second build kept every top plate within 45 mV of ground and started all six (schematic, ``signoff sim`` runs), but raised the ripple at slow_cold 0.6 V to 64.3 mV (doc/failures.md, 2.2); with the faster decision path added, all six started in a whole sign-off run, but the ripple at fast_hot 0.8 V rose to 67.4 mV and the enabled current to 1618 nA; an exit delayed by an R C, the drivers pulling the plates low, took the top plates to -299 mV at fast_hot 0.8 V (doc/failures.md, 2.4).
    * - D3
      - No SR latch; a slow_cold mismatch sample said lo on every decision (vout 1.324 V).
      - High
@@ -125,9 +125,9 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
    * - D5
      - CI took 24.8 min, whole-macro runs 150 to 380 s.
      - Medium
-     - Regulation runs stop 40 us after the band is reached; block rows at every corner added.
+     - Regulation runs stop 40 us after the band is reached; block rows at every corner added; the 24-sample sweep at slow_cold runs in ``make sweeps`` and the model's transistor wake-up at typical alone.
      - the CI run
-     - Open: ``.ci/run`` in a fresh clone took 3728 s (spec 3320 s, faults 376 s) with 24 mismatch samples at slow_cold and the benches at chgtol 1e-15; see B4.
+     - Open: ``.ci/run`` in a fresh clone took 7284 s with 24 mismatch samples at slow_cold in the sign-off, and 5371 s (spec 4772 s, faults 521 s) with them in ``make sweeps`` and the model's transistor wake-up at typical alone; see B4.
    * - D6
      - The NMOS switches had no body bias.
      - Medium
@@ -243,5 +243,6 @@ none), the run that covers it and that run's result. Runs are rows of ``signoff/
 
 Findings R1 to R6 and B1 to B4 come from the review of the plan, C1 to C3 from a second review of the
 plan, D1 to D10 from the review of the first whole circuit, and E1 to E5 from the review of the revised
-plan; F1 was found while running the variants of doc/failures.md 2.4, G1 to G5 come from the review of the circuit over corners, H1 from mismatch runs at slow_cold, and H2 from a run of the macro on the drawn pump outside the project's benches. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-26
-recorded in the README, with mismatch where a row has samples.
+plan; F1 was found while running the variants of doc/failures.md 2.4, G1 to G5 come from the review of the circuit over corners, H1 from mismatch runs at slow_cold, and H2 from a run of the macro on the drawn pump outside the project's benches. Results are schematic figures from the ``signoff run signoff/sunlift.toml`` of 2026-12-27
+recorded in the README, with mismatch where a row has samples, and from ``make sweeps`` for the row
+vout_mean_mismatch_cold.

@@ -64,10 +64,10 @@ with simultaneous edges, because dead time makes the cross-coupled PMOS conduct 
 The table below gives every row of `signoff/sunlift.toml`, locked and project rows alike: its limit, the
 worst figure at each corner over the input points and mismatch samples it runs, the margin of the worst
 of all (negative: missed) and the netlist it came from. It was written by `scripts/results_table.py`
-from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of e296c69 on
-2026-12-26 (the spec check took 55 min on 8 cores, shared for its first 45 minutes with the datasheet
-sweeps; verdict SIGNOFF OPEN, every miss on the pending list). That run had the same circuit, benches
-and rows, and also the row vout_mean_mismatch_cold, which has since moved to `make sweeps` (below). Transistor figures are from the
+from the `signoff run signoff/sunlift.toml` that `.ci/run` made in a fresh clone of affafef on
+2026-12-27 (the spec check took 80 min on 8 cores; verdict SIGNOFF OPEN, every miss on the pending
+list). The table is the same, figure for figure, as the one that the `.ci/run` of e296c69 gave on
+2026-12-26, less the row vout_mean_mismatch_cold, which has since moved to `make sweeps` (below). Transistor figures are from the
 schematic: transistor netlists from xschem, estimated wire loads and estimated junction areas. The rows
 `model_wake_time`, `burst_vout_low` and `burst_vout_high` are figures of the real-number model, and
 `model_wake` compares the model with the schematic; the table's source column names the netlists the
@@ -87,7 +87,7 @@ covering run of review H1) runs outside CI, in `make sweeps` (`bench/sweeps.toml
 `doc/sweeps_runs.md`): with it in the sign-off, `.ci/run` did not finish within the 7200 s that CI
 allows. In its run of 2026-12-27 at commit 22c33df (schematic, 2645 s on 8 cores) every one of the 24
 samples regulated, with a mean output of 1.198 to 1.217 V and a ripple of 15.0 to 23.7 mV in the bench's
-window, the same figures as in the sign-off run of e296c69.
+window, the same figures as in the `.ci/run` of e296c69, whose sign-off still held that row.
 
 | row | limit | unit | tt | slow_cold | fast_hot | margin | source |
 |---|---|---|---|---|---|---|---|
@@ -226,8 +226,8 @@ of `signoff/sunlift.toml`. It then runs the model's wake-up in Icarus and the tr
 (`bench/wake.sp`) through the same netlists, and measures both with the same function of
 `scripts/measure.py`. The sign-off runs that bench at typical (row `model_wake`); at the other corners
 it runs the bench `model_fit`, the same fit and model wake-up without the transistors' run, since the
-bench `wake` runs that deck there. The figures below are schematic against model, from
-the model bench's runs at each corner at 0.6 V in the `.ci/run` of section 2.
+bench `wake` runs that deck there. The figures below are schematic against model, at 0.6 V, from the
+`.ci/run` of section 2: the bench `model` at tt, and at the other corners `model_fit` against `wake`.
 
 | corner | model wake-up | transistor wake-up | difference |
 |---|---|---|---|
@@ -246,18 +246,31 @@ is plotted in `doc/burst_model.png`.
 
 ## 6. Run times
 
-`.ci/run` in a fresh clone of this design (2026-12-26, with an empty HOME, the datasheet sweeps of three
-runs at a time sharing the 8 cores for its first 45 minutes) took 3728 s (the spec check 3320 s, the
-fault runs 376 s, the pump's own sign-off under a minute), over the 30-minute aim (pending `run_time`).
-In that run, one ngspice thread a run and eight at a time, the 47 regulation runs took 226 to 607 s each
-(each ending 40 us after the output first reaches 1.15 V), the duty-limit regulation runs about 250 s,
-idle 370 s, the wake runs up to 450 s with two (tt and slow_cold at 0.8 V) past their 15-minute limit,
-the restart runs 210 to 250 s, regulation_load 197 to 271 s, the load step about 150 s, power-down 12 to
-22 s, and the block benches up to 70 s. The model bench runs a transistor wake-up at each corner besides
-its block decks (macro wake 260 to 490 s), and the burst bench about 3 minutes. Sixteen of the
-regulation runs are the samples of vout_mean_mismatch_cold beyond the eight it shares with
-vout_mean_mismatch. The plan allowed 1.5 min for a whole-macro run: the clock generator's 363
-transistors set the time.
+`.ci/run` in a fresh clone of affafef (2026-12-27, with an empty HOME, nothing else running) took 5371
+s: the spec check 4772 s, the fault runs 521 s, the pump's own sign-off under two minutes. That is
+within the 7200 s that CI allows but over the 30-minute aim (pending `run_time`). In that run, one
+ngspice thread a run and eight at a time, the 31 regulation runs took 471 to 838 s each (each ending 40
+us after the output first reaches 1.15 V), the duty-limit regulation runs 675 and 750 s, idle 752 s,
+the wake runs up to 748 s with two (tt and slow_cold at 0.8 V) stopped at their 20-minute limit, the
+restart runs 485 to 654 s, regulation_load 402 to 513 s, the load step about 310 s, power-down 31 to
+37 s, and the block benches up to 200 s. The model bench at tt took 690 s with its transistor wake-up,
+model_fit 160 to 219 s a corner, and the burst bench 313 s. signoff runs the specification's rows
+first and then the project's in the order of `signoff/sunlift.toml`, whose whole-macro rows come before
+the block rows, so the short block benches fill the cores at the end.
+
+On the same machine the `.ci/run` of e296c69 took 7284 s (the spec check 6117 s, the faults 1097 s),
+and the landing's CI run of that commit did not finish within 7200 s. That sign-off also held the 16
+samples of vout_mean_mismatch_cold beyond the eight of vout_mean_mismatch (about 11 minutes each at
+slow_cold) and a transistor wake-up in the model bench at every corner; the sweep now runs in `make
+sweeps` (44 minutes on 8 cores), and the model bench's transistor wake-up only at tt. Earlier on
+2026-12-26, on a machine about twice as fast, the same sign-off with those rows had taken 3320 s (the
+`.ci/run` of 9375b18). On this machine a lone regulation run at slow_cold 0.6 V took 408 s, against 733 s
+with eight at a time in the CI run. ngspice spends about three quarters of such a run loading the
+devices (208,000 Newton iterations over 32,700 time points), and the clock generator's 363 transistors
+are most of them; the plan allowed 1.5 min for a whole-macro run. Options tried on the first 12 us of
+that run, outside the sign-off: bypass = 1 cut the analysis time by 9 %, the KLU solver by 4 %, and
+itl4 = 30 or 100 changed nothing (no time point needed ten iterations). None is adopted: each moves the
+time steps, and with them figures within a few mV of their limits, such as the ripple at fast_hot.
 
 ## 7. Documents
 

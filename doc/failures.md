@@ -203,6 +203,7 @@ unless a sample is named).
 | With the drawn pump's top-plate and v1 wiring in the top (0.22 to 0.23 pF a top plate, 0.42 pF on v1), the wake run at tt 0.6 V stopped at 5.08 us with "timestep too small" on v1, and iq_enabled read 1661 nA against 950.5 nA (.ci/run in a fresh clone); with the extraction's whole 0.85 pF a top plate taken to ground, wake at slow_cold 0.6 V was 54.5 us and ripple at fast_hot 0.8 V 64.3 mV (single runs) | 0.62 pF of each top plate's 0.85 pF is Magic's metal4-to-metal3 overlap under the plate's own MIM, which the kit's MIM model already counts; the stop is at the power-down exit of review D2, where both plates fall at once; the idle figure was not analysed | The wiring less that overlap is the estimate; it is not in the landed top (pending top_wiring) |
 | The ripple at fast_hot moved by up to 12 mV with small changes to the clock generator, and edges at fast_hot 0.8 V passed with no decision | At ngspice's default chgtol (1e-14 C) a time step of 2.6 ns crossed the whole edge-window chain at a clock edge: c1, e6 and e14 switched in one step, so windows P, K and E never formed and that edge opened no decision (28 of 183 edges in a regulation run at fast_hot 0.8 V, 0 at slow_cold). The chain's nodes hold about 1 fC, below the default tolerance | `[spice] options = "chgtol=1e-15"` in `signoff/sunlift.toml`: no edge lost (0 of 170), at about 1.4 times the run time at fast_hot |
 | The restart after a 5 us power-down pulse was judged unsettled at slow_cold | The output was back at 1.22 V 28 us after the pulse, but the 50 us record ended before its 10 us mean had settled | The bench runs to 65 us |
+| `.ci/run` did not finish within CI's 7200 s: 7284 s in a fresh clone of e296c69 (the spec check 6117 s, the faults 1097 s), and the landing's CI run of that commit was stopped at 7200 s | On a machine about half as fast as the one of 2026-12-26 (3320 s for the same spec check), the 47 regulation runs took 7.7 to 13.5 minutes each, eight at a time; 16 of them were the samples of vout_mean_mismatch_cold beyond the eight of vout_mean_mismatch, the model bench ran a transistor wake-up at every corner besides the bench wake's run of the same deck, and the project's whole-macro rows ran after the block rows. The slowest run came within 1.5 minutes of the benches' 15-minute time-out | The 24-sample sweep moved to `make sweeps` (`bench/sweeps.toml`, recorded in `doc/sweeps_runs.md`); the model bench with the transistors' wake-up runs at tt alone and `model_fit` holds model_wake_time at every corner; the whole-macro rows come first; whole-macro runs may take 25 minutes (wake 20). `.ci/run` in a fresh clone of affafef: 5371 s, every figure as before |
 
 ## 5. Pump layout
 
